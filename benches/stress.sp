@@ -1,0 +1,63 @@
+stress: every MOS of the macro over a whole run at {vrf}, RANGE = {range_5k}, from zero with RST_N low
+
+.include $ROOT/spice/bank1.spice
+.include $ROOT/spice/bank2.spice
+.include $ROOT/spice/bank3.spice
+.include $ROOT/spice/core.spice
+.include $ROOT/spice/ctrl_logic.spice
+.include $ROOT/spice/control.spice
+.include $ROOT/spice/plural_harvest.spice
+.include $ROOT/benches/include/drive.inc
+
+.param vrf=0.9 range_5k=0
+.param levelled=1 range_level={range_5k} rload={range_5k > 0.5 ? 5e3 : 20e3}
+.param vmiddle={range_5k > 0.5 ? 0.65 : 0.47}
+
+* The source starts near the settled S_L ratio of source to port (2.05 at
+* 600 mV, typical, with the 4.26 nH coil) and is held there while the
+* rectifier charges, as a fixed source would be. The servo
+* levels every later phase. The middle level is where each class holds S_M
+* on the way down from S_H at fast_hot, whose thresholds sit about 13% below
+* typical (at 550 mV the 20 kOhm class stays in S_H there).
+.param gain0=2.0 tblank=300n
+
+* phases: S_L forced under reset, released to S_H, down to vmiddle until S_M
+* holds, then a fast step back to vrf
+.param trst=600n tstayhigh=200n thighmax=1u tstaymiddle=300n tmiddlemax=1.5u tlast=800n
+.param tstop={trst+thighmax+tstayhigh+tmiddlemax+tstaymiddle+tlast}
+.csparam tstop={tstop}
+
+xdut rfp rfn vout vdd 0 range rst_n state1 state0 plural_harvest
+
+* schedule
+* highseen is set once S_H is reached after the release, middlekept when the
+* step back to vrf leaves from S_M.
+Bhighseen 0 highseen I = 1p*1e10*(time > {trst} && v(xdut.en2) < 0.5*v(vdd) && v(xdut.en3) < 0.5*v(vdd) ? 1.2 - v(highseen) : 0)
+Chighseen highseen 0 1p
+Rhighseen highseen 0 1e15
+Bhightime 0 hightime I = 1p*(v(highseen) > 0.5 || time > {trst+thighmax} ? 1/{tstayhigh} : 0)
+Chightime hightime 0 1p
+Rhightime hightime 0 1e15
+Bmiddleseen 0 middleseen I = 1p*1e10*(v(hightime) > 1 && v(xdut.en2) > 0.5*v(vdd) && v(xdut.en3) < 0.5*v(vdd) ? 1.2 - v(middleseen) : 0)
+Cmiddleseen middleseen 0 1p
+Rmiddleseen middleseen 0 1e15
+Bmiddletime 0 middletime I = 1p*(v(middleseen) > 0.5 || v(hightime) > {1 + tmiddlemax/tstayhigh} ? 1/{tstaymiddle} : 0)
+Cmiddletime middletime 0 1p
+Rmiddletime middletime 0 1e15
+Bmiddlekept 0 middlekept I = 1p*1e10*(v(middletime) > 1 && v(middletime) < 1.05 && v(xdut.en2) > 0.5*v(vdd) && v(xdut.en3) < 0.5*v(vdd) ? 1.2 - v(middlekept) : 0)
+Cmiddlekept middlekept 0 1p
+Rmiddlekept middlekept 0 1e15
+Bmiddle middle 0 V = v(hightime) > 1 && v(middletime) < 1 ? 1 : 0
+Rmiddle middle middlesmooth 1k
+Cmiddle middlesmooth 0 0.3p
+Btarget target 0 V = {vrf} + ({vmiddle} - {vrf})*v(middlesmooth)
+Bdone done 0 V = v(middletime) > {1 + tlast/tstaymiddle} ? 1 : 0
+Rdone done 0 1meg
+
+.control
+set num_threads=1
+set filetype=binary
+stop when v(done) > 0.5
+tran 20p $&tstop 0 20p
+write stress.raw
+.endc

@@ -1,0 +1,105 @@
+Design review of the plan
+=========================
+
+Before any design work, readers who had no part in the plan worked concrete
+cases through it, from the specification and the plan alone. Each row below is
+a case that broke the plan, the fix that the plan now carries, and the run that
+covers it. The last column gives what the first cut measured there, at the
+schematic level, with the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 16 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - first cut
+   * - R1
+     - A bank-3 stage presents about 0.4 pF on each RF node, so with the coil tuned in S_L a bank leaving at a fixed source lowers the port by 13 to 15%, the TAP falls back, and the control oscillates
+     - serious
+     - Fixed port capacitor Cport, coil tuned in S_L at 450 mV, typical, hysteresis sized from the TAP step
+     - ramp bench, every corner, both classes (rows function_ramp and loop_stability)
+     - At a fixed source the port rose 27 to 34% when bank 3 left and 10 to 14% when bank 2 left, so it never fell, but bank 2 then left during the hold: chatter 2 at every corner and class (ramp, CI run of 0c0288f). Cport was raised from 2 to 4 pF; the row stays open
+   * - R2
+     - 900 mV, fast_hot, S_L at start and under RST_N low: a switch gate follows the RF while its bulk sits on the substrate, so gate to bulk reaches 1.77 V
+     - serious
+     - Each switch NMOS in its own isolated p-well whose bulk follows the channel through a resistor, like the gate
+     - stress bench, both classes (rows oxide_stress and drain_stress)
+     - Bank 2 switch gate to well 1.53 V in S_L under reset at 900 mV, fast_hot, both classes (stress, signoff sim after the bench fix): the well follows the RF only in part. Open
+   * - R3
+     - 500 mV, 20 kOhm, slow_cold: 2 pF coupling capacitors against 0.39 pF per bank-3 stage node give a divider of 0.84, so VOUT falls to about 0.75 V
+     - serious
+     - Coupling capacitors of about 20 times the stage node (2.5, 4 and 10 pF as built), N = 5 as the fallback
+     - rect20k at 500 mV, every corner (row output_500)
+     - Simulated dividers 0.954, 0.954 and 0.957 (core bench). Output at 500 mV: 1.43 V typical, 1.46 V fast_hot (rect20k, CI run); slow_cold 0.57 V on the core bench, open
+   * - R4
+     - Inside a hysteresis band the rising and falling windows are in different states, so one source setting cannot level both to 1%
+     - serious
+     - Levelling servo in the bench's source, inside the one transient
+     - rect20k and rect5k print the amplitude of each window; tests of the per-cycle peak measurement in tests/rect_measure.test
+     - Every window within 0.15% of its target, for example 600.2 and 599.7 mV at 600 mV, typical (rect20k, CI run)
+   * - R5
+     - A window accepted at 0.5% VOUT drift reads 2 to 4.6 points off, because charge still flows into the capacitors
+     - serious
+     - Drift of the 1 ns means under 0.05% (20 kOhm) or 0.2% (5 kOhm) across the window, and for the 100 ns before it
+     - rect20k and rect5k print each window's drift; a known exponential in tests/rect_measure.test
+     - Windows accepted at drifts of 0.0005 to 0.05%; slow_cold runs at 450 to 550 and 650 mV did not settle within 2.2 us and give no figure (CI run)
+   * - R6
+     - The plan's own run costs exceed the 30 minute CI aim
+     - serious
+     - Short efficiency runs, faults aimed at short benches
+     - The run records give the CPU time of each bench and the CI wall time
+     - Efficiency runs take 10 to 12 CPU minutes, not 3, and CI took 65 minutes (Run records)
+   * - R7
+     - A 20 kOhm gate resistor carries the gate's RF swing, about 6% of the port power at 450 mV
+     - minor
+     - Gate and bulk resistors of 207 kOhm rhigh, with a cap_cmim at the driver end
+     - rect20k at 450 mV; resistor comment in the switch schematics
+     - 207 kOhm rhigh; at 450 mV the bank 3 switch takes 5.8% of the port power, mostly channel loss (core bench)
+   * - R8
+     - A hysteresis of twice the TAP step keeps S_H on a falling input down to about 600 mV
+     - minor
+     - Hysteresis of the TAP step plus margin; the falling window at 600 mV is judged in whatever state the control holds
+     - rect20k falling window at 600 mV (row efficiency_600)
+     - Falling window at 600 mV in S_M, 71.2%; rising 66.6% (rect20k, typical, CI run)
+   * - R9
+     - The 5 kOhm class has about twice the TAP step and nothing ramped it
+     - minor
+     - The ramp bench runs in both classes
+     - row loop_stability at range_5k = 1
+     - 5 kOhm class ramped at every corner: chatter 2, as in the 20 kOhm class (CI run)
+   * - R10
+     - S_H at 900 mV: banks 2 and 3 stay on VOUT as latched stacks with unbudgeted leakage
+     - minor
+     - The stress bench prints the largest voltage between adjacent rails
+     - stress bench figure stage_max_v; efficiency_20k at 900 mV, fast_hot
+     - Largest adjacent-rail voltage 0.80 V (20 kOhm) and 0.78 V (5 kOhm) at 900 mV, fast_hot (stress, signoff sim); leakage of the switched-out banks not measured yet
+   * - R11
+     - Each active trigger draws its starve current continuously, since its input sits between the rails
+     - minor
+     - Budget corrected; the other class's triggers are starved off
+     - row control_current
+     - Steady control current under 0.8 uA; the 1 us peak is 4.1 uA at typical because it includes the switch gate charge (control bench, CI run). Open
+   * - R12
+     - RF couples through each gate resistor onto its enable driver, already at the 1.32 V limit at fast_hot
+     - minor
+     - The driver-end capacitor of R7; the stress bench covers the control's devices too
+     - rows oxide_stress and drain_stress
+     - 1.43 V drain to source in the control (the o21ai driving EN3, and a trigger output stage) at 900 mV, fast_hot (stress, signoff sim). Open
+   * - S1
+     - Fast_hot, 20 kOhm, settled at 550 mV in S_M, input steps to 900 mV: bank 1 takes VOUT to about 3 V within a microsecond while bank 3's coupling capacitors hold its inner rails, so its last stage sees 1.5 to 1.7 V
+     - serious
+     - Inner rails of banks 2 and 3 joined to those of bank 1, so a switched-out stage follows them
+     - stress bench, which steps from S_M to 900 mV with RST_N high after its reset phase (rows oxide_stress, drain_stress; figure stage_max_v)
+     - Rails joined; largest adjacent-rail voltage over the whole run, including the step from S_M to 900 mV, is 0.80 V at fast_hot (stress, signoff sim)
+   * - S2
+     - A ramp of 2.5 us each way lets the TAP dip only about 20 mV after a bank leaves, so a loop that oscillates at a fixed source reads as stable
+     - serious
+     - After every state change the ramp holds the source for 1.3 us, and any change in the hold counts as chatter
+     - ramp bench (row loop_stability; figure tap_tau_ns)
+     - Hold of 1.3 us against a measured TAP time constant of 256 ns at typical (five time constants) but up to 419 ns at slow_cold (three); chatter 2 at every corner, open (ramp, CI run)
+
+Cases R1 to R12 come from the review of the plan. S1 and S2 come from a second reading of the plan and the specification, in which nothing was simulated; both held for the plan, and the runs above show what the first cut does there.

@@ -1,0 +1,105 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 -400 0 1 {name=p1 lab=TAP}
+C {opin.sym} -400 -360 0 0 {name=p2 lab=IN3_5K}
+C {opin.sym} -400 -320 0 0 {name=p3 lab=IN3_20K}
+C {opin.sym} -400 -280 0 0 {name=p4 lab=IN2_5K}
+C {opin.sym} -400 -240 0 0 {name=p5 lab=IN2_20K}
+C {iopin.sym} -400 -200 0 1 {name=p6 lab=GND}
+T {Sense filter: TAP divided to the four trigger inputs, each tap with its low-pass capacitor} -400 -480 0 0 0.4 0.4 {}
+T {Every trigger rises at 0.309 V on its input (typical), so a tap ratio k = 0.309 V / rising threshold at TAP.} -400 300 0 0 0.25 0.25 {}
+T {Each segment is 405.8 um times the step in k across it: RA 1 - k1, RB k1 - k2, RC k2 - k3, RD k3 - k4, RE k4.} -400 340 0 0 0.25 0.25 {}
+T {Taps: IN3_20K k1 0.593 (0.52 V), IN3_5K k2 0.514 (0.60 V), IN2_20K k3 0.498 (0.62 V), IN2_5K k4 0.482 (0.64 V).} -400 380 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 0 -300 0 0 {name=RA
+w=0.5e-6
+l=165.0e-6
+m=1
+b=0
+body=GND
+model=rhigh
+spiceprefix=X}
+C {lab_pin.sym} 0 -330 2 1 {name=l1 sig_type=std_logic lab=TAP}
+C {lab_pin.sym} 0 -270 2 1 {name=l2 sig_type=std_logic lab=IN3_20K}
+T {1 - k1. 1.2 MOhm in all, so 0.8 uA from TAP at 1 V} 70 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 -180 0 0 {name=RB
+w=0.5e-6
+l=32.1e-6
+m=1
+b=0
+body=GND
+model=rhigh
+spiceprefix=X}
+C {lab_pin.sym} 0 -210 2 1 {name=l3 sig_type=std_logic lab=IN3_20K}
+C {lab_pin.sym} 0 -150 2 1 {name=l4 sig_type=std_logic lab=IN3_5K}
+T {k1 - k2} 70 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 -60 0 0 {name=RC
+w=0.5e-6
+l=6.7e-6
+m=1
+b=0
+body=GND
+model=rhigh
+spiceprefix=X}
+C {lab_pin.sym} 0 -90 2 1 {name=l5 sig_type=std_logic lab=IN3_5K}
+C {lab_pin.sym} 0 -30 2 1 {name=l6 sig_type=std_logic lab=IN2_20K}
+T {k2 - k3} 70 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 60 0 0 {name=RD
+w=0.5e-6
+l=6.3e-6
+m=1
+b=0
+body=GND
+model=rhigh
+spiceprefix=X}
+C {lab_pin.sym} 0 30 2 1 {name=l7 sig_type=std_logic lab=IN2_20K}
+C {lab_pin.sym} 0 90 2 1 {name=l8 sig_type=std_logic lab=IN2_5K}
+T {k3 - k4} 70 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 180 0 0 {name=RE
+w=0.5e-6
+l=195.6e-6
+m=1
+b=0
+body=GND
+model=rhigh
+spiceprefix=X}
+C {lab_pin.sym} 0 150 2 1 {name=l9 sig_type=std_logic lab=IN2_5K}
+C {lab_pin.sym} 0 210 2 1 {name=l10 sig_type=std_logic lab=GND}
+T {k4} 70 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=C1
+w=4e-6
+l=4e-6
+m=1
+model=cap_cmim
+spiceprefix=X}
+C {lab_pin.sym} 600 -330 2 1 {name=l11 sig_type=std_logic lab=IN3_5K}
+C {lab_pin.sym} 600 -270 2 1 {name=l12 sig_type=std_logic lab=GND}
+T {about 25 fF. With the divider a 2 to 4 MHz low-pass against the 2 GHz ripple} 670 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 -180 0 0 {name=C2
+w=4e-6
+l=4e-6
+m=1
+model=cap_cmim
+spiceprefix=X}
+C {lab_pin.sym} 600 -210 2 1 {name=l13 sig_type=std_logic lab=IN3_20K}
+C {lab_pin.sym} 600 -150 2 1 {name=l14 sig_type=std_logic lab=GND}
+T {and a sink for the trigger's kick-back. Larger ones lag a fast TAP ramp} 670 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 -60 0 0 {name=C3
+w=4e-6
+l=4e-6
+m=1
+model=cap_cmim
+spiceprefix=X}
+C {lab_pin.sym} 600 -90 2 1 {name=l15 sig_type=std_logic lab=IN2_5K}
+C {lab_pin.sym} 600 -30 2 1 {name=l16 sig_type=std_logic lab=GND}
+C {sg13g2_pr/cap_cmim.sym} 600 60 0 0 {name=C4
+w=4e-6
+l=4e-6
+m=1
+model=cap_cmim
+spiceprefix=X}
+C {lab_pin.sym} 600 30 2 1 {name=l17 sig_type=std_logic lab=IN2_20K}
+C {lab_pin.sym} 600 90 2 1 {name=l18 sig_type=std_logic lab=GND}
