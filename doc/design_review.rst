@@ -5,7 +5,8 @@ Before any design work, readers who had no part in the plan worked concrete
 cases through it, from the specification and the plan alone. Each row below is
 a case that broke the plan, the fix that the plan now carries, and the run that
 covers it. The last column gives what the first cut measured there, at the
-schematic level, with the run that made it.
+schematic level, with the run that made it. A CI run here is the CI run of
+fc16cd0, whose reports hold every figure quoted from it.
 
 .. list-table::
    :header-rows: 1
@@ -22,13 +23,13 @@ schematic level, with the run that made it.
      - serious
      - Fixed port capacitor Cport, coil tuned in S_L at 450 mV, typical, hysteresis sized from the TAP step
      - ramp bench, every corner, both classes (rows function_ramp and loop_stability)
-     - At a fixed source the port rose 27 to 34% when bank 3 left and 10 to 14% when bank 2 left, so it never fell, but bank 2 then left during the hold: chatter 2 at every corner and class (ramp, CI run of 0c0288f). Cport was raised from 2 to 4 pF; the row stays open
+     - At a fixed source the port rose 27 to 34% when bank 3 left and 10 to 14% when bank 2 left, so it never fell, and TAP rose 71 to 130 mV and 38 to 97 mV, but bank 2 then left during the hold: chatter 2 at every corner and class (ramp, CI run of fc16cd0). Cport was raised from 2 to 4 pF; the row stays open
    * - R2
      - 900 mV, fast_hot, S_L at start and under RST_N low: a switch gate follows the RF while its bulk sits on the substrate, so gate to bulk reaches 1.77 V
      - serious
      - Each switch NMOS in its own isolated p-well whose bulk follows the channel through a resistor, like the gate
      - stress bench, both classes (rows oxide_stress and drain_stress)
-     - Bank 2 switch gate to well 1.53 V in S_L under reset at 900 mV, fast_hot, both classes (stress, signoff sim after the bench fix): the well follows the RF only in part. Open
+     - Bank 2 switch gate to well 1.53 V in S_L under reset at 900 mV, fast_hot, both classes (stress, CI run): the well follows the RF only in part. Open
    * - R3
      - 500 mV, 20 kOhm, slow_cold: 2 pF coupling capacitors against 0.39 pF per bank-3 stage node give a divider of 0.84, so VOUT falls to about 0.75 V
      - serious
@@ -46,13 +47,13 @@ schematic level, with the run that made it.
      - serious
      - Drift of the 1 ns means under 0.05% (20 kOhm) or 0.2% (5 kOhm) across the window, and for the 100 ns before it
      - rect20k and rect5k print each window's drift; a known exponential in tests/rect_measure.test
-     - Windows accepted at drifts of 0.0005 to 0.05%; slow_cold runs at 450 to 550 and 650 mV did not settle within 2.2 us and give no figure (CI run)
+     - Windows accepted at drifts of at most 0.05%; slow_cold runs at 500 and 550 mV (4 and 2.2 us phases) and 650 mV did not settle and give no figure, and the one at 450 mV stopped on a timestep too small (CI run)
    * - R6
      - The plan's own run costs exceed the 30 minute CI aim
      - serious
      - Short efficiency runs, faults aimed at short benches
      - The run records give the CPU time of each bench and the CI wall time
-     - Efficiency runs take 10 to 12 CPU minutes, not 3, and CI took 65 minutes (Run records)
+     - Efficiency runs take 8 to 14 CPU minutes, not 3, and CI took 64 minutes (Run records)
    * - R7
      - A 20 kOhm gate resistor carries the gate's RF swing, about 6% of the port power at 450 mV
      - minor
@@ -76,7 +77,7 @@ schematic level, with the run that made it.
      - minor
      - The stress bench prints the largest voltage between adjacent rails
      - stress bench figure stage_max_v; efficiency_20k at 900 mV, fast_hot
-     - Largest adjacent-rail voltage 0.80 V (20 kOhm) and 0.78 V (5 kOhm) at 900 mV, fast_hot (stress, signoff sim); leakage of the switched-out banks not measured yet
+     - Largest adjacent-rail voltage 0.80 V (20 kOhm) and 0.78 V (5 kOhm) at 900 mV, fast_hot (stress, CI run); leakage of the switched-out banks not measured yet
    * - R11
      - Each active trigger draws its starve current continuously, since its input sits between the rails
      - minor
@@ -88,13 +89,13 @@ schematic level, with the run that made it.
      - minor
      - The driver-end capacitor of R7; the stress bench covers the control's devices too
      - rows oxide_stress and drain_stress
-     - 1.43 V drain to source in the control (the o21ai driving EN3, and a trigger output stage) at 900 mV, fast_hot (stress, signoff sim). Open
+     - 1.43 V drain to source in the control (the o21ai driving EN3, and a trigger output stage) at 900 mV, fast_hot (stress, CI run). Open
    * - S1
      - Fast_hot, 20 kOhm, settled at 550 mV in S_M, input steps to 900 mV: bank 1 takes VOUT to about 3 V within a microsecond while bank 3's coupling capacitors hold its inner rails, so its last stage sees 1.5 to 1.7 V
      - serious
      - Inner rails of banks 2 and 3 joined to those of bank 1, so a switched-out stage follows them
      - stress bench, which steps from S_M to 900 mV with RST_N high after its reset phase (rows oxide_stress, drain_stress; figure stage_max_v)
-     - Rails joined; largest adjacent-rail voltage over the whole run, including the step from S_M to 900 mV, is 0.80 V at fast_hot (stress, signoff sim)
+     - Rails joined; largest adjacent-rail voltage over the whole run, including the step from S_M to 900 mV, is 0.80 V at fast_hot (stress, CI run)
    * - S2
      - A ramp of 2.5 us each way lets the TAP dip only about 20 mV after a bank leaves, so a loop that oscillates at a fixed source reads as stable
      - serious

@@ -19,15 +19,15 @@ plural_harvest is an adjustable differential-drive RF-to-DC rectifier macro for 
 
 ## Results
 
-Figures are schematic-level (transistors with the kit's junction areas, kit resistors and capacitors, estimated wire loads) from one whole `signoff run` in CI on a clean clone of the first-cut commit 0c0288f. The core is not drawn yet, so nothing here is extracted, and there is no model yet. Rows that are not met stand in `signoff/pending` with their reasons.
+Figures are schematic-level (transistors with the kit's junction areas, kit resistors and capacitors, estimated wire loads) from one whole `signoff run` in CI on a clean clone of commit fc16cd0 on 2026-12-23 (the CI run of fc16cd0). The core is not drawn yet, so nothing here is extracted, and there is no model yet. Rows that are not met stand in `signoff/pending` with their reasons.
 
 | specification row | limit | worst figure | where | status |
 |---|---|---|---|---|
 | efficiency, 600 mV, 20 kOhm | at least 45% | 66.6% | typ | met |
-| efficiency, 450 to 900 mV, 20 kOhm | at least 35% | 48.1% (fast_hot, 900 mV), 47.1% (typ, 450 mV, single run *) | typ, fast_hot | met there; open at slow_cold, whose runs at 450 to 550 and 650 mV do not settle |
+| efficiency, 450 to 900 mV, 20 kOhm | at least 35% | 47.1% (typ, 450 mV), 48.1% (fast_hot, 900 mV) | typ, fast_hot | met there; open at slow_cold, whose runs at 500, 550 and 650 mV do not settle and whose run at 450 mV stops |
 | efficiency, 700 mV, 5 kOhm | at least 35% | 54.7% | fast_hot | met |
 | output at 500 mV, 20 kOhm | at least 1.0 V | 1.43 V typ, 1.46 V fast_hot | typ, fast_hot | met there; open at slow_cold, 0.57 V on the core bench |
-| oxide and drain-source voltage at 900 mV | at most 1.32 V | 1.53 V oxide, 1.43 V drain-source | fast_hot | open; from `signoff sim ... stress --corner fast_hot` after the bench fix, since the CI run's stress runs missed S_M |
+| oxide and drain-source voltage at 900 mV | at most 1.32 V | 1.53 V oxide, 1.43 V drain-source | fast_hot | open |
 | hysteresis at the sensed node | at least 20 mV | 89.3 mV | slow_cold | met |
 | bank-enable edges over one slow ramp | exactly 4 | 4 | every corner | met |
 | threshold sigma under mismatch | at most 15 mV | 3.3 to 5.1 mV from 59 of 60 samples | typ | open: one sample stops on a timestep too small |
@@ -40,11 +40,11 @@ The macro's efficiency at each corner against the port amplitude, 20 kOhm class,
 
 | amplitude (mV) | 450 | 500 | 550 | 600 | 650 | 700 | 750 | 800 | 850 | 900 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typ (%) | 47.1 * | 67.1 | 73.0 | 66.6 | 70.9 | 67.8 | 70.2 | 70.4 | 68.7 | 66.0 |
+| typ (%) | 47.1 | 67.8 | 73.0 | 66.6 | 70.9 | 67.8 | 70.2 | 70.4 | 68.7 | 66.0 |
 | fast_hot (%) | 63.0 | 60.2 | 60.7 | 60.1 | 62.9 | 61.7 | 58.9 | 55.6 | 51.9 | 48.1 |
 | slow_cold (%) | | | | 66.6 | | 71.6 | 70.7 | 70.1 | 72.3 | 72.3 |
 
-\* From `signoff sim signoff/plural_harvest.toml rect20k --corner typ --at vrf=0.45`, run after the phases at 500 mV and below were lengthened to 4 us; in the whole run the 2.2 us phase was too short to settle there. Empty cells gave no figure in that run: the run did not settle to the drift limit, or at slow_cold 450 mV the bench's source stopped on a timestep too small (see `signoff/pending`). Further figures and run times are in the Run records, the review cases in the Design review of the plan, and the design in the Design notes, all in `doc/`.
+Empty cells gave no figure in that run. At slow_cold the runs at 500, 550 and 650 mV did not settle to the drift limit, and the run at 450 mV stopped on a timestep too small in the bench's source (see `signoff/pending`). Further figures and run times are in the Run records, the review cases in the Design review of the plan, and the design in the Design notes, all in `doc/`.
 
 ## Using it
 
@@ -54,7 +54,7 @@ The tools come with the machine: ngspice 45, xschem, tclsh 8.6 and the IHP SG13G
 |---|---|
 | `make typ` | the macro at typical: runs the 20 kOhm efficiency bench at every amplitude and prints its figures (about half an hour on 8 cores) |
 | `make test` | builds the netlists from the schematics and runs the measurement tests |
-| `make signoff` | the whole sign-off, as CI runs it (65 to 80 minutes on 8 cores) |
+| `make signoff` | the whole sign-off, as CI runs it (about 65 minutes on 8 cores) |
 | `make pending` | prints the open items |
 
 CI (`.ci/run`) installs its Debian packages, builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
