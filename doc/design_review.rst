@@ -6,7 +6,11 @@ cases through it, from the specification and the plan alone. Each row below is
 a case that broke the plan, the fix that the plan now carries, and the run that
 covers it. The last column gives what the first cut measured there, at the
 schematic level, with the run that made it. A CI run here is the CI run of
-fc16cd0, whose reports hold every figure quoted from it.
+fc16cd0, whose reports hold every figure quoted from it. Figures marked core
+bench come from single runs of the core alone (benches/core.sp, driven by an
+ideal differential sine at the port) made with ngspice outside CI while the
+first cut was built. No committed configuration runs that deck, so CI does not
+repeat them.
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +57,7 @@ fc16cd0, whose reports hold every figure quoted from it.
      - serious
      - Short efficiency runs, faults aimed at short benches
      - The run records give the CPU time of each bench and the CI wall time
-     - Efficiency runs take 8 to 14 CPU minutes, not 3, and CI took 64 minutes (Run records)
+     - Efficiency runs take 8 to 15 CPU minutes, not 3, and CI took 64 minutes (Run records)
    * - R7
      - A 20 kOhm gate resistor carries the gate's RF swing, about 6% of the port power at 450 mV
      - minor

@@ -26,7 +26,7 @@ Figures are schematic-level (transistors with the kit's junction areas, kit resi
 | efficiency, 600 mV, 20 kOhm | at least 45% | 66.6% | typ | met |
 | efficiency, 450 to 900 mV, 20 kOhm | at least 35% | 47.1% (typ, 450 mV), 48.1% (fast_hot, 900 mV) | typ, fast_hot | met there; open at slow_cold, whose runs at 500, 550 and 650 mV do not settle and whose run at 450 mV stops |
 | efficiency, 700 mV, 5 kOhm | at least 35% | 54.7% | fast_hot | met |
-| output at 500 mV, 20 kOhm | at least 1.0 V | 1.43 V typ, 1.46 V fast_hot | typ, fast_hot | met there; open at slow_cold, 0.57 V on the core bench |
+| output at 500 mV, 20 kOhm | at least 1.0 V | 1.43 V typ, 1.46 V fast_hot | typ, fast_hot | met there; open at slow_cold, 0.57 V on the core bench (a run outside CI, see the Design failures) |
 | oxide and drain-source voltage at 900 mV | at most 1.32 V | 1.53 V oxide, 1.43 V drain-source | fast_hot | open |
 | hysteresis at the sensed node | at least 20 mV | 89.3 mV | slow_cold | met |
 | bank-enable edges over one slow ramp | exactly 4 | 4 | every corner | met |
@@ -52,7 +52,7 @@ The tools come with the machine: ngspice 45, xschem, tclsh 8.6 and the IHP SG13G
 
 | command | what it does |
 |---|---|
-| `make typ` | the macro at typical: runs the 20 kOhm efficiency bench at every amplitude and prints its figures (about half an hour on 8 cores) |
+| `make typ` | the macro at typical: runs the 20 kOhm efficiency bench at every amplitude and prints its figures (11 runs of 8 to 15 CPU minutes each, see the Run records) |
 | `make test` | builds the netlists from the schematics and runs the measurement tests |
 | `make signoff` | the whole sign-off, as CI runs it (about 65 minutes on 8 cores) |
 | `make pending` | prints the open items |

@@ -10,11 +10,11 @@ Every bank is a chain of four differential-drive stages. A stage holds two cross
 | 2 | 50 um (10 x 5 um) | 25 um (5 x 5 um) | 4 pF | 500 um (100 x 5 um) |
 | 3 | 120 um (24 x 5 um) | 60 um (12 x 5 um) | 10 pF | 1500 um (300 x 5 um) |
 
-All devices are sg13_lv MOS at L = 0.13 um. The widths are about 2.5 times those of the reference design, because at 450 mV the first-cut widths gave 21% at typical and these give 44% in S_L (core bench, ideal drive at the port).
+All devices are sg13_lv MOS at L = 0.13 um. The widths are about 2.5 times those of the reference design, because at 450 mV the first-cut widths gave 21% at typical and these give 48.3% in S_L (core bench, ideal drive at the port). The 21% comes from a single run outside CI while the first cut was built, and the 48.3% from a 6 us run of the core bench at typical with every bank in, made outside CI after the CI run of fc16cd0, whose VOUT drift over the last window was 0.0003%.
 
 The inner rails (V1, V2, V3) and VOUT of the three banks are joined. A switched-out bank's stages then always sit between two adjacent rails of the working chain. With separate rails, a switched-out bank's coupling capacitors hold its inner rails while bank 1 drives VOUT up after a fast input step (fast_hot, 550 to 900 mV), and its last stage, a cross-coupled latch without RF, would see 1.5 V or more. V1 is also the sensed node (TAP).
 
-The core also holds the port capacitor Cport (4 pF, two cap_cmim halves in opposite sense) and the output capacitor (10 pF cap_cmim). Cport takes a fixed share of the port capacitance, which is 5.9 pF in S_L and about 4.6 pF in S_H. Every estimated wire load is an explicit capacitor in the SPICE level that owns the wire, with its estimate in the comment.
+The core also holds the port capacitor Cport (4 pF, two cap_cmim halves in opposite sense) and the output capacitor (10 pF cap_cmim). Cport takes a fixed share of the port capacitance, which is 5.9 pF in S_L (the same 6 us core-bench run) and about 4.6 pF in S_H (core bench, a single run outside CI while the first cut was built). Every estimated wire load is an explicit capacitor in the SPICE level that owns the wire, with its estimate in the comment.
 
 ## Bank switches
 
@@ -22,7 +22,7 @@ Each leg of banks 2 and 3 passes through one series NMOS in its own isolated p-w
 
 ## Control
 
-TAP is divided down by one rhigh string (1.2 MOhm, 0.8 uA from TAP at 1 V) to four taps, each with a 25 fF cap_cmim against the 2 GHz ripple. Each tap feeds one current-starved Schmitt trigger. All four triggers are the same cell and rise at 0.309 V and fall at 0.243 V on their input at typical, so each tap ratio sets one threshold at TAP and the hysteresis is about 21% of it.
+TAP is divided down by one rhigh string (1.2 MOhm, 0.8 uA from TAP at 1 V) to four taps, each with a 25 fF cap_cmim against the 2 GHz ripple. Each tap feeds one current-starved Schmitt trigger. All four triggers are the same cell and rise at 0.309 V and fall at 0.243 V on their input at typical (control bench, CI run of fc16cd0), so each tap ratio sets one threshold at TAP and the hysteresis is about 21% of it.
 
 The trigger's input pair is an NMOS of 1/4 um and a PMOS of 1/1 um. Two long PMOS starve it: a held leg of 0.3/60 um and a switched leg of 0.8/60 um that is in only while the output is low, which makes the hysteresis. The starve gates go to the class enable, so the two triggers of the unused load class draw only leakage. The logic is kit cells: RANGE selects the class through two muxes, EN2 = NAND(RST_N, b2) and EN3 = O21AI(b2, b3, RST_N), so EN3 = 1 with EN2 = 0 cannot occur and RST_N low forces S_L.
 
@@ -33,7 +33,7 @@ The trigger's input pair is an NMOS of 1/4 um and a PMOS of 1/1 um. Two long PMO
 | 20 kOhm | bank 2 out | 0.62 V | 0.498 |
 | 5 kOhm | bank 2 out | 0.64 V | 0.482 |
 
-The thresholds sit near the crossovers of the per-state efficiency curves at typical. In the 20 kOhm class, S_L and S_M are equal near 590 mV, and S_M and S_H near 700 mV (core bench, ideal drive at the port). In the 5 kOhm class, S_L stays the best state up to at least 700 mV, so its thresholds are higher. The hysteresis must exceed the step of TAP when a bank leaves at a fixed port amplitude (40 to 110 mV), or the control toggles under the levelling servo, and about 21% gives at least 28 mV of margin at every threshold at typical.
+The thresholds sit near the crossovers of the per-state efficiency curves at typical. In the 20 kOhm class, S_L and S_M are equal near 590 mV, and S_M and S_H near 700 mV (core bench, ideal drive at the port, single runs outside CI). In the 5 kOhm class, S_L stays the best state up to at least 700 mV, so its thresholds are higher. The hysteresis must exceed the step of TAP when a bank leaves at a fixed port amplitude (40 to 110 mV), or the control toggles under the levelling servo, and about 21% gives at least 28 mV of margin at every threshold at typical.
 
 To move a threshold, compute k = 0.309 V / (new threshold at TAP) and give each segment of the string 405.8 um times the step in k across it, keeping the total. The string runs from TAP through the 20 kOhm bank-3 tap, the 5 kOhm bank-3 tap, the 20 kOhm bank-2 tap and the 5 kOhm bank-2 tap to ground.
 

@@ -1,10 +1,10 @@
 # Design failures
 
-Each note gives what went wrong while the first cut was built, why, and what was changed. Figures are schematic-level at typical unless a note says otherwise.
+Each note gives what went wrong while the first cut was built, why, and what was changed. Figures are schematic-level at typical unless a note says otherwise. They come from single runs made outside CI while the first cut was built, on the bench that each note names. Core bench figures come from single runs of `benches/core.sp` (the core alone, driven by an ideal differential sine at the port) made with ngspice outside CI while the first cut was built. No committed configuration or make target runs that deck, so CI does not repeat them.
 
 ## Rectifier core
 
-**Low efficiency at low amplitude.** With the reference design's widths the core gave 21% at 450 mV in S_L and 27% at 600 mV in S_H (typical, core bench). The kit's lv devices have a threshold near 0.45 V and a stage's gate drive is about the differential amplitude, so they work below threshold there. Every bank was widened about 2.5 times (bank 3 now Wp 120 um and Wn 60 um a device), which gives 47.8% at 450 mV in S_L and 56% at 600 mV in S_H. Wp = 2 Wn gave the most current for the total width of the ratios tried (1, 1.5, 2).
+**Low efficiency at low amplitude.** With the reference design's widths the core gave 21% at 450 mV in S_L and 27% at 600 mV in S_H (typical, core bench). The kit's lv devices have a threshold near 0.45 V and a stage's gate drive is about the differential amplitude, so they work below threshold there. Every bank was widened about 2.5 times (bank 3 now Wp 120 um and Wn 60 um a device), which gives 48.3% at 450 mV in S_L (a 6 us run of the core bench at typical, made after the CI run of fc16cd0) and 56% at 600 mV in S_H. Wp = 2 Wn gave the most current for the total width of the ratios tried (1, 1.5, 2).
 
 **Switch loss.** The bank's reactive current through a 150 um switch cost 14 points in S_L at 600 mV. The switches are 500 um (bank 2) and 1500 um (bank 3). At 450 mV the bank 3 switch still takes 5.8% of the port power, and a 3000 um switch gained only 0.2 points.
 

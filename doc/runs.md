@@ -15,7 +15,7 @@ One ngspice run uses one thread, so the wall time of a run is its CPU time. Time
 | stress | about 2.3 us | 340 to 370 s | 3 min | 2 |
 | control | 53 us at a 20 ns step | 3 to 8 s, 7 s on average | 20 s | 66 |
 
-The efficiency runs take about three times the plan's 3 CPU minutes, and five times at low amplitude. The chain's output settles with a time constant of 450 ns at 600 mV and about 900 ns at 450 mV (typical), and the drift rule of 0.05% needs 2 to 4 us for each history. The plan's estimate of 1.5 us simulated in all did not hold.
+The efficiency runs take about three times the plan's 3 CPU minutes, and five times at low amplitude. Each history is held for 2.2 us above 520 mV and 4 us at 520 mV and below, so that VOUT can settle to the drift rule of 0.05%, and at slow_cold some runs still do not settle (see `signoff/pending`). The plan's estimate of 1.5 us simulated in all did not hold.
 
 ## CI
 
