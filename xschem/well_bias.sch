@@ -1,0 +1,131 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {opin.sym} -400 -400 0 0 {name=p1 lab=WB}
+C {iopin.sym} -400 -360 0 1 {name=p2 lab=VDD}
+C {iopin.sym} -400 -320 0 1 {name=p3 lab=GND}
+T {Well bias: WB at 0.1 x VDD for the switch wells, zero without VDD} -400 -480 0 0 0.4 0.4 {}
+T {Ten equal segments of 372 um, nine above WB and one below, so the ratio holds at every corner. About 11 MOhm in all,} -400 400 0 0 0.25 0.25 {}
+T {so 0.11 uA at typical. The source resistance at WB is about 1 MOhm.} -400 430 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 0 -300 0 0 {name=RWT1
+w=0.5e-6
+l=372e-6
+m=1
+b=0
+body=GND
+model=rhigh
+spiceprefix=X}
+C {lab_pin.sym} 0 -330 2 1 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 0 -270 2 1 {name=l2 sig_type=std_logic lab=T1}
+T {one of nine equal segments above WB, 1.1 MOhm each} 70 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 300 -300 0 0 {name=RWT2
+w=0.5e-6
+l=372e-6
+m=1
+b=0
+body=GND
+model=rhigh
+spiceprefix=X}
+C {lab_pin.sym} 300 -330 2 1 {name=l3 sig_type=std_logic lab=T1}
+C {lab_pin.sym} 300 -270 2 1 {name=l4 sig_type=std_logic lab=T2}
+T {as RWT1} 370 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 600 -300 0 0 {name=RWT3
+w=0.5e-6
+l=372e-6
+m=1
+b=0
+body=GND
+model=rhigh
+spiceprefix=X}
+C {lab_pin.sym} 600 -330 2 1 {name=l5 sig_type=std_logic lab=T2}
+C {lab_pin.sym} 600 -270 2 1 {name=l6 sig_type=std_logic lab=T3}
+T {as RWT1} 670 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 -180 0 0 {name=RWT4
+w=0.5e-6
+l=372e-6
+m=1
+b=0
+body=GND
+model=rhigh
+spiceprefix=X}
+C {lab_pin.sym} 0 -210 2 1 {name=l7 sig_type=std_logic lab=T3}
+C {lab_pin.sym} 0 -150 2 1 {name=l8 sig_type=std_logic lab=T4}
+T {as RWT1} 70 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 300 -180 0 0 {name=RWT5
+w=0.5e-6
+l=372e-6
+m=1
+b=0
+body=GND
+model=rhigh
+spiceprefix=X}
+C {lab_pin.sym} 300 -210 2 1 {name=l9 sig_type=std_logic lab=T4}
+C {lab_pin.sym} 300 -150 2 1 {name=l10 sig_type=std_logic lab=T5}
+T {as RWT1} 370 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 600 -180 0 0 {name=RWT6
+w=0.5e-6
+l=372e-6
+m=1
+b=0
+body=GND
+model=rhigh
+spiceprefix=X}
+C {lab_pin.sym} 600 -210 2 1 {name=l11 sig_type=std_logic lab=T5}
+C {lab_pin.sym} 600 -150 2 1 {name=l12 sig_type=std_logic lab=T6}
+T {as RWT1} 670 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 -60 0 0 {name=RWT7
+w=0.5e-6
+l=372e-6
+m=1
+b=0
+body=GND
+model=rhigh
+spiceprefix=X}
+C {lab_pin.sym} 0 -90 2 1 {name=l13 sig_type=std_logic lab=T6}
+C {lab_pin.sym} 0 -30 2 1 {name=l14 sig_type=std_logic lab=T7}
+T {as RWT1} 70 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 300 -60 0 0 {name=RWT8
+w=0.5e-6
+l=372e-6
+m=1
+b=0
+body=GND
+model=rhigh
+spiceprefix=X}
+C {lab_pin.sym} 300 -90 2 1 {name=l15 sig_type=std_logic lab=T7}
+C {lab_pin.sym} 300 -30 2 1 {name=l16 sig_type=std_logic lab=T8}
+T {as RWT1} 370 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 600 -60 0 0 {name=RWT9
+w=0.5e-6
+l=372e-6
+m=1
+b=0
+body=GND
+model=rhigh
+spiceprefix=X}
+C {lab_pin.sym} 600 -90 2 1 {name=l17 sig_type=std_logic lab=T8}
+C {lab_pin.sym} 600 -30 2 1 {name=l18 sig_type=std_logic lab=WB}
+T {as RWT1} 670 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 120 0 0 {name=RWB
+w=0.5e-6
+l=372e-6
+m=1
+b=0
+body=GND
+model=rhigh
+spiceprefix=X}
+C {lab_pin.sym} 0 90 2 1 {name=l19 sig_type=std_logic lab=WB}
+C {lab_pin.sym} 0 150 2 1 {name=l20 sig_type=std_logic lab=GND}
+T {segment below WB, equal to the upper ones} 70 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 120 0 0 {name=CWB
+w=30e-6
+l=30e-6
+m=1
+model=cap_cmim
+spiceprefix=X}
+C {lab_pin.sym} 800 90 2 1 {name=l21 sig_type=std_logic lab=WB}
+C {lab_pin.sym} 800 150 2 1 {name=l22 sig_type=std_logic lab=GND}
+T {about 1.4 pF. Holds WB against the RF that the four well resistors bring, about 1.4 us with the divider} 870 100 0 0 0.2 0.2 {}
