@@ -1,10 +1,11 @@
 * Control: sense filter, four Schmitt triggers, logic, enable drivers, well bias
 .subckt control TAP EN2 EN3 WB VDD GND RANGE RST_N
 
-* RANGE and RST_N through 15 ns RC filters, so that the logic sees slow edges
-* and no kit gate hangs on a pin with nothing but its own few fF
-xrange_r RANGE range_f GND rhigh w=0.5e-6 l=70e-6 m=1 b=0
-xrange_c range_f GND cap_cmim w=7e-6 l=7e-6 m=1
+* RANGE and RST_N through RC filters, so that the logic sees slow edges and
+* no kit gate hangs on a pin with nothing but its own few fF. RANGE is static
+* and gets about 0.5 us (1 MOhm, 0.5 pF), RST_N about 15 ns.
+xrange_r RANGE range_f GND rhigh w=0.5e-6 l=340e-6 m=1 b=0
+xrange_c range_f GND cap_cmim w=18e-6 l=18e-6 m=1
 xreset_r RST_N rst_n_f GND rhigh w=0.5e-6 l=70e-6 m=1 b=0
 xreset_c rst_n_f GND cap_cmim w=7e-6 l=7e-6 m=1
 
