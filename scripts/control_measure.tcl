@@ -8,6 +8,9 @@ namespace eval control {
     variable window 1e-6
     variable window_step 0.25e-6
     variable edge_span 0.5e-6
+    # quiet windows end this long before TAP leaves its rest and its apex
+    variable quiet_lead 1e-6
+    variable quiet_step 0.03
 }
 
 # Crossings of a level, linearly interpolated, as a list of {time rise|fall}
@@ -84,7 +87,36 @@ proc control::window_peak {times values width step from to} {
     return $peak
 }
 
-# Every figure of one run, as a dict in mV, edges and uA
+# Integral of a signal less a constant between two times
+proc control::charge {times values sums from to offset} {
+    set area [expr {[integral_at $times $values $sums $to] - [integral_at $times $values $sums $from]}]
+    return [expr {$area - $offset * ($to - $from)}]
+}
+
+# Edges after a time, counted
+proc control::count_after {edges from} {
+    set count 0
+    foreach edge $edges {
+        if {[lindex $edge 0] > $from} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# Mean of a signal over the span of one window that ends quiet_lead before a time
+proc control::quiet_mean {times values end from what} {
+    variable window
+    variable quiet_lead
+    set stop [expr {$end - $quiet_lead}]
+    set start [expr {$stop - $window}]
+    if {$start < $from} {
+        error "control: the $what hold is shorter than [expr {($window + $quiet_lead) * 1e6}] us"
+    }
+    return [wave::average $times $values $start $stop]
+}
+
+# Every figure of one run, as a dict in mV, edges, uA and pC
 proc control::measure {path} {
     variable window
     variable window_step
@@ -97,6 +129,9 @@ proc control::measure {path} {
     set reset [wave::column $table v(rst_n)]
     set supply [wave::column $table v(vdd)]
     set current [wave::column $table i(vdd)]
+    set select2 [wave::column $table v(xdut.sel2)]
+    set select3 [wave::column $table v(xdut.sel3)]
+    set well [wave::column $table v(wb)]
 
     set vdd [lindex $supply end]
     if {$vdd <= 0.5} {
@@ -118,21 +153,31 @@ proc control::measure {path} {
         error "control: nothing was sampled after the reset"
     }
 
+    # Each change is counted on the decisions and on the enables, and the larger
+    # count is kept, so that chatter shows whether or not the slow enables pass it.
     set edges2 [crossings $times $en2 $middle]
     set edges3 [crossings $times $en3 $middle]
-    set changes 0
-    foreach edge [concat $edges2 $edges3] {
-        if {[lindex $edge 0] > $release} {
-            incr changes
-        }
-    }
+    set decisions2 [crossings $times $select2 $middle]
+    set decisions3 [crossings $times $select3 $middle]
+    set changes [expr {max([count_after [concat $edges2 $edges3] $release], [count_after [concat $decisions2 $decisions3] $release])}]
 
-    set off3 [first_edge $edges3 fall $release $apex "EN3 never falls on the rising ramp"]
-    set off2 [first_edge $edges2 fall $release $apex "EN2 never falls on the rising ramp"]
-    set on3 [first_edge $edges3 rise $apex $end "EN3 never rises on the falling ramp"]
-    set on2 [first_edge $edges2 rise $apex $end "EN2 never rises on the falling ramp"]
-    # TAP is averaged over a span centred on each edge, so that the disturbance
-    # does not enter the threshold. On a straight ramp the mean is the level at the edge.
+    # Thresholds at the decisions, since an enable returns slowly through the
+    # current limit. TAP is averaged over a span centred on each edge, so that
+    # the disturbance does not enter the threshold. On a straight ramp the mean
+    # is the level at the edge.
+    set off3 [first_edge $decisions3 fall $release $apex "sel3 never falls on the rising ramp"]
+    set off2 [first_edge $decisions2 fall $release $apex "sel2 never falls on the rising ramp"]
+    set on2 [first_edge $decisions2 rise $apex $end "sel2 never rises on the falling ramp"]
+    set on3 [first_edge $decisions3 rise $apex $end "sel3 never rises on the falling ramp"]
+    first_edge $edges3 fall $release $apex "EN3 never falls on the rising ramp"
+    first_edge $edges2 fall $release $apex "EN2 never falls on the rising ramp"
+    first_edge $edges3 rise $apex $end "EN3 never rises on the falling ramp"
+    first_edge $edges2 rise $apex $end "EN2 never rises on the falling ramp"
+    set return2 $on2
+    set return3 $on3
+    if {$return3 < $return2} {
+        error "control: sel3 rises before sel2 on the falling ramp"
+    }
     foreach name {off3 off2 on3 on2} {
         set time [set $name]
         set $name [expr {1e3 * [wave::average $times $tap [expr {$time - $edge_span / 2}] [expr {$time + $edge_span / 2}]]}]
@@ -144,10 +189,47 @@ proc control::measure {path} {
     }
     set peak [window_peak $times $drawn $window $window_step $release $end]
 
+    # Quiet current at the rest before the rising ramp (S_L) and at the apex
+    # hold (S_H), the larger of the two
+    variable quiet_step
+    set restLevel [lindex $tap [cycles::index $times $release]]
+    set leaves {}
+    foreach time $times value $tap {
+        if {$time > $release && $value > $restLevel + $quiet_step} {
+            set leaves $time
+            break
+        }
+    }
+    if {$leaves eq {}} {
+        error "control: TAP never leaves its rest"
+    }
+    set falls {}
+    foreach time $times value $tap {
+        if {$time > $apex && $value < $highest - $quiet_step} {
+            set falls $time
+            break
+        }
+    }
+    if {$falls eq {}} {
+        error "control: TAP never falls from its apex"
+    }
+    set rest [quiet_mean $times $drawn $leaves $release rest]
+    set held [quiet_mean $times $drawn $falls $leaves apex]
+    set wellLevel [quiet_mean $times $well $leaves $release rest]
+
+    # Charge of each return above the rest current: bank 2 from sel2 rising to
+    # sel3 rising, bank 3 from sel3 rising to the end of the run
+    set sums [integral $times $drawn]
+    set charge2 [charge $times $drawn $sums $return2 $return3 $rest]
+    set charge3 [charge $times $drawn $sums $return3 $end $rest]
+
     return [dict create \
         b3_off_mv $off3 b2_off_mv $off2 b3_on_mv $on3 b2_on_mv $on2 \
         hyst_min_mv [expr {min($off2 - $on2, $off3 - $on3)}] \
-        changes $changes idd_ua [expr {1e6 * $peak}]]
+        changes $changes idd_ua [expr {1e6 * $peak}] \
+        idd_quiet_ua [expr {1e6 * max($rest, $held)}] \
+        q_return2_pc [expr {1e12 * $charge2}] q_return3_pc [expr {1e12 * $charge3}] \
+        wb_mv [expr {1e3 * $wellLevel}]]
 }
 
 proc control::main {arguments} {
@@ -160,7 +242,7 @@ proc control::main {arguments} {
         error "usage: control_measure.tcl ?table? (or set SIGNOFF_DIR)"
     }
     set figures [measure $path]
-    foreach name {b3_off_mv b2_off_mv b3_on_mv b2_on_mv hyst_min_mv idd_ua} {
+    foreach name {b3_off_mv b2_off_mv b3_on_mv b2_on_mv hyst_min_mv idd_ua idd_quiet_ua q_return2_pc q_return3_pc wb_mv} {
         puts [format "%s = %.2f" $name [dict get $figures $name]]
     }
     puts "changes = [dict get $figures changes]"

@@ -14,7 +14,7 @@ T {Enable drivers: strong pull-downs, pull-ups through one shared current limit}
 T {B2 and X3 high take banks 2 and 3 out. A bank leaves in tens of ns through MNS2 or MNS3, and returns with its switch-gate charge} -400 300 0 0 0.25 0.25 {}
 T {drawn through MPL, so both returns together never draw more than about 3 uA from VDD at typical.} -400 330 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -420 0 0 {name=MPL
-l=5u
+l=6u
 w=0.5u
 ng=1
 m=1
@@ -24,7 +24,7 @@ C {lab_pin.sym} 20 -450 2 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -420 0 0 {name=l2 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 20 -390 2 1 {name=l3 sig_type=std_logic lab=VL}
 C {lab_pin.sym} 20 -420 2 1 {name=l4 sig_type=std_logic lab=VDD}
-T {pull-up current limit for both enables, about 3 uA at typical. Long, so that it needs no reference} 70 -440 0 0 0.2 0.2 {}
+T {pull-up current limit for both enables, about 2.7 uA at typical. Long, so that it needs no reference} 70 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPS2
 l=0.5u
 w=0.5u
