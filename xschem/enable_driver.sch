@@ -26,8 +26,8 @@ C {lab_pin.sym} 20 -390 2 1 {name=l3 sig_type=std_logic lab=VL}
 C {lab_pin.sym} 20 -420 2 1 {name=l4 sig_type=std_logic lab=VDD}
 T {pull-up current limit for both enables, about 2.7 uA at typical. Long, so that it needs no reference} 70 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPS2
-l=0.5u
-w=0.5u
+l=0.13u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -36,7 +36,7 @@ C {lab_pin.sym} 20 -330 2 1 {name=l5 sig_type=std_logic lab=VL}
 C {lab_pin.sym} -20 -300 0 0 {name=l6 sig_type=std_logic lab=B2}
 C {lab_pin.sym} 20 -270 2 1 {name=l7 sig_type=std_logic lab=EN2}
 C {lab_pin.sym} 20 -300 2 1 {name=l8 sig_type=std_logic lab=VDD}
-T {pull-up switch. Its drop is small against MPL's, so its size barely matters} 70 -320 0 0 0.2 0.2 {}
+T {pull-up switch. Minimum size, so that VL swinging under the other return couples little into B2, and little charge reaches VL when it turns off} 70 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -180 0 0 {name=MNS2
 l=1u
 w=0.5u
@@ -50,8 +50,8 @@ C {lab_pin.sym} 20 -150 2 1 {name=l11 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 20 -180 2 1 {name=l12 sig_type=std_logic lab=GND}
 T {pull-down, about 40 uA, so EN2 falls in tens of ns with its 0.3 pF and holds low against the returning gate charge} 70 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=MPS3
-l=0.5u
-w=0.5u
+l=0.13u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos

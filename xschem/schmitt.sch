@@ -18,7 +18,7 @@ T {Disabled (EN low, EN_N high), MPK, MP7, MP8 and MP9 pull K, A, N and P to VDD
 T {so every node of a disabled trigger is driven and the cell draws only leakage. RST high pulls Y low in either state.} -400 400 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -540 0 0 {name=MPE
 l=0.13u
-w=2u
+w=8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -27,7 +27,7 @@ C {lab_pin.sym} 20 -570 2 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -540 0 0 {name=l2 sig_type=std_logic lab=EN_N}
 C {lab_pin.sym} 20 -510 2 1 {name=l3 sig_type=std_logic lab=K}
 C {lab_pin.sym} 20 -540 2 1 {name=l4 sig_type=std_logic lab=VDD}
-T {enable switch of both starve legs. About 2 kOhm, so K stays within a fraction of a mV of VDD while P and Q swing} 70 -560 0 0 0.2 0.2 {}
+T {enable switch of both starve legs. About 0.4 kOhm, so K stays within a fraction of a mV of VDD while the channels of MP1 and MP2 swing with P and Q} 70 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -540 0 0 {name=MPK
 l=0.13u
 w=0.3u
