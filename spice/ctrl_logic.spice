@@ -3,8 +3,9 @@
 
 * Every kit gate drives the next one through an rhigh of 207 kOhm with a
 * 150 fF cap_cmim, about 30 ns. Slow edges keep the Miller kick on each held
-* node well under a millivolt, so no MOS sees more than VDD. Each edge costs
-* 0.2 pC, once per decision.
+* node under a millivolt, so no MOS sees much more than VDD. Each edge costs
+* 0.2 pC, once per decision. b2 and b3 get 0.3 pF, since the switching inside
+* nor2_held and the enable driver's VL couple into them.
 
 * Class enables of the triggers, driven straight from the gates so that the
 * triggers' switching cannot kick them. RANGE arrives through a 0.5 us filter
@@ -27,14 +28,14 @@ xrselect2 SEL2 sel2_slow GND rhigh w=0.5e-6 l=70e-6 m=1 b=0
 xcselect2 sel2_slow GND cap_cmim w=10e-6 l=10e-6 m=1
 xbank2 b2_fast sel2_slow VDD GND sg13g2_inv_1
 xrbank2 b2_fast b2 GND rhigh w=0.5e-6 l=70e-6 m=1 b=0
-xcbank2 b2 GND cap_cmim w=10e-6 l=10e-6 m=1
+xcbank2 b2 GND cap_cmim w=14e-6 l=14e-6 m=1
 
 xabove3 n3 B3_20K B3_5K VDD GND sg13g2_nor2_1
 xrabove3 n3 n3_slow GND rhigh w=0.5e-6 l=70e-6 m=1 b=0
 xcabove3 n3_slow GND cap_cmim w=10e-6 l=10e-6 m=1
 xbank3 b3_fast n3_slow VDD GND sg13g2_inv_1
 xrbank3 b3_fast b3 GND rhigh w=0.5e-6 l=70e-6 m=1 b=0
-xcbank3 b3 GND cap_cmim w=10e-6 l=10e-6 m=1
+xcbank3 b3 GND cap_cmim w=14e-6 l=14e-6 m=1
 
 * SEL3 = 1 needs SEL2 = 1. Both inputs are high in S_H, so the kit's NOR2
 * would leave its series node floating there; nor2_held holds it.

@@ -65,8 +65,8 @@ C {lab_pin.sym} 820 -390 2 1 {name=l15 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 820 -420 2 1 {name=l16 sig_type=std_logic lab=VDD}
 T {starve, switched leg. Its width sets the hysteresis, about 21% of the rising threshold} 870 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=MP3
-l=0.5u
-w=0.5u
+l=2u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -75,7 +75,7 @@ C {lab_pin.sym} 820 -330 2 1 {name=l17 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 780 -300 0 0 {name=l18 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 820 -270 2 1 {name=l19 sig_type=std_logic lab=P}
 C {lab_pin.sym} 820 -300 2 1 {name=l20 sig_type=std_logic lab=VDD}
-T {hysteresis switch, on while Y is low. Short against the 60 um starve, so it drops a few mV at most} 870 -320 0 0 0.2 0.2 {}
+T {hysteresis switch, on while Y is low. L = 2 um makes Q and P share their charge over several ns, which keeps the kick on K small, and still drops under 0.1 V} 870 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MP4
 l=1u
 w=1u
