@@ -8,11 +8,11 @@ C {opin.sym} -400 -400 0 0 {name=p1 lab=WB}
 C {iopin.sym} -400 -360 0 1 {name=p2 lab=VDD}
 C {iopin.sym} -400 -320 0 1 {name=p3 lab=GND}
 T {Well bias: WB at 0.1 x VDD for the switch wells, zero without VDD} -400 -480 0 0 0.4 0.4 {}
-T {Ten equal segments of 372 um, nine above WB and one below, so the ratio holds at every corner. About 11 MOhm in all,} -400 400 0 0 0.25 0.25 {}
-T {so 0.11 uA at typical. The source resistance at WB is about 1 MOhm.} -400 430 0 0 0.25 0.25 {}
+T {Ten equal segments of 420 um, nine above WB and one below, so the ratio holds at every corner. About 13 MOhm in all at typical,} -400 400 0 0 0.25 0.25 {}
+T {so 0.09 uA at typical and 0.15 uA at fast_hot, where rhigh is lowest. The source resistance at WB is about 1.1 MOhm.} -400 430 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 0 -300 0 0 {name=RWT1
 w=0.5e-6
-l=372e-6
+l=420e-6
 m=1
 b=0
 body=GND
@@ -20,10 +20,10 @@ model=rhigh
 spiceprefix=X}
 C {lab_pin.sym} 0 -330 2 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 -270 2 1 {name=l2 sig_type=std_logic lab=T1}
-T {one of nine equal segments above WB, 1.1 MOhm each} 70 -320 0 0 0.2 0.2 {}
+T {one of nine equal segments above WB, about 1.3 MOhm each} 70 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 300 -300 0 0 {name=RWT2
 w=0.5e-6
-l=372e-6
+l=420e-6
 m=1
 b=0
 body=GND
@@ -34,7 +34,7 @@ C {lab_pin.sym} 300 -270 2 1 {name=l4 sig_type=std_logic lab=T2}
 T {as RWT1} 370 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 600 -300 0 0 {name=RWT3
 w=0.5e-6
-l=372e-6
+l=420e-6
 m=1
 b=0
 body=GND
@@ -45,7 +45,7 @@ C {lab_pin.sym} 600 -270 2 1 {name=l6 sig_type=std_logic lab=T3}
 T {as RWT1} 670 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 -180 0 0 {name=RWT4
 w=0.5e-6
-l=372e-6
+l=420e-6
 m=1
 b=0
 body=GND
@@ -56,7 +56,7 @@ C {lab_pin.sym} 0 -150 2 1 {name=l8 sig_type=std_logic lab=T4}
 T {as RWT1} 70 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 300 -180 0 0 {name=RWT5
 w=0.5e-6
-l=372e-6
+l=420e-6
 m=1
 b=0
 body=GND
@@ -67,7 +67,7 @@ C {lab_pin.sym} 300 -150 2 1 {name=l10 sig_type=std_logic lab=T5}
 T {as RWT1} 370 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 600 -180 0 0 {name=RWT6
 w=0.5e-6
-l=372e-6
+l=420e-6
 m=1
 b=0
 body=GND
@@ -78,7 +78,7 @@ C {lab_pin.sym} 600 -150 2 1 {name=l12 sig_type=std_logic lab=T6}
 T {as RWT1} 670 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 -60 0 0 {name=RWT7
 w=0.5e-6
-l=372e-6
+l=420e-6
 m=1
 b=0
 body=GND
@@ -89,7 +89,7 @@ C {lab_pin.sym} 0 -30 2 1 {name=l14 sig_type=std_logic lab=T7}
 T {as RWT1} 70 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 300 -60 0 0 {name=RWT8
 w=0.5e-6
-l=372e-6
+l=420e-6
 m=1
 b=0
 body=GND
@@ -100,7 +100,7 @@ C {lab_pin.sym} 300 -30 2 1 {name=l16 sig_type=std_logic lab=T8}
 T {as RWT1} 370 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 600 -60 0 0 {name=RWT9
 w=0.5e-6
-l=372e-6
+l=420e-6
 m=1
 b=0
 body=GND
@@ -111,7 +111,7 @@ C {lab_pin.sym} 600 -30 2 1 {name=l18 sig_type=std_logic lab=WB}
 T {as RWT1} 670 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 120 0 0 {name=RWB
 w=0.5e-6
-l=372e-6
+l=420e-6
 m=1
 b=0
 body=GND
