@@ -12,7 +12,7 @@ C {opin.sym} -400 -240 0 0 {name=p5 lab=Y}
 C {iopin.sym} -400 -200 0 1 {name=p6 lab=VDD}
 C {iopin.sym} -400 -160 0 1 {name=p7 lab=GND}
 T {Current-starved Schmitt trigger: Y high above the rising threshold} -400 -480 0 0 0.4 0.4 {}
-T {Typical: rising 0.309 V, falling 0.243 V at IN. MP1 alone sets the falling threshold, MP1 with MP2 the rising one.} -400 300 0 0 0.25 0.25 {}
+T {Typical: rising 0.313 V, falling 0.241 V at IN. MP1 alone sets the falling threshold, MP1 with MP2 the rising one.} -400 300 0 0 0.25 0.25 {}
 T {The starve gates sit on GND, so the large starve devices never switch and couple nothing into the enable lines. MPE cuts them off.} -400 340 0 0 0.25 0.25 {}
 T {Disabled (EN low, EN_N high), MPK, MP7, MP8 and MP9 pull K, A, N and P to VDD, MN6 holds Y low and MP3 joins Q to P,} -400 370 0 0 0.25 0.25 {}
 T {so every node of a disabled trigger is driven and the cell draws only leakage. RST high pulls Y low in either state.} -400 400 0 0 0.25 0.25 {}

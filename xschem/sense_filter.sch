@@ -11,11 +11,11 @@ C {opin.sym} -400 -280 0 0 {name=p4 lab=IN2_5K}
 C {opin.sym} -400 -240 0 0 {name=p5 lab=IN2_20K}
 C {iopin.sym} -400 -200 0 1 {name=p6 lab=GND}
 T {Sense filter: TAP divided to the four trigger inputs, each tap with its low-pass capacitor} -400 -480 0 0 0.4 0.4 {}
-T {Every trigger rises at Vr and falls at Vf on its input: 314 and 242 mV at typical, 343 and 278 mV at slow_cold, 270 and 184 mV at fast_hot.} -400 300 0 0 0.25 0.25 {}
+T {Every trigger rises at Vr and falls at Vf on its input: 313 and 241 mV at typical, 342 and 278 mV at slow_cold, 267 and 182 mV at fast_hot.} -400 300 0 0 0.25 0.25 {}
 T {Retune: for wanted rising thresholds T1 < T2 < T3 < T4 at TAP, placed at one corner, take ki = Vr / Ti with that corner's Vr. With L = 405.7 um} -400 330 0 0 0.25 0.25 {}
 T {(1.2 MOhm at w = 0.5 um), the segments are RA = (1 - k1) L, RB = (k1 - k2) L, RC = (k2 - k3) L, RD = (k3 - k4) L and RE = k4 L, taps in that order.} -400 360 0 0 0.25 0.25 {}
 T {Each falling threshold is then Ti Vf / Vr, so the hysteresis at TAP is 23% of Ti at typical (19% at slow_cold, 32% at fast_hot).} -400 390 0 0 0.25 0.25 {}
-T {Today: IN3_20K k1 0.593 (0.531 V), IN3_5K k2 0.514 (0.611 V), IN2_20K k3 0.498 (0.630 V), IN2_5K k4 0.482 (0.649 V), typical.} -400 420 0 0 0.25 0.25 {}
+T {Today: IN3_20K k1 0.593 (0.529 V), IN3_5K k2 0.514 (0.607 V), IN2_20K k3 0.498 (0.625 V), IN2_5K k4 0.482 (0.645 V), typical.} -400 420 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 0 -300 0 0 {name=RA
 w=0.5e-6
 l=165.0e-6
