@@ -4,8 +4,9 @@
 * Every kit gate drives the next one through an rhigh of 207 kOhm with a
 * 150 fF cap_cmim, about 30 ns. Slow edges keep the Miller kick on each held
 * node under a millivolt, so no MOS sees much more than VDD. Each edge costs
-* 0.2 pC, once per decision. b2 and b3 get 0.3 pF, since the switching inside
-* nor2_held and the enable driver's VL couple into them.
+* 0.2 pC, once per decision. b2 gets 1.2 pF and b3 0.3 pF, since the switching
+* inside nor2_held and the enable driver's VL couple into them, and RST 0.6 pF,
+* so that its release does not kick the trigger outputs below ground.
 
 * Class enables of the triggers, driven straight from the gates so that the
 * triggers' switching cannot kick them. RANGE arrives through a 0.5 us filter
@@ -19,7 +20,7 @@ xrange_b ON_5K on_20k_slow VDD GND sg13g2_inv_1
 * reset of the trigger outputs
 xreset rst_fast RST_N VDD GND sg13g2_inv_1
 xrreset rst_fast RST GND rhigh w=0.5e-6 l=70e-6 m=1 b=0
-xcreset RST GND cap_cmim w=10e-6 l=10e-6 m=1
+xcreset RST GND cap_cmim w=20e-6 l=20e-6 m=1
 
 * A disabled or reset trigger holds its output low, so each NOR2 below always
 * has one input low and no series node floats.
@@ -28,7 +29,7 @@ xrselect2 SEL2 sel2_slow GND rhigh w=0.5e-6 l=70e-6 m=1 b=0
 xcselect2 sel2_slow GND cap_cmim w=10e-6 l=10e-6 m=1
 xbank2 b2_fast sel2_slow VDD GND sg13g2_inv_1
 xrbank2 b2_fast b2 GND rhigh w=0.5e-6 l=70e-6 m=1 b=0
-xcbank2 b2 GND cap_cmim w=14e-6 l=14e-6 m=1
+xcbank2 b2 GND cap_cmim w=28e-6 l=28e-6 m=1
 
 xabove3 n3 B3_20K B3_5K VDD GND sg13g2_nor2_1
 xrabove3 n3 n3_slow GND rhigh w=0.5e-6 l=70e-6 m=1 b=0

@@ -18,7 +18,7 @@ T {Disabled (EN low, EN_N high), MPK, MP7, MP8 and MP9 pull K, A, N and P to VDD
 T {so every node of a disabled trigger is driven and the cell draws only leakage. RST high pulls Y low in either state.} -400 400 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -540 0 0 {name=MPE
 l=0.13u
-w=8u
+w=16u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -27,10 +27,10 @@ C {lab_pin.sym} 20 -570 2 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -540 0 0 {name=l2 sig_type=std_logic lab=EN_N}
 C {lab_pin.sym} 20 -510 2 1 {name=l3 sig_type=std_logic lab=K}
 C {lab_pin.sym} 20 -540 2 1 {name=l4 sig_type=std_logic lab=VDD}
-T {enable switch of both starve legs. About 0.4 kOhm, so K stays within a fraction of a mV of VDD while the channels of MP1 and MP2 swing with P and Q} 70 -560 0 0 0.2 0.2 {}
+T {enable switch of both starve legs. About 0.2 kOhm, so K stays within a fraction of a mV of VDD while the channels of MP1 and MP2 swing with P and Q} 70 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -540 0 0 {name=MPK
 l=0.13u
-w=0.3u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -39,7 +39,7 @@ C {lab_pin.sym} 820 -570 2 1 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 780 -540 0 0 {name=l6 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 820 -510 2 1 {name=l7 sig_type=std_logic lab=K}
 C {lab_pin.sym} 820 -540 2 1 {name=l8 sig_type=std_logic lab=VDD}
-T {holds K at VDD while disabled. Minimum size, for the least charge on release} 870 -560 0 0 0.2 0.2 {}
+T {holds K at VDD while disabled, and takes the charge of MPE as it turns off, so about 2 kOhm} 870 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -420 0 0 {name=MP1
 l=60u
 w=0.3u
