@@ -6,7 +6,9 @@
 * node under a millivolt, so no MOS sees much more than VDD. Each edge costs
 * 0.2 pC, once per decision. b2 gets 1.2 pF and b3 0.3 pF, since the switching
 * inside nor2_held and the enable driver's VL couple into them, and RST 0.6 pF,
-* so that its release does not kick the trigger outputs below ground.
+* so that its release does not kick the trigger outputs below ground. The
+* pull-down of EN2 has its own 30 ns copy of b2 (b2d), so bank 2 still leaves
+* in tens of ns.
 
 * Class enables of the triggers, driven straight from the gates so that the
 * triggers' switching cannot kick them. RANGE arrives through a 0.5 us filter
@@ -30,6 +32,8 @@ xcselect2 sel2_slow GND cap_cmim w=10e-6 l=10e-6 m=1
 xbank2 b2_fast sel2_slow VDD GND sg13g2_inv_1
 xrbank2 b2_fast b2 GND rhigh w=0.5e-6 l=70e-6 m=1 b=0
 xcbank2 b2 GND cap_cmim w=28e-6 l=28e-6 m=1
+xrbank2d b2_fast b2d GND rhigh w=0.5e-6 l=70e-6 m=1 b=0
+xcbank2d b2d GND cap_cmim w=10e-6 l=10e-6 m=1
 
 xabove3 n3 B3_20K B3_5K VDD GND sg13g2_nor2_1
 xrabove3 n3 n3_slow GND rhigh w=0.5e-6 l=70e-6 m=1 b=0
@@ -47,5 +51,5 @@ xleave3 x3_fast sel3_slow VDD GND sg13g2_inv_1
 xrleave3 x3_fast x3 GND rhigh w=0.5e-6 l=70e-6 m=1 b=0
 xcleave3 x3 GND cap_cmim w=10e-6 l=10e-6 m=1
 
-xdrive b2 x3 EN2 EN3 VDD GND enable_driver
+xdrive b2 b2d x3 EN2 EN3 VDD GND enable_driver
 .ends ctrl_logic

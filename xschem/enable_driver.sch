@@ -5,12 +5,14 @@ V {}
 S {}
 E {}
 C {ipin.sym} -400 -400 0 1 {name=p1 lab=B2}
-C {ipin.sym} -400 -360 0 1 {name=p2 lab=X3}
-C {opin.sym} -400 -320 0 0 {name=p3 lab=EN2}
-C {opin.sym} -400 -280 0 0 {name=p4 lab=EN3}
-C {iopin.sym} -400 -240 0 1 {name=p5 lab=VDD}
-C {iopin.sym} -400 -200 0 1 {name=p6 lab=GND}
+C {ipin.sym} -400 -380 0 1 {name=p2 lab=B2D}
+C {ipin.sym} -400 -360 0 1 {name=p3 lab=X3}
+C {opin.sym} -400 -320 0 0 {name=p4 lab=EN2}
+C {opin.sym} -400 -280 0 0 {name=p5 lab=EN3}
+C {iopin.sym} -400 -240 0 1 {name=p6 lab=VDD}
+C {iopin.sym} -400 -200 0 1 {name=p7 lab=GND}
 T {Enable drivers: strong pull-downs, pull-ups through one shared current limit} -400 -480 0 0 0.4 0.4 {}
+T {B2D is B2 through a faster filter of its own, so that the heavy hold on B2 does not delay the pull-down. While they differ, MNS2 takes at most MPL's current.} -400 270 0 0 0.25 0.25 {}
 T {B2 and X3 high take banks 2 and 3 out. A bank leaves in tens of ns through MNS2 or MNS3, and returns with its switch-gate charge} -400 300 0 0 0.25 0.25 {}
 T {drawn through MPL, so both returns together never draw more than about 3 uA from VDD at typical.} -400 330 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -420 0 0 {name=MPL
@@ -45,7 +47,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 20 -210 2 1 {name=l9 sig_type=std_logic lab=EN2}
-C {lab_pin.sym} -20 -180 0 0 {name=l10 sig_type=std_logic lab=B2}
+C {lab_pin.sym} -20 -180 0 0 {name=l10 sig_type=std_logic lab=B2D}
 C {lab_pin.sym} 20 -150 2 1 {name=l11 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 20 -180 2 1 {name=l12 sig_type=std_logic lab=GND}
 T {pull-down, about 40 uA, so EN2 falls in tens of ns with its 0.3 pF and holds low against the returning gate charge} 70 -200 0 0 0.2 0.2 {}
