@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CONFIG := signoff/plural_harvest.toml
 
-.PHONY: all netlists test typ signoff pending clean
+.PHONY: all netlists test typ signoff pending clean core
 
 all: netlists
 
@@ -29,6 +29,49 @@ test: netlists
 # The macro at typical: efficiency over the 20 kOhm amplitudes
 typ: netlists
 	signoff sim $(CONFIG) rect20k --corner typ --samples 0
+
+# The core alone at one point, outside signoff:
+#   make core CORNER=slow_cold VRF=0.45 EN2=1 EN3=1 RLOAD=20k
+# IC_VOUT, IC_TAP and IC_V2 start the rails near their settled values.
+CORNER ?= typ
+VRF ?= 0.6
+EN2 ?= 1
+EN3 ?= 1
+RLOAD ?= 20k
+TSTOP ?= 2u
+IC_VOUT ?= 0
+IC_TAP ?= 0
+IC_V2 ?= 0
+MODELS := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models
+CORE_CELLS := dd_stage_b1 dd_stage_b2 dd_stage_b3 rf_switch_b2 rf_switch_b3
+CORE_RUN := build/core/$(CORNER)_vrf$(VRF)_en$(EN3)$(EN2)_$(RLOAD)
+corner_typ := tt 1.2 27 typ typ typ tt
+corner_slow_cold := ss 1.08 0 wcs wcs wcs ss
+corner_fast_hot := ff 1.32 85 bcs bcs bcs ff
+core_corner = $(word $(1),$(corner_$(CORNER)))
+
+core: $(addprefix build/netlist/,$(addsuffix .spice,$(CORE_CELLS)))
+	@test -n "$(corner_$(CORNER))" || (echo "unknown CORNER $(CORNER)"; false)
+	@mkdir -p $(CORE_RUN)
+	cat $^ > $(CORE_RUN)/cells.spice
+	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit $(CORE_RUN)/
+	{ echo "* run at $(call core_corner,1), $(call core_corner,2) V, $(call core_corner,3) C, res $(call core_corner,4), cap $(call core_corner,5), hbt $(call core_corner,6)"; \
+	  echo ".lib $(MODELS)/cornerMOSlv.lib mos_$(call core_corner,1)"; \
+	  echo ".lib $(MODELS)/cornerMOShv.lib mos_$(call core_corner,1)"; \
+	  echo ".lib $(MODELS)/cornerRES.lib res_$(call core_corner,4)"; \
+	  echo ".lib $(MODELS)/cornerCAP.lib cap_$(call core_corner,5)"; \
+	  echo ".lib $(MODELS)/cornerHBT.lib hbt_$(call core_corner,6)"; \
+	  echo ".lib $(MODELS)/cornerDIO.lib dio_$(call core_corner,7)"; \
+	  echo ".include $(MODELS)/sg13g2_bondpad.lib"; \
+	  echo ".option seed=1 method=gear reltol=1e-4"; \
+	  echo ".temp $(call core_corner,3)"; \
+	  echo ".param vdd=$(call core_corner,2)"; \
+	  echo ".param vrf=$(VRF) en2=$(EN2) en3=$(EN3) rload=$(RLOAD) tstop=$(TSTOP)"; \
+	  echo ".param ic_vout=$(IC_VOUT) ic_tap=$(IC_TAP) ic_v2=$(IC_V2)"; \
+	  echo ".include cells.spice"; \
+	  sed '1d;s|\$$ROOT|$(CURDIR)|g' benches/core.sp; } > $(CORE_RUN)/run.sp
+	cd $(CORE_RUN) && /usr/bin/time -f "cpu_s %U" ngspice -b run.sp > run.log 2>&1
+	@grep -E '^(eff_pct|vout_v|tap_v|v2_v|drift_pct|pin_uw|port_r_ohm|port_c_ff) |^cpu_s' $(CORE_RUN)/run.log
 
 signoff: netlists
 	signoff run $(CONFIG)

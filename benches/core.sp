@@ -5,9 +5,9 @@ core alone: efficiency and output at a set port amplitude, enables from the benc
 .include $ROOT/spice/bank3.spice
 .include $ROOT/spice/core.spice
 
-* bank enables (1 = in), load, run length and measurement window
-.param en2=1 en3=1 rload=20k
-.param tstop=1.5u window=20n
+* The header sets vdd, vrf, en2 and en3 (1 = bank in), rload, tstop and the
+* starting rail voltages ic_vout, ic_tap and ic_v2 (0 starts from zero).
+.param window=20n
 .csparam tstop={tstop}
 .csparam window={window}
 .csparam rload={rload}
@@ -20,20 +20,29 @@ VPORT RFP RFN sin(0 {vrf} 1G)
 RCMP RFP 0 1G
 RCMN RFN 0 1G
 
-* enables through the control's driver resistance
+* enables through the control's driver resistance, high level VDD
 VEN2 DRV2 0 {vdd*en2}
 REN2 DRV2 EN2 10k
 VEN3 DRV3 0 {vdd*en3}
 REN3 DRV3 EN3 10k
 
-XDUT RFP RFN VOUT TAP EN2 EN3 0 core
+* well return, 0.1 VDD from a high-impedance divider in the control
+VWB WBDRV 0 {0.1*vdd}
+RWB WBDRV WB 1Meg
+CWB WB 0 2p
+
+XDUT RFP RFN VOUT TAP EN2 EN3 WB 0 core
 RLOAD VOUT 0 {rload}
+
+* Starting near the settled rails cuts the 1 us settling of VOUT. The
+* operating point then places every other node, switch gates and wells included.
+.ic v(vout)={ic_vout} v(tap)={ic_tap} v(xdut.v2)={ic_v2}
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vout) v(tap) v(rfp) v(rfn) i(vport)
-tran 5p $&tstop 0 10p
+save v(vout) v(tap) v(xdut.v2) v(rfp) v(rfn) i(vport)
+tran 20p $&tstop 0 20p
 
 * window at the end of the run, 1 ns means at both ends for the drift
 let start = tstop - window
@@ -47,6 +56,7 @@ meas tran pin avg port_power from=$&start to=$&tstop
 meas tran pout avg load_power from=$&start to=$&tstop
 meas tran vout_mean avg v(vout) from=$&start to=$&tstop
 meas tran tap_mean avg v(tap) from=$&start to=$&tstop
+meas tran v2_mean avg v(xdut.v2) from=$&start to=$&tstop
 meas tran vout_first avg v(vout) from=$&start to=$&second
 meas tran vout_last avg v(vout) from=$&last to=$&tstop
 meas tran current_p avg in_phase from=$&start to=$&tstop
@@ -56,10 +66,11 @@ meas tran current_q avg quadrature from=$&start to=$&tstop
 let eff_pct = 100 * pout / pin
 let vout_v = vout_mean
 let tap_v = tap_mean
+let v2_v = v2_mean
 let drift_pct = 100 * (vout_last - vout_first) / vout_mean
 let pin_uw = 1e6 * pin
 let port_r_ohm = vrf / (2 * current_p)
 let port_c_ff = 1e15 * 2 * current_q / (vrf * 2 * pi * 1e9)
-print eff_pct vout_v tap_v drift_pct pin_uw port_r_ohm port_c_ff
+print eff_pct vout_v tap_v v2_v drift_pct pin_uw port_r_ohm port_c_ff
 .endc
 .end

@@ -1,37 +1,36 @@
-* Bank 2: four DD stages in series
+* Bank 2: three DD stages in series, every stage capacitor-coupled
 
-.subckt bank2 RFP RFN V1 V2 V3 VOUT GND
+.subckt bank2 RFP RFN V1 V2 VOUT GND
 
-* stage 1, DC-coupled
-X1 RFP RFN GND V1 GND dd_stage_b2
+* Stage 1 is capacitor-coupled too. With a DC-coupled first stage an off bank
+* latches one RF node to GND, and the switch leg on that side then turns on
+* through its bootstrapped well (fast_hot, 900 mV, S_H: 20% instead of 38%).
+XC1P S1P RFP cap_cmim w=89e-6 l=89e-6 m=1 ; 11.9 pF, 20x the 0.6 pF stage node: divider 0.95
+XC1N S1N RFN cap_cmim w=89e-6 l=89e-6 m=1 ; 11.9 pF, 20x the 0.6 pF stage node: divider 0.95
+X1 S1P S1N GND V1 GND dd_stage_b2
 
-* stages 2 to 4, bottom plates on the RF lines
-XC2P S2P RFP cap_cmim w=51.59e-6 l=51.59e-6 m=1 ; 4 pF, 20x the 195 fF stage node: divider 0.95
-XC2N S2N RFN cap_cmim w=51.59e-6 l=51.59e-6 m=1 ; 4 pF, 20x the 195 fF stage node: divider 0.95
+XC2P S2P RFP cap_cmim w=89e-6 l=89e-6 m=1 ; 11.9 pF, 20x the 0.6 pF stage node: divider 0.95
+XC2N S2N RFN cap_cmim w=89e-6 l=89e-6 m=1 ; 11.9 pF, 20x the 0.6 pF stage node: divider 0.95
 X2 S2P S2N V1 V2 GND dd_stage_b2
 
-XC3P S3P RFP cap_cmim w=51.59e-6 l=51.59e-6 m=1 ; 4 pF, 20x the 195 fF stage node: divider 0.95
-XC3N S3N RFN cap_cmim w=51.59e-6 l=51.59e-6 m=1 ; 4 pF, 20x the 195 fF stage node: divider 0.95
-X3 S3P S3N V2 V3 GND dd_stage_b2
-
-XC4P S4P RFP cap_cmim w=51.59e-6 l=51.59e-6 m=1 ; 4 pF, 20x the 195 fF stage node: divider 0.95
-XC4N S4N RFN cap_cmim w=51.59e-6 l=51.59e-6 m=1 ; 4 pF, 20x the 195 fF stage node: divider 0.95
-X4 S4P S4N V3 VOUT GND dd_stage_b2
+XC3P S3P RFP cap_cmim w=89e-6 l=89e-6 m=1 ; 11.9 pF, 20x the 0.6 pF stage node: divider 0.95
+XC3N S3N RFN cap_cmim w=89e-6 l=89e-6 m=1 ; 11.9 pF, 20x the 0.6 pF stage node: divider 0.95
+X3 S3P S3N V2 VOUT GND dd_stage_b2
 
 * estimated wire loads
 * 8 fF: coupling top plate to the stage, about 40 um of Metal3
+CW1P S1P GND 8f
+CW1N S1N GND 8f
 CW2P S2P GND 8f
 CW2N S2N GND 8f
 CW3P S3P GND 8f
 CW3N S3N GND 8f
-CW4P S4P GND 8f
-CW4N S4N GND 8f
-* 20 fF: RF line along the four stages, about 100 um
+* 20 fF: RF line along the three stages, about 100 um
 CWLP RFP GND 20f
 CWLN RFN GND 20f
-* 84 fF: bottom plates of the line's three 4 pF capacitors to substrate,
+* 250 fF: bottom plates of the line's three 11.9 pF capacitors to substrate,
 * 0.7% of the MIM value (Metal5 about 4 um over substrate, 9 aF/um^2 with fringe)
-CBLP RFP GND 84f
-CBLN RFN GND 84f
+CBLP RFP GND 250f
+CBLN RFN GND 250f
 
 .ends bank2

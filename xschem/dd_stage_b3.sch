@@ -11,9 +11,9 @@ C {iopin.sym} -300 -80 0 1 {name=p4 lab=VH}
 C {iopin.sym} -300 -40 0 1 {name=p5 lab=SUB}
 T {PMOS pair, n-well on VH} -100 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MP1
-l=0.13u
-w=120u
-ng=24
+l=0.2u
+w=300u
+ng=60
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -22,9 +22,9 @@ C {lab_pin.sym} -20 -300 0 0 {name=l7 sig_type=std_logic lab=RFN}
 C {lab_pin.sym} 20 -270 2 1 {name=l8 sig_type=std_logic lab=RFP}
 C {lab_pin.sym} 20 -300 2 1 {name=l9 sig_type=std_logic lab=VH}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 -300 0 0 {name=MP2
-l=0.13u
-w=120u
-ng=24
+l=0.2u
+w=300u
+ng=60
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -32,13 +32,14 @@ C {lab_pin.sym} 270 -330 2 1 {name=l10 sig_type=std_logic lab=VH}
 C {lab_pin.sym} 230 -300 0 0 {name=l11 sig_type=std_logic lab=RFP}
 C {lab_pin.sym} 270 -270 2 1 {name=l12 sig_type=std_logic lab=RFN}
 C {lab_pin.sym} 270 -300 2 1 {name=l13 sig_type=std_logic lab=VH}
-T {Wp 120 um, 24 x 5 um. All banks give 48% at 450 mV (typical), about 21% with the first-cut widths.
-Doubling it lifts the slow_cold output at 500 mV only from 0.53 to 0.72 V} -100 -240 0 0 0.25 0.25 {}
+T {Wp 300 um, 60 x 5 um, L 0.2 um for the lower threshold at ss, 0 C.
+2.5 times the first cut. 360 um gave 39.7% and 480 um 36.1% in S_L at 450 mV (slow_cold),
+since the larger reactive current then loses more in the series switch} -100 -240 0 0 0.25 0.25 {}
 T {NMOS pair, isolated p-well on VL} -100 -20 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MN1
-l=0.13u
-w=60u
-ng=12
+l=0.2u
+w=150u
+ng=30
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -47,9 +48,9 @@ C {lab_pin.sym} -20 100 0 0 {name=l15 sig_type=std_logic lab=RFN}
 C {lab_pin.sym} 20 130 2 1 {name=l16 sig_type=std_logic lab=VL}
 C {lab_pin.sym} 20 100 2 1 {name=l17 sig_type=std_logic lab=VL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 100 0 0 {name=MN2
-l=0.13u
-w=60u
-ng=12
+l=0.2u
+w=150u
+ng=30
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -57,13 +58,13 @@ C {lab_pin.sym} 270 70 2 1 {name=l18 sig_type=std_logic lab=RFN}
 C {lab_pin.sym} 230 100 0 0 {name=l19 sig_type=std_logic lab=RFP}
 C {lab_pin.sym} 270 130 2 1 {name=l20 sig_type=std_logic lab=VL}
 C {lab_pin.sym} 270 100 2 1 {name=l21 sig_type=std_logic lab=VL}
-T {Wn 60 um, 12 x 5 um, half of Wp as in bank 1} -100 150 0 0 0.25 0.25 {}
+T {Wn 150 um, 30 x 5 um, half of Wp as in bank 1} -100 150 0 0 0.25 0.25 {}
 C {sg13g2_pr/isolbox.sym} 600 -60 0 0 {name=D1
 model=isolbox
-l=25u
-w=18u
+l=40u
+w=30u
 spiceprefix=X}
 C {lab_pin.sym} 600 -120 0 0 {name=l22 sig_type=std_logic lab=VL}
 C {lab_pin.sym} 600 -60 0 0 {name=l23 sig_type=std_logic lab=VH}
 C {lab_pin.sym} 600 0 0 0 {name=l24 sig_type=std_logic lab=SUB}
-T {25 x 18 um NWell ring around both pairs. The model's inner area stands for the p-well, a slight overestimate} 680 -60 0 0 0.25 0.25 {}
+T {40 x 30 um NWell ring around both pairs. The model inner area stands for the p-well, a slight overestimate} 680 -60 0 0 0.25 0.25 {}

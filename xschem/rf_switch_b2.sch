@@ -9,13 +9,14 @@ C {iopin.sym} -300 -160 0 1 {name=p2 lab=PN}
 C {iopin.sym} -300 -120 0 1 {name=p3 lab=BP}
 C {iopin.sym} -300 -80 0 1 {name=p4 lab=BN}
 C {iopin.sym} -300 -40 0 1 {name=p5 lab=EN}
-C {iopin.sym} -300 0 0 1 {name=p6 lab=NW}
-C {iopin.sym} -300 40 0 1 {name=p7 lab=GND}
+C {iopin.sym} -300 0 0 1 {name=p6 lab=WB}
+C {iopin.sym} -300 40 0 1 {name=p7 lab=NW}
+C {iopin.sym} -300 80 0 1 {name=p8 lab=GND}
 T {leg P} 0 -380 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -200 0 0 {name=MP
 l=0.13u
-w=500u
-ng=100
+w=2000u
+ng=400
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -23,8 +24,8 @@ C {lab_pin.sym} 120 -230 2 1 {name=l8 sig_type=std_logic lab=PP}
 C {lab_pin.sym} 80 -200 0 0 {name=l9 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 120 -170 2 1 {name=l10 sig_type=std_logic lab=BP}
 C {lab_pin.sym} 120 -200 2 1 {name=l11 sig_type=std_logic lab=WP}
-T {500 um, 100 x 5 um. Bank 2's reactive current crosses both legs, so the loss
-falls as 1/W. At 500 um it is 3.2% of the port power in S_M at 600 mV (typical)} 160 -300 0 0 0.25 0.25 {}
+T {2000 um, 400 x 5 um. Against 1000 um it gains 0.5 points in S_L
+at 450 mV (slow_cold). About 3.4 pC of gate charge a leg} 160 -300 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} -50 -80 0 0 {name=RGP
 w=0.5e-6
 l=70e-6
@@ -44,44 +45,54 @@ spiceprefix=X
 b=0
 m=1}
 C {lab_pin.sym} 250 -110 0 0 {name=l14 sig_type=std_logic lab=WP}
-C {lab_pin.sym} 250 -50 0 0 {name=l15 sig_type=std_logic lab=GND}
-T {rhigh 70 x 0.5 um, about 207 kOhm. Large against the gate
-and well reactance at 1 GHz, so both follow the channel} -50 0 0 0 0.25 0.25 {}
+C {lab_pin.sym} 250 -50 0 0 {name=l15 sig_type=std_logic lab=WB}
+T {rhigh 70 x 0.5 um, about 220 kOhm. Large against the gate and well
+reactance at 1 GHz, so both follow the channel and the resistors carry little RF} -50 0 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 400 -80 0 0 {name=CBP
+model=cap_cmim
+w=82e-6
+l=82e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 400 -110 0 0 {name=l16 sig_type=std_logic lab=WP}
+C {lab_pin.sym} 400 -50 0 0 {name=l17 sig_type=std_logic lab=PP}
+T {10 pF well bootstrap, bottom plate on the port side.
+About 8 times the 1.2 pF well load, so the well
+follows the channel and gate to well stays near its DC} 430 -60 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -50 160 0 0 {name=CEP
 model=cap_cmim
 w=10.0e-6
 l=10.0e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} -50 130 0 0 {name=l16 sig_type=std_logic lab=EN}
-C {lab_pin.sym} -50 190 0 0 {name=l17 sig_type=std_logic lab=GND}
+C {lab_pin.sym} -50 130 0 0 {name=l18 sig_type=std_logic lab=EN}
+C {lab_pin.sym} -50 190 0 0 {name=l19 sig_type=std_logic lab=GND}
 T {150 fF keeps the RF on the
-resistor off the enable line} 0 140 0 0 0.25 0.25 {}
-C {sg13g2_pr/isolbox.sym} 500 -140 0 0 {name=DP
+gate resistor off the enable line} 0 140 0 0 0.25 0.25 {}
+C {sg13g2_pr/isolbox.sym} 500 300 0 0 {name=DP
 model=isolbox
-l=30u
-w=15u
+l=45u
+w=36u
 spiceprefix=X}
-C {lab_pin.sym} 500 -200 0 0 {name=l18 sig_type=std_logic lab=WP}
-C {lab_pin.sym} 500 -140 0 0 {name=l19 sig_type=std_logic lab=NW}
-C {lab_pin.sym} 500 -80 0 0 {name=l20 sig_type=std_logic lab=GND}
-T {30 x 15 um isolated p-well
-for this leg alone} 520 -60 0 0 0.25 0.25 {}
-T {leg N} 700 -380 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -200 0 0 {name=MN
+C {lab_pin.sym} 500 240 0 0 {name=l20 sig_type=std_logic lab=WP}
+C {lab_pin.sym} 500 300 0 0 {name=l21 sig_type=std_logic lab=NW}
+C {lab_pin.sym} 500 360 0 0 {name=l22 sig_type=std_logic lab=GND}
+T {45 x 36 um isolated p-well for this leg alone} 520 380 0 0 0.25 0.25 {}
+T {leg N} 800 -380 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -200 0 0 {name=MN
 l=0.13u
-w=500u
-ng=100
+w=2000u
+ng=400
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 820 -230 2 1 {name=l21 sig_type=std_logic lab=PN}
-C {lab_pin.sym} 780 -200 0 0 {name=l22 sig_type=std_logic lab=GN}
-C {lab_pin.sym} 820 -170 2 1 {name=l23 sig_type=std_logic lab=BN}
-C {lab_pin.sym} 820 -200 2 1 {name=l24 sig_type=std_logic lab=WN}
-T {500 um, 100 x 5 um. Bank 2's reactive current crosses both legs, so the loss
-falls as 1/W. At 500 um it is 3.2% of the port power in S_M at 600 mV (typical)} 860 -300 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 650 -80 0 0 {name=RGN
+C {lab_pin.sym} 920 -230 2 1 {name=l23 sig_type=std_logic lab=PN}
+C {lab_pin.sym} 880 -200 0 0 {name=l24 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 920 -170 2 1 {name=l25 sig_type=std_logic lab=BN}
+C {lab_pin.sym} 920 -200 2 1 {name=l26 sig_type=std_logic lab=WN}
+T {2000 um, 400 x 5 um. Against 1000 um it gains 0.5 points in S_L
+at 450 mV (slow_cold). About 3.4 pC of gate charge a leg} 960 -300 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 750 -80 0 0 {name=RGN
 w=0.5e-6
 l=70e-6
 model=rhigh
@@ -89,9 +100,9 @@ body=GND
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 650 -110 0 0 {name=l25 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 650 -50 0 0 {name=l26 sig_type=std_logic lab=GN}
-C {sg13g2_pr/rhigh.sym} 950 -80 0 0 {name=RBN
+C {lab_pin.sym} 750 -110 0 0 {name=l27 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 750 -50 0 0 {name=l28 sig_type=std_logic lab=GN}
+C {sg13g2_pr/rhigh.sym} 1050 -80 0 0 {name=RBN
 w=0.5e-6
 l=70e-6
 model=rhigh
@@ -99,27 +110,37 @@ body=GND
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 950 -110 0 0 {name=l27 sig_type=std_logic lab=WN}
-C {lab_pin.sym} 950 -50 0 0 {name=l28 sig_type=std_logic lab=GND}
-T {rhigh 70 x 0.5 um, about 207 kOhm. Large against the gate
-and well reactance at 1 GHz, so both follow the channel} 650 0 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 650 160 0 0 {name=CEN
+C {lab_pin.sym} 1050 -110 0 0 {name=l29 sig_type=std_logic lab=WN}
+C {lab_pin.sym} 1050 -50 0 0 {name=l30 sig_type=std_logic lab=WB}
+T {rhigh 70 x 0.5 um, about 220 kOhm. Large against the gate and well
+reactance at 1 GHz, so both follow the channel and the resistors carry little RF} 750 0 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 -80 0 0 {name=CBN
+model=cap_cmim
+w=82e-6
+l=82e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1200 -110 0 0 {name=l31 sig_type=std_logic lab=WN}
+C {lab_pin.sym} 1200 -50 0 0 {name=l32 sig_type=std_logic lab=PN}
+T {10 pF well bootstrap, bottom plate on the port side.
+About 8 times the 1.2 pF well load, so the well
+follows the channel and gate to well stays near its DC} 1230 -60 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 750 160 0 0 {name=CEN
 model=cap_cmim
 w=10.0e-6
 l=10.0e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 650 130 0 0 {name=l29 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 650 190 0 0 {name=l30 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 750 130 0 0 {name=l33 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 750 190 0 0 {name=l34 sig_type=std_logic lab=GND}
 T {150 fF keeps the RF on the
-resistor off the enable line} 700 140 0 0 0.25 0.25 {}
-C {sg13g2_pr/isolbox.sym} 1200 -140 0 0 {name=DN
+gate resistor off the enable line} 800 140 0 0 0.25 0.25 {}
+C {sg13g2_pr/isolbox.sym} 1300 300 0 0 {name=DN
 model=isolbox
-l=30u
-w=15u
+l=45u
+w=36u
 spiceprefix=X}
-C {lab_pin.sym} 1200 -200 0 0 {name=l31 sig_type=std_logic lab=WN}
-C {lab_pin.sym} 1200 -140 0 0 {name=l32 sig_type=std_logic lab=NW}
-C {lab_pin.sym} 1200 -80 0 0 {name=l33 sig_type=std_logic lab=GND}
-T {30 x 15 um isolated p-well
-for this leg alone} 1220 -60 0 0 0.25 0.25 {}
+C {lab_pin.sym} 1300 240 0 0 {name=l35 sig_type=std_logic lab=WN}
+C {lab_pin.sym} 1300 300 0 0 {name=l36 sig_type=std_logic lab=NW}
+C {lab_pin.sym} 1300 360 0 0 {name=l37 sig_type=std_logic lab=GND}
+T {45 x 36 um isolated p-well for this leg alone} 1320 380 0 0 0.25 0.25 {}
