@@ -33,8 +33,8 @@ C {lab_pin.sym} 230 -300 0 0 {name=l11 sig_type=std_logic lab=RFP}
 C {lab_pin.sym} 270 -270 2 1 {name=l12 sig_type=std_logic lab=RFN}
 C {lab_pin.sym} 270 -300 2 1 {name=l13 sig_type=std_logic lab=VH}
 T {Wp 160 um, 32 x 5 um, L 0.2 um for the lower threshold at ss, 0 C.
-Twice the 80 um trial, which gave 39.2% against 40.0% in S_L at 450 mV (slow_cold)
-and moves part of the weak-input current off the bank 3 switch} -100 -240 0 0 0.25 0.25 {}
+Against 80 um it gave 39.7% instead of 38.3% in S_L at 450 mV (slow_cold,
+first stages DC-coupled), since it moves weak-input current off the bank 3 switch} -100 -240 0 0 0.25 0.25 {}
 T {NMOS pair, isolated p-well on VL} -100 -20 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MN1
 l=0.2u

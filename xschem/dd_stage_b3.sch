@@ -33,8 +33,9 @@ C {lab_pin.sym} 230 -300 0 0 {name=l11 sig_type=std_logic lab=RFP}
 C {lab_pin.sym} 270 -270 2 1 {name=l12 sig_type=std_logic lab=RFN}
 C {lab_pin.sym} 270 -300 2 1 {name=l13 sig_type=std_logic lab=VH}
 T {Wp 300 um, 60 x 5 um, L 0.2 um for the lower threshold at ss, 0 C.
-2.5 times the first cut. 360 um gave 39.7% and 480 um 36.1% in S_L at 450 mV (slow_cold),
-since the larger reactive current then loses more in the series switch} -100 -240 0 0 0.25 0.25 {}
+2.5 times the first cut: 40.0% in S_L at 450 mV (slow_cold, first stages DC-coupled)
+against 39.7% for 360 um and about 36% for 480 um, whose larger reactive current
+loses more in the series switch} -100 -240 0 0 0.25 0.25 {}
 T {NMOS pair, isolated p-well on VL} -100 -20 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MN1
 l=0.2u

@@ -3,9 +3,8 @@
 * The bench sets the node target (port amplitude), levelled (1: the servo
 * holds the port at the target, 0: the source is the target times gain0),
 * rload, range_level and trst (RST_N release). lcoil resonates with the
-* port's capacitance in S_L at 450 mV, typical: 5.9 pF, from the core bench
-* (3.9 pF with a 2 pF port capacitor, and 2 pF more since the capacitor is 4 pF).
-.param lcoil=4.26n
+* port's capacitance in S_L at 450 mV, typical: 8.63 pF from the core bench.
+.param lcoil=2.94n
 .param rcoil={6.283185307e9*lcoil/10}
 
 * servo: detector decay, detector gain on a clean sine, integrator rate,
