@@ -25,7 +25,7 @@ C {lab_pin.sym} 80 -200 0 0 {name=l9 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 120 -170 2 1 {name=l10 sig_type=std_logic lab=BP}
 C {lab_pin.sym} 120 -200 2 1 {name=l11 sig_type=std_logic lab=WP}
 T {2000 um, 400 x 5 um. Against 1000 um it gains 0.5 points in S_L
-at 450 mV (slow_cold). About 3.4 pC of gate charge a leg} 160 -300 0 0 0.25 0.25 {}
+at 450 mV (slow_cold). 6.4 pC of gate charge for the pair (typical)} 160 -300 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} -50 -80 0 0 {name=RGP
 w=0.5e-6
 l=70e-6
@@ -104,7 +104,7 @@ C {lab_pin.sym} 880 -200 0 0 {name=l26 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 920 -170 2 1 {name=l27 sig_type=std_logic lab=BN}
 C {lab_pin.sym} 920 -200 2 1 {name=l28 sig_type=std_logic lab=WN}
 T {2000 um, 400 x 5 um. Against 1000 um it gains 0.5 points in S_L
-at 450 mV (slow_cold). About 3.4 pC of gate charge a leg} 960 -300 0 0 0.25 0.25 {}
+at 450 mV (slow_cold). 6.4 pC of gate charge for the pair (typical)} 960 -300 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 750 -80 0 0 {name=RGN
 w=0.5e-6
 l=70e-6
