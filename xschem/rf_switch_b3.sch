@@ -24,8 +24,8 @@ C {lab_pin.sym} 120 -230 2 1 {name=l8 sig_type=std_logic lab=PP}
 C {lab_pin.sym} 80 -200 0 0 {name=l9 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 120 -170 2 1 {name=l10 sig_type=std_logic lab=BP}
 C {lab_pin.sym} 120 -200 2 1 {name=l11 sig_type=std_logic lab=WP}
-T {3000 um, 600 x 5 um. About 5.1 pC of gate charge a leg, 10 pC for the pair,
-which the shared pull-up returns in about 3.4 us. 4000 um gained 2 points
+T {3000 um, 600 x 5 um. 9.0 pC of gate charge for the pair (typical),
+which the shared 3 uA pull-up returns in about 3 us. 4000 um gained 2 points
 in S_L at 450 mV (slow_cold) for 13.6 pC} 160 -300 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} -50 -80 0 0 {name=RGP
 w=0.5e-6
@@ -104,8 +104,8 @@ C {lab_pin.sym} 920 -230 2 1 {name=l25 sig_type=std_logic lab=PN}
 C {lab_pin.sym} 880 -200 0 0 {name=l26 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 920 -170 2 1 {name=l27 sig_type=std_logic lab=BN}
 C {lab_pin.sym} 920 -200 2 1 {name=l28 sig_type=std_logic lab=WN}
-T {3000 um, 600 x 5 um. About 5.1 pC of gate charge a leg, 10 pC for the pair,
-which the shared pull-up returns in about 3.4 us. 4000 um gained 2 points
+T {3000 um, 600 x 5 um. 9.0 pC of gate charge for the pair (typical),
+which the shared 3 uA pull-up returns in about 3 us. 4000 um gained 2 points
 in S_L at 450 mV (slow_cold) for 13.6 pC} 960 -300 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 750 -80 0 0 {name=RGN
 w=0.5e-6
