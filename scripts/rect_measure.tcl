@@ -11,11 +11,13 @@ namespace eval rect {
     variable settleCycles 100
     variable targetTolerance 0.01
     variable servoTolerance 0.001
-    variable columns {vd pport pload v(vout) v(xdut.tap) v(xdut.en2) v(xdut.en3)
-        v(vdd) v(phase) v(target) v(gain) v(drift_limit)}
+    variable zeroShare 0.01
+    variable columns {vd pport pload v(vout) v(tap) v(sel2) v(sel3) v(gate2p) v(gate2n)
+        v(gate3p) v(gate3n) v(vdd) v(phase) v(target) v(gain) v(drift_limit)}
 }
 
-# First and last sample time of each phase, as a dict by phase number
+# First and last sample time of each phase, as a dict by phase number. The
+# bench counts 1 (rising), 2 (900 mV), 3 (falling) and 4 (the run's tail).
 proc rect::phases {times phase} {
     set previous [expr {round([lindex $phase 0])}]
     if {$previous != 1} {
@@ -27,8 +29,8 @@ proc rect::phases {times phase} {
     foreach time $times value $phase {
         set now [expr {round($value)}]
         if {$now != $previous} {
-            if {$now != $previous + 1} {
-                error "rect: phase goes from $previous to $now at $time s"
+            if {$now != $previous + 1 || $now > 4} {
+                error "rect: phase goes from $previous to $now at [format %g $time] s"
             }
             dict set spans $previous [list $first $last]
             set first $time
@@ -53,23 +55,24 @@ proc rect::span {times from to} {
     return [list $first $last]
 }
 
-# Banks in over a time span, or -1 when the state changes inside it
-proc rect::steadyBanks {table from to} {
+# Bank state from the control's decisions at each sample of a span, with the
+# time of its last change ({} if it holds) and the state it ends in
+proc rect::decisions {table from to} {
     set times [wave::column $table time]
     lassign [span $times $from $to] first last
-    set found {}
-    foreach name {v(xdut.en2) v(xdut.en3) v(vdd)} {
-        lappend found [lrange [wave::column $table $name] $first $last]
-    }
+    set sel2 [wave::column $table v(sel2)]
+    set sel3 [wave::column $table v(sel3)]
+    set vdd [wave::column $table v(vdd)]
     set state {}
-    foreach en2 [lindex $found 0] en3 [lindex $found 1] vdd [lindex $found 2] {
-        set now [banks::count $en2 $en3 $vdd]
+    set change {}
+    for {set i $first} {$i <= $last} {incr i} {
+        set now [banks::count [lindex $sel2 $i] [lindex $sel3 $i] [lindex $vdd $i] " at [lindex $times $i] s"]
         if {$state ne {} && $now != $state} {
-            return -1
+            set change [lindex $times $i]
         }
         set state $now
     }
-    return $state
+    return [list $state $change]
 }
 
 # Spread of a list relative to its mean, with the sign of its last change
@@ -80,31 +83,12 @@ proc rect::drift {values} {
     return [expr {$sign * $spread / abs($mean)}]
 }
 
-# Time of the last change of bank state from one time to another, or {} if it holds
-proc rect::lastChange {table from to} {
-    set times [wave::column $table time]
-    lassign [span $times $from $to] first last
-    set en2 [wave::column $table v(xdut.en2)]
-    set en3 [wave::column $table v(xdut.en3)]
-    set vdd [wave::column $table v(vdd)]
-    set state {}
-    set change {}
-    for {set i $first} {$i <= $last} {incr i} {
-        set now [banks::count [lindex $en2 $i] [lindex $en3 $i] [lindex $vdd $i]]
-        if {$state ne {} && $now != $state} {
-            set change [lindex $times $i]
-        }
-        set state $now
-    }
-    return $change
-}
-
-# The last window of a phase that VOUT, the servo and the bank state have
-# settled into. Every window in the settleCycles before it must drift less
-# than the limit with the servo still, so that a turning point of VOUT can't
-# pass for a settled one, and the bank state must hold from there to the end
-# of the phase, so that a quiet spell of an oscillating control can't either.
-# Windows step back one cycle at a time from the end of the phase.
+# The last window of a phase, which counts only when the span of settleCycles
+# that ends with it has settled: every window of windowCycles in it drifts
+# less than the limit with the servo still, the switch gates have reached the
+# state that the control ends the phase in, and that state holds. A turning
+# point of VOUT, a quiet spell of an oscillating control, and enables that
+# have switched while the gates still move all fail one of these.
 proc rect::window {table from to limit} {
     variable period
     variable windowCycles
@@ -115,40 +99,50 @@ proc rect::window {table from to limit} {
     if {$count < $settleCycles} {
         error "rect: phase from $from s to $to s is shorter than $settleCycles cycles"
     }
-    set start [expr {max($to - $count * $period, $from)}]
-    set vout [cycles::means $times [wave::column $table v(vout)] $start $period $count]
-    set gain [cycles::means $times [wave::column $table v(gain)] $start $period $count]
-    set change [lastChange $table $start $to]
+    set start [expr {$to - $settleCycles * $period}]
+    set vout [cycles::means $times [wave::column $table v(vout)] $start $period $settleCycles]
+    set gain [cycles::means $times [wave::column $table v(gain)] $start $period $settleCycles]
+    set vdd [lindex [wave::column $table v(vdd)] 0]
+    lassign [decisions $table $start $to] state change
+    set gates {}
+    foreach {bank names} $banks::gateColumns {
+        foreach name $names {
+            dict lappend gates $bank [cycles::means $times [wave::column $table $name] $start $period $settleCycles]
+        }
+    }
 
-    # drift of VOUT and of the servo in the window that ends with each cycle
-    set drifts [lrepeat $count {}]
-    set servos [lrepeat $count {}]
-    for {set last [expr {$windowCycles - 1}]} {$last < $count} {incr last} {
+    set worstDrift 0
+    set worstServo 0
+    for {set last [expr {$windowCycles - 1}]} {$last < $settleCycles} {incr last} {
         set first [expr {$last - $windowCycles + 1}]
-        lset drifts $last [drift [lrange $vout $first $last]]
-        lset servos $last [drift [lrange $gain $first $last]]
+        set value [drift [lrange $vout $first $last]]
+        if {abs($value) > abs($worstDrift)} {
+            set worstDrift $value
+        }
+        set value [drift [lrange $gain $first $last]]
+        if {abs($value) > abs($worstServo)} {
+            set worstServo $value
+        }
+    }
+    set unsettled {}
+    for {set cycle 0} {$cycle < $settleCycles} {incr cycle} {
+        set levels [dict map {bank lists} $gates {lmap list $lists {lindex $list $cycle}}]
+        if {![banks::gatesSettled $state $levels $vdd]} {
+            set unsettled [expr {$start + ($cycle + 1) * $period}]
+        }
     }
 
-    for {set last [expr {$count - 1}]} {$last >= $settleCycles - 1} {incr last -1} {
-        set settled [expr {$start + ($last - $settleCycles + 1) * $period}]
-        if {$change ne {} && $change >= $settled} {
-            break
-        }
-        set ends [lrange $drifts [expr {$last - $settleCycles + $windowCycles}] $last]
-        set servoEnds [lrange $servos [expr {$last - $settleCycles + $windowCycles}] $last]
-        if {[tcl::mathfunc::max {*}[lmap value $ends {expr {abs($value)}}]] >= $limit
-                || [tcl::mathfunc::max {*}[lmap value $servoEnds {expr {abs($value)}}]] >= $servoTolerance} {
-            continue
-        }
-        set begin [expr {$start + ($last - $windowCycles + 1) * $period}]
-        set end [expr {$start + ($last + 1) * $period}]
-        return [dict create from $begin to $end drift [lindex $drifts $last] banks [steadyBanks $table $begin $end]]
+    if {abs($worstDrift) >= $limit || abs($worstServo) >= $servoTolerance || $change ne {} || $unsettled ne {}} {
+        set where [expr {$change eq {} ? "holds" : [format "last changes at %.4f us" [expr {1e6 * $change}]]}]
+        set gateText [expr {$unsettled eq {} ? "settled" : [format "unsettled at %.4f us" [expr {1e6 * $unsettled}]]}]
+        error [format "rect: VOUT, the servo, the bank state or the switch gates are still moving at the end of the phase from %.4f us to %.4f us\
+            (the worst window drifts %.3g%% against %g%%, the servo %.3g%%, the bank state %s, the switch gates %s)" \
+            [expr {1e6 * $from}] [expr {1e6 * $to}] [expr {100 * $worstDrift}] [expr {100 * $limit}] \
+            [expr {100 * $worstServo}] $where $gateText]
     }
-    set where [expr {$change eq {} ? "holds" : [format "last changes at %.4f us" [expr {1e6 * $change}]]}]
-    error [format "rect: VOUT, the servo or the bank state is still moving at the end of the phase from %.4f us to %.4f us\
-        (the last window drifts %.3g%% against %g%%, the servo %.3g%%, the bank state %s)" \
-        [expr {1e6 * $from}] [expr {1e6 * $to}] [expr {100 * [lindex $drifts end]}] [expr {100 * $limit}] \
-        [expr {100 * [lindex $servos end]}] $where]
+    set begin [expr {$to - $windowCycles * $period}]
+    set first [expr {$settleCycles - $windowCycles}]
+    return [dict create from $begin to $to drift [drift [lrange $vout $first end]] banks $state]
 }
 
 # Time average of one column over a window
@@ -166,7 +160,7 @@ proc rect::figures {table window} {
     set to [dict get $window to]
     set portPower [average $table pport $from $to]
     if {$portPower <= 0} {
-        error "rect: port power over $from s to $to s is not positive ($portPower W)"
+        error [format "rect: port power over %g s to %g s is not positive (%g W)" $from $to $portPower]
     }
     set loadPower [average $table pload $from $to]
     set target [average $table v(target) $from $to]
@@ -179,31 +173,36 @@ proc rect::figures {table window} {
     return [dict create \
         eff_pct [expr {100 * $loadPower / $portPower}] \
         vout_v [average $table v(vout) $from $to] \
-        tap_v [average $table v(xdut.tap) $from $to] \
+        tap_v [average $table v(tap) $from $to] \
         vrf_mv [expr {1e3 * $amplitude}] \
         drift_pct [expr {100 * [dict get $window drift]}] \
         banks [dict get $window banks]]
 }
 
-# Every figure of a run, as an ordered dict
+# Every figure of a run, as an ordered dict. A falling history that ends in
+# the rising window's state has the same settled point, so it shares that
+# window; otherwise its own window is measured at the end of phase 3.
 proc rect::measure {path} {
     variable columns
+    variable zeroShare
     set table [wave::read $path]
     foreach name [list time {*}$columns] {
         wave::column $table $name
     }
     set times [wave::column $table time]
-    set limits [lsort -unique [wave::column $table v(drift_limit)]]
+    banks::checkSupply [wave::column $table v(vdd)]
+    set limits [lsort -unique -real [wave::column $table v(drift_limit)]]
     if {[llength $limits] != 1 || $limits <= 0} {
-        error "rect: the drift limit column holds $limits, not one positive value"
+        error "rect: the drift limit column holds [lmap value $limits {format %g $value}], not one positive value"
     }
     set limit [expr {$limits / 100.0}]
 
     set spans [phases $times [wave::column $table v(phase)]]
     lassign [dict get $spans 2] high back
+    lassign [decisions $table $high $back] highState
     set reached 0
-    foreach time $times en2 [wave::column $table v(xdut.en2)] en3 [wave::column $table v(xdut.en3)] vdd [wave::column $table v(vdd)] {
-        if {$time >= $high && $time <= $back && [banks::count $en2 $en3 $vdd] == 1} {
+    foreach time $times sel2 [wave::column $table v(sel2)] sel3 [wave::column $table v(sel3)] vdd [wave::column $table v(vdd)] {
+        if {$time >= $high && $time <= $back && [banks::count $sel2 $sel3 $vdd] == 1} {
             set reached 1
             break
         }
@@ -213,32 +212,47 @@ proc rect::measure {path} {
     }
 
     set rise [window $table {*}[dict get $spans 1] $limit]
-    set fall [window $table {*}[dict get $spans 3] $limit]
     set rising [figures $table $rise]
-    set falling [figures $table $fall]
-
-    set final [dict get $rising vout_v]
-    set riseTime [cycles::crossing $times [wave::column $table v(vout)] 0 [expr {0.9 * $final}]]
-    if {$riseTime > $high} {
-        error "rect: VOUT reaches 90% of its final value only after the first phase"
+    lassign [dict get $spans 3] fallFrom fallTo
+    lassign [decisions $table $fallFrom $fallTo] fallState
+    if {$fallState == [dict get $rise banks]} {
+        set fall $rise
+        set falling $rising
+        set shared 1
+    } else {
+        set fall [window $table $fallFrom $fallTo $limit]
+        set falling [figures $table $fall]
+        set shared 0
     }
 
-    return [dict create \
+    set figures [dict create \
         eff_pct [expr {min([dict get $rising eff_pct], [dict get $falling eff_pct])}] \
         eff_rise_pct [dict get $rising eff_pct] \
         eff_fall_pct [dict get $falling eff_pct] \
-        vout_v [expr {min([dict get $rising vout_v], [dict get $falling vout_v])}] \
-        rise_us [expr {1e6 * $riseTime}] \
-        vrf_rise_mv [dict get $rising vrf_mv] \
-        vrf_fall_mv [dict get $falling vrf_mv] \
-        drift_rise_pct [dict get $rising drift_pct] \
-        drift_fall_pct [dict get $falling drift_pct] \
-        banks_rise [dict get $rising banks] \
-        banks_fall [dict get $falling banks] \
-        tap_rise_v [dict get $rising tap_v] \
-        tap_fall_v [dict get $falling tap_v] \
-        window_rise [list [dict get $rise from] [dict get $rise to]] \
-        window_fall [list [dict get $fall from] [dict get $fall to]]]
+        vout_v [expr {min([dict get $rising vout_v], [dict get $falling vout_v])}]]
+
+    # rise time only for a run that starts from zero
+    set final [dict get $rising vout_v]
+    if {abs([lindex [wave::column $table v(vout)] 0]) < $zeroShare * $final} {
+        set riseTime [cycles::crossing $times [wave::column $table v(vout)] 0 [expr {0.9 * $final}]]
+        if {$riseTime > [dict get $rise from]} {
+            error "rect: VOUT reaches 90% of its settled value only after the rising window"
+        }
+        dict set figures rise_us [expr {1e6 * $riseTime}]
+    }
+
+    dict set figures vrf_rise_mv [dict get $rising vrf_mv]
+    dict set figures vrf_fall_mv [dict get $falling vrf_mv]
+    dict set figures drift_rise_pct [dict get $rising drift_pct]
+    dict set figures drift_fall_pct [dict get $falling drift_pct]
+    dict set figures banks_rise [dict get $rising banks]
+    dict set figures banks_fall [dict get $falling banks]
+    dict set figures tap_rise_v [dict get $rising tap_v]
+    dict set figures tap_fall_v [dict get $falling tap_v]
+    dict set figures fall_shared $shared
+    dict set figures window_rise [list [dict get $rise from] [dict get $rise to]]
+    dict set figures window_fall [list [dict get $fall from] [dict get $fall to]]
+    return $figures
 }
 
 proc rect::main {} {
@@ -247,7 +261,11 @@ proc rect::main {} {
     }
     set figures [measure [file join $::env(SIGNOFF_DIR) rect.txt]]
     foreach {name value} $figures {
-        if {[string match window_* $name]} {
+        if {$name eq "fall_shared"} {
+            if {$value} {
+                puts "the falling history ends in the rising state, so it shares the rising window"
+            }
+        } elseif {[string match window_* $name]} {
             puts [format "%s window from %.4f us to %.4f us" [string range $name 7 end] \
                 [expr {1e6 * [lindex $value 0]}] [expr {1e6 * [lindex $value 1]}]]
         } elseif {[string match banks_* $name]} {

@@ -62,31 +62,86 @@ test rect-drift-1 {drift of a falling VOUT is negative, 19 cycles of its slope} 
 
 test rect-drift-2 {VOUT drifting faster than the limit leaves no window} -body {
     rect::measure [rectFile drift2.txt slope3 4e-5]
-} -returnCodes error -match glob -result {*still moving at the end of the phase*the last window drifts -0.0766% against 0.05%*}
+} -returnCodes error -match glob -result {*still moving at the end of the phase*the worst window drifts -0.0766% against 0.05%*}
 
 test rect-drift-3 {the 5 kOhm limit accepts what the 20 kOhm limit refuses} -body {
-    format %.4f [dict get [rect::measure [rectFile drift3.txt slope3 4e-5 driftLimit 0.2]] drift_fall_pct]
+    format %.4f [dict get [rect::measure [rectFile drift3.txt slope3 4e-5 driftLimit {0.2 0.2 0.2}]] drift_fall_pct]
 } -result -0.0766
 
-test rect-window-1 {a late VOUT step moves the falling window back} -body {
-    lmap time [dict get [rect::measure [rectFile bump.txt bump3 0.01]] window_fall] {format %.1f [expr {$time * 1e9}]}
-} -result {415.0 435.0}
+test rect-window-1 {a late VOUT step in the falling phase leaves no window} -body {
+    rect::measure [rectFile bump.txt bump3 0.01]
+} -returnCodes error -match glob -result {*still moving at the end of the phase from 0.2400 us*}
 
-test rect-window-2 {a servo still moving moves the rising window back} -body {
-    lmap time [dict get [rect::measure [rectFile servo.txt gainStep1 0.01]] window_rise] {format %.1f [expr {$time * 1e9}]}
-} -result {170.0 190.0}
+test rect-window-2 {a servo still moving at the end of the rising phase leaves no window} -body {
+    rect::measure [rectFile servo.txt gainStep1 0.01]
+} -returnCodes error -match glob -result {*from 0.0000 us to 0.2000 us*the servo 0.999%*}
 
 test rect-window-3 {a turning point of a swinging VOUT is not taken for a settled window} -body {
     rect::measure [rectFile wobble.txt wobble3 0.01]
 } -returnCodes error -match glob -result {*still moving at the end of the phase*}
 
 test rect-window-4 {a bank state that changes late in the phase leaves no window} -body {
-    rect::measure [rectFile late.txt change3 {150 3}]
+    rect::measure [rectFile late.txt banks {2 1 2} change3 {150 3}]
 } -returnCodes error -match glob -result {*the bank state last changes at 0.39*}
 
 test rect-window-5 {the same change early enough in the phase leaves the state it ends in} -body {
-    dict get [rect::measure [rectFile early.txt change3 {50 3}]] banks_fall
-} -result 3
+    set figures [rect::measure [rectFile early.txt banks {2 1 2} change3 {50 3}]]
+    list [dict get $figures banks_fall] [dict get $figures fall_shared]
+} -result {3 0}
+
+test rect-gate-1 {enables that settle before the gate: the window waits for the gate, and rise_us for the settled VOUT} -body {
+    set figures [rect::measure [rectFile gate1.txt lengths {400 40 200} banks {2 1 3} gateTau {60e-9 0 0} gateBump 0.1667]]
+    list {*}[rounded $figures {tap_rise_v eff_rise_pct banks_rise} 3] \
+        [lmap time [dict get $figures window_rise] {format %.1f [expr {$time * 1e9}]}] \
+        [format %.4f [dict get $figures rise_us]]
+} -result {tap_rise_v 0.36 eff_rise_pct 45 banks_rise 2 {380.0 400.0} 0.0072}
+
+test rect-gate-2 {a gate that is still falling at the end of the phase leaves no window} -body {
+    rect::measure [rectFile gate2.txt lengths {400 40 200} banks {2 1 3} gateTau {150e-9 0 0}]
+} -returnCodes error -match glob -result {*from 0.0000 us to 0.4000 us*the bank state holds, the switch gates unsettled at 0.4000 us)}
+
+test rect-gate-3 {a gate that is still rising as its bank returns leaves no window} -body {
+    rect::measure [rectFile gate3.txt banks {1 1 2} gateTau {0 0 100e-9}]
+} -returnCodes error -match glob -result {*from 0.2400 us to 0.4400 us*the bank state holds, the switch gates unsettled at 0.4400 us)}
+
+test rect-gate-4 {the same return, settled early enough, gives the falling window} -body {
+    set figures [rect::measure [rectFile gate4.txt banks {1 1 2} gateTau {0 0 20e-9}]]
+    list [dict get $figures banks_fall] [format %.3f [dict get $figures eff_fall_pct]]
+} -result {2 36.125}
+
+test rect-share-1 {a falling history that ends in the rising state shares the rising window} -body {
+    set figures [rect::measure [rectFile share.txt lengths {200 40 10} banks {2 1 2}]]
+    list [dict get $figures fall_shared] [expr {[dict get $figures window_fall] eq [dict get $figures window_rise]}] \
+        {*}[rounded $figures {eff_pct eff_fall_pct banks_fall}]
+} -result {1 1 eff_pct 45 eff_fall_pct 45 banks_fall 2}
+
+test rect-rise-2 {a run that starts near its settled point has no rise time} -body {
+    dict exists [rect::measure [rectFile near.txt start 1.75]] rise_us
+} -result 0
+
+test rect-power-1 {zero port power fails} -body {
+    rect::measure [rectFile zero.txt portPower {0 900e-6 400e-6}]
+} -returnCodes error -match glob -result {*port power over*is not positive (0 W)}
+
+test rect-power-2 {negative port power fails, in the falling window too} -body {
+    rect::measure [rectFile negative.txt portPower {360e-6 900e-6 -400e-6}]
+} -returnCodes error -match glob -result {*port power over 4.1997*e-07 s to 4.3997*e-07 s is not positive (-0.0004 W)}
+
+test rect-limit-1 {a drift limit column with two values fails} -body {
+    rect::measure [rectFile limits.txt driftLimit {0.05 0.05 0.2}]
+} -returnCodes error -match glob -result {*drift limit column holds 0.05 0.2, not one positive value}
+
+test rect-limit-2 {a drift limit of zero fails} -body {
+    rect::measure [rectFile limit0.txt driftLimit {0 0 0}]
+} -returnCodes error -match glob -result {*drift limit column holds 0*not one positive value}
+
+test rect-vdd-1 {a VDD column at zero fails} -body {
+    rect::measure [rectFile vdd0.txt vdd 0.0]
+} -returnCodes error -match glob -result {banks: the VDD column runs from 0 V to 0 V, not one supply level*}
+
+test rect-vdd-2 {a VDD column that steps fails} -body {
+    rect::measure [rectFile vddstep.txt vddStep 0.1]
+} -returnCodes error -match glob -result {banks: the VDD column runs from 1.2 V to 1.3 V*}
 
 test rect-target-1 {a window 2% above its target fails} -body {
     rect::measure [rectFile high.txt amplitudes {0.6 0.9 0.612}]
@@ -105,8 +160,20 @@ test rect-state-2 {bank 3 in with bank 2 out fails} -body {
 } -returnCodes error -match glob -result {*illegal state*}
 
 test rect-phase-1 {a run that never returns from 900 mV fails} -body {
-    rect::measure [rectFile nophase3.txt lengths {100 40} amplitudes {0.6 0.9} targets {0.6 0.9} finals {1.8 2.6} portPower {1 1} banks {3 1} phases {1 2}]
+    rect::measure [rectFile nophase3.txt lengths {100 40} amplitudes {0.6 0.9} targets {0.6 0.9} finals {1.8 2.6} portPower {1 1} banks {3 1} phases {1 2} gateTau {0 0} driftLimit {0.05 0.05}]
 } -returnCodes error -match glob -result {*no phase 3*}
+
+test rect-phase-2 {a run that skips the excursion fails} -body {
+    rect::measure [rectFile skip.txt phases {1 3 4}]
+} -returnCodes error -result {rect: phase goes from 1 to 3 at 2e-07 s}
+
+test rect-phase-3 {a run that starts in the excursion fails} -body {
+    rect::measure [rectFile late.txt phases {2 3 4}]
+} -returnCodes error -result {rect: the run starts in phase 2, not 1}
+
+test rect-phase-4 {a run that goes back to an earlier phase fails} -body {
+    rect::measure [rectFile back.txt phases {1 2 1}]
+} -returnCodes error -match glob -result {rect: phase goes from 2 to 1 at 2.4e-07 s}
 
 test rect-input-1 {missing table fails} -body {
     rect::measure /nonexistent/rect.txt

@@ -70,3 +70,56 @@ Rreset resetdrive rst_n 1k
 Rload vout 0 {rload}
 Cstate1 state1 0 10f
 Cstate0 state0 0 10f
+
+* probes of the macro's inner nodes
+* Every bench and script reads these copies, so the hierarchical names appear
+* here alone. sel2 and sel3 are the control's decisions (high: bank in); the
+* enables stand in for them until the control brings them out.
+Bsel2 sel2 0 V = v(xdut.en2)
+Bsel3 sel3 0 V = v(xdut.en3)
+Bgate2p gate2p 0 V = v(xdut.xcore.xs2.gp)
+Bgate2n gate2n 0 V = v(xdut.xcore.xs2.gn)
+Bgate3p gate3p 0 V = v(xdut.xcore.xs3.gp)
+Bgate3n gate3n 0 V = v(xdut.xcore.xs3.gn)
+Btap tap 0 V = v(xdut.tap)
+
+* starting point
+* A bench that sets start_settled holds the rails and the switch gates at its
+* estimate through 1 S for the operating point alone. ngspice's .ic refuses a
+* parameter on a node inside a subcircuit, hence the clamps.
+.param start_settled=0 ic_vout=0 ic_tap=0 ic_v2=0 ic_v3=0 ic_gate2={vdd} ic_gate3={vdd}
+Bstartvout 0 vout I = time > 0 || {start_settled} < 0.5 ? 0 : {ic_vout} - v(vout)
+Bstarttap 0 xdut.tap I = time > 0 || {start_settled} < 0.5 ? 0 : {ic_tap} - v(xdut.tap)
+Bstartv2 0 xdut.xcore.v2 I = time > 0 || {start_settled} < 0.5 ? 0 : {ic_v2} - v(xdut.xcore.v2)
+Bstartv3 0 xdut.xcore.v3 I = time > 0 || {start_settled} < 0.5 ? 0 : {ic_v3} - v(xdut.xcore.v3)
+Bstartgate2p 0 xdut.xcore.xs2.gp I = time > 0 || {start_settled} < 0.5 ? 0 : {ic_gate2} - v(xdut.xcore.xs2.gp)
+Bstartgate2n 0 xdut.xcore.xs2.gn I = time > 0 || {start_settled} < 0.5 ? 0 : {ic_gate2} - v(xdut.xcore.xs2.gn)
+Bstartgate3p 0 xdut.xcore.xs3.gp I = time > 0 || {start_settled} < 0.5 ? 0 : {ic_gate3} - v(xdut.xcore.xs3.gp)
+Bstartgate3n 0 xdut.xcore.xs3.gn I = time > 0 || {start_settled} < 0.5 ? 0 : {ic_gate3} - v(xdut.xcore.xs3.gn)
+
+* settled switch gates
+* Each gate, averaged over about a cycle by two 1 ns poles, lies above
+* 1 - gate_tolerance of VDD for a bank in, or below gate_tolerance of VDD for a
+* bank out. A gate that is in sits up to 0.1 V above VDD while the port rises,
+* so its limit is one-sided. The measurements allow 5%, so the benches stop a
+* little later than they need.
+.param gate_tolerance=0.04
+Rgate2pf gate2p gate2pa 1k
+Cgate2pa gate2pa 0 1p
+Rgate2pb gate2pa gate2pf 1k
+Cgate2pf gate2pf 0 1p
+Rgate2nf gate2n gate2na 1k
+Cgate2na gate2na 0 1p
+Rgate2nb gate2na gate2nf 1k
+Cgate2nf gate2nf 0 1p
+Rgate3pf gate3p gate3pa 1k
+Cgate3pa gate3pa 0 1p
+Rgate3pb gate3pa gate3pf 1k
+Cgate3pf gate3pf 0 1p
+Rgate3nf gate3n gate3na 1k
+Cgate3na gate3na 0 1p
+Rgate3nb gate3na gate3nf 1k
+Cgate3nf gate3nf 0 1p
+Bgates gates_settled 0 V = ((v(sel2) > 0.5*v(vdd) ? min(v(gate2pf), v(gate2nf)) > {1 - gate_tolerance}*v(vdd) : max(v(gate2pf), v(gate2nf)) < {gate_tolerance}*v(vdd))
++ && (v(sel3) > 0.5*v(vdd) ? min(v(gate3pf), v(gate3nf)) > {1 - gate_tolerance}*v(vdd) : max(v(gate3pf), v(gate3nf)) < {gate_tolerance}*v(vdd))) ? 1 : 0
+Rgates gates_settled 0 1meg
