@@ -68,7 +68,8 @@ Bquiet quiet 0 V = v(gates_settled) > 0.5 && abs(v(vout2) - v(voutlag)) < {0.25e
 Rquiet quiet 0 1meg
 
 * schedule
-* Phase 1 holds vrf until quiet for tquiet. Phase 2 holds 900 mV until S_H is
+* Every timer is held at zero in the operating point, where a constant
+* current would charge it to its current times 1e15. Phase 1 holds vrf until quiet for tquiet. Phase 2 holds 900 mV until S_H is
 * reached with its gates settled. Phase 3 holds vrf until quiet for tquiet, or
 * until the control is back in its rising state, whose settled point phase 1
 * has already measured. Each phase also ends at its limit, which the
@@ -79,22 +80,22 @@ Rrising2 rising2 0 1e15
 Brising3 0 rising3 I = 1p*1e10*(v(phase) < 1.5 ? (v(sel3) > 0.5*v(vdd) ? 1 : 0) - v(rising3) : 0)
 Crising3 rising3 0 1p
 Rrising3 rising3 0 1e15
-Bquiet1 0 quiet1 I = 1p*(v(phase) < 1.5 && v(quiet) > 0.5 ? 1/{tquiet} : -1e10*v(quiet1))
+Bquiet1 0 quiet1 I = 1p*(time > {tclamp} && v(phase) < 1.5 && v(quiet) > 0.5 ? 1/{tquiet} : -1e10*v(quiet1))
 Cquiet1 quiet1 0 1p
 Rquiet1 quiet1 0 1e15
 Bdone1 0 done1 I = 1p*1e10*(v(quiet1) > 1 || time > {tphase1max} ? 1 - v(done1) : 0)
 Cdone1 done1 0 1p
 Rdone1 done1 0 1e15
-Btime2 0 time2 I = 1p*(v(done1) > 0.5 ? 1/{tphase2max} : 0)
+Btime2 0 time2 I = 1p*(time > 0 && v(done1) > 0.5 ? 1/{tphase2max} : 0)
 Ctime2 time2 0 1p
 Rtime2 time2 0 1e15
 Bdone2 0 done2 I = 1p*1e10*(v(done1) > 0.5 && (v(sel2) < 0.5*v(vdd) && v(sel3) < 0.5*v(vdd) && v(gates_settled) > 0.5 || v(time2) > 1) ? 1 - v(done2) : 0)
 Cdone2 done2 0 1p
 Rdone2 done2 0 1e15
-Btime3 0 time3 I = 1p*(v(done2) > 0.5 ? 1/{tphase3max} : 0)
+Btime3 0 time3 I = 1p*(time > 0 && v(done2) > 0.5 ? 1/{tphase3max} : 0)
 Ctime3 time3 0 1p
 Rtime3 time3 0 1e15
-Bquiet3 0 quiet3 I = 1p*(v(phase) > 2.5 && v(quiet) > 0.5 ? 1/{tquiet} : -1e10*v(quiet3))
+Bquiet3 0 quiet3 I = 1p*(time > 0 && v(phase) > 2.5 && v(quiet) > 0.5 ? 1/{tquiet} : -1e10*v(quiet3))
 Cquiet3 quiet3 0 1p
 Rquiet3 quiet3 0 1e15
 Breturned returned 0 V = v(phase) > 2.5 && (v(sel2) > 0.5*v(vdd)) == (v(rising2) > 0.5) && (v(sel3) > 0.5*v(vdd)) == (v(rising3) > 0.5) ? 1 : 0
@@ -108,7 +109,7 @@ Bhigh high 0 V = v(phase) > 1.5 && v(phase) < 2.5 ? 1 : 0
 Rhigh high highsmooth 1k
 Chigh highsmooth 0 0.3p
 Btarget target 0 V = {vrf} + (0.9 - {vrf})*v(highsmooth)
-Btimeend 0 timeend I = 1p*(v(done3) > 0.5 ? 1/{tend} : 0)
+Btimeend 0 timeend I = 1p*(time > 0 && v(done3) > 0.5 ? 1/{tend} : 0)
 Ctimeend timeend 0 1p
 Rtimeend timeend 0 1e15
 Bdone done 0 V = v(timeend) > 1 ? 1 : 0

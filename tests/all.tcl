@@ -15,7 +15,16 @@ proc ::tcltest::cleanupTestsHook {} {
     set ::failed $numTests(Failed)
     set ::skipped $numTests(Skipped)
 }
-runAllTests
+
+# runAllTests returns 1 when a file stopped with an error outside a test,
+# which leaves the rest of that file unrun, or when a test failed
+set broken [runAllTests]
 
 puts "$passed passed, $failed failed, $skipped skipped"
-exit [expr {$failed > 0 || $passed == 0}]
+if {$broken && $failed == 0} {
+    puts "a test file stopped with an error"
+}
+if {$passed == 0} {
+    puts "no test ran"
+}
+exit [expr {$broken || $failed > 0 || $passed == 0}]

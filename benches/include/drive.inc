@@ -84,18 +84,20 @@ Bgate3n gate3n 0 V = v(xdut.xcore.xs3.gn)
 Btap tap 0 V = v(xdut.tap)
 
 * starting point
-* A bench that sets start_settled holds the rails and the switch gates at its
-* estimate through 1 S for the operating point alone. ngspice's .ic refuses a
-* parameter on a node inside a subcircuit, hence the clamps.
-.param start_settled=0 ic_vout=0 ic_tap=0 ic_v2=0 ic_v3=0 ic_gate2={vdd} ic_gate3={vdd}
-Bstartvout 0 vout I = time > 0 || {start_settled} < 0.5 ? 0 : {ic_vout} - v(vout)
-Bstarttap 0 xdut.tap I = time > 0 || {start_settled} < 0.5 ? 0 : {ic_tap} - v(xdut.tap)
-Bstartv2 0 xdut.xcore.v2 I = time > 0 || {start_settled} < 0.5 ? 0 : {ic_v2} - v(xdut.xcore.v2)
-Bstartv3 0 xdut.xcore.v3 I = time > 0 || {start_settled} < 0.5 ? 0 : {ic_v3} - v(xdut.xcore.v3)
-Bstartgate2p 0 xdut.xcore.xs2.gp I = time > 0 || {start_settled} < 0.5 ? 0 : {ic_gate2} - v(xdut.xcore.xs2.gp)
-Bstartgate2n 0 xdut.xcore.xs2.gn I = time > 0 || {start_settled} < 0.5 ? 0 : {ic_gate2} - v(xdut.xcore.xs2.gn)
-Bstartgate3p 0 xdut.xcore.xs3.gp I = time > 0 || {start_settled} < 0.5 ? 0 : {ic_gate3} - v(xdut.xcore.xs3.gp)
-Bstartgate3n 0 xdut.xcore.xs3.gn I = time > 0 || {start_settled} < 0.5 ? 0 : {ic_gate3} - v(xdut.xcore.xs3.gn)
+* A bench that sets start_settled pulls the rails and the switch gates to its
+* estimate through 0.1 S for the first tclamp of the transient. The operating
+* point stays the one from zero, because with the clamps in it the kit's well
+* diodes stopped it, and ngspice's .ic refuses a parameter on a node inside a
+* subcircuit.
+.param start_settled=0 tclamp=2n ic_vout=0 ic_tap=0 ic_v2=0 ic_v3=0 ic_gate2={vdd} ic_gate3={vdd}
+Bstartvout 0 vout I = time > 0 && time < {tclamp} && {start_settled} > 0.5 ? 0.1*({ic_vout} - v(vout)) : 0
+Bstarttap 0 xdut.tap I = time > 0 && time < {tclamp} && {start_settled} > 0.5 ? 0.1*({ic_tap} - v(xdut.tap)) : 0
+Bstartv2 0 xdut.xcore.v2 I = time > 0 && time < {tclamp} && {start_settled} > 0.5 ? 0.1*({ic_v2} - v(xdut.xcore.v2)) : 0
+Bstartv3 0 xdut.xcore.v3 I = time > 0 && time < {tclamp} && {start_settled} > 0.5 ? 0.1*({ic_v3} - v(xdut.xcore.v3)) : 0
+Bstartgate2p 0 xdut.xcore.xs2.gp I = time > 0 && time < {tclamp} && {start_settled} > 0.5 ? 0.1*({ic_gate2} - v(xdut.xcore.xs2.gp)) : 0
+Bstartgate2n 0 xdut.xcore.xs2.gn I = time > 0 && time < {tclamp} && {start_settled} > 0.5 ? 0.1*({ic_gate2} - v(xdut.xcore.xs2.gn)) : 0
+Bstartgate3p 0 xdut.xcore.xs3.gp I = time > 0 && time < {tclamp} && {start_settled} > 0.5 ? 0.1*({ic_gate3} - v(xdut.xcore.xs3.gp)) : 0
+Bstartgate3n 0 xdut.xcore.xs3.gn I = time > 0 && time < {tclamp} && {start_settled} > 0.5 ? 0.1*({ic_gate3} - v(xdut.xcore.xs3.gn)) : 0
 
 * settled switch gates
 * Each gate, averaged over about a cycle by two 1 ns poles, lies above
