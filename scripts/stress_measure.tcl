@@ -235,8 +235,9 @@ proc stress::vectors {path} {
     return $names
 }
 
-# Largest magnitude of each pair's difference over the run, by one ngspice
-# batch; a pair {a 0} gives the largest magnitude of node a
+# Largest magnitude of each pair's difference over the run and the last time
+# it is reached, by one ngspice batch, as a list of {value time}; a pair
+# {a 0} gives the largest magnitude of node a
 proc stress::maxima {raw pairs} {
     set lines [list "* stress maxima" .control "load [file normalize $raw]"]
     set index 0
@@ -248,11 +249,13 @@ proc stress::maxima {raw pairs} {
             }
         }
         if {[llength $nodes] == 0} {
-            lappend lines "let pair$index = 0"
+            lappend lines "let pair$index = 0" "let time$index = 0"
         } else {
-            lappend lines "let pair$index = vecmax(abs([join $nodes -]))"
+            lappend lines "let difference = abs([join $nodes -])" \
+                "let pair$index = vecmax(difference)" \
+                "let time$index = vecmax(time * (difference ge pair$index))"
         }
-        lappend lines "print pair$index"
+        lappend lines "print pair$index time$index"
         incr index
     }
     lappend lines "quit 0" .endc .end
@@ -274,19 +277,19 @@ proc stress::maxima {raw pairs} {
         if {[regexp -nocase {^\s*(error|warning)} $line]} {
             error "stress: the ngspice batch on $raw said: $line"
         }
-        if {[regexp {^pair(\d+)\s*=\s*(\S+)} $line -> number value]} {
+        if {[regexp {^(pair|time)(\d+)\s*=\s*(\S+)} $line -> kind number value]} {
             if {![string is double -strict $value]} {
-                error "stress: pair $number came out as $value"
+                error "stress: $kind $number came out as $value"
             }
-            dict set found $number $value
+            dict set found $kind$number $value
         }
     }
     set result {}
     for {set number 0} {$number < $index} {incr number} {
-        if {![info exists found] || ![dict exists $found $number]} {
+        if {![info exists found] || ![dict exists $found pair$number] || ![dict exists $found time$number]} {
             error "stress: the ngspice batch gave no value for [lindex $pairs $number]"
         }
-        lappend result [dict get $found $number]
+        lappend result [list [dict get $found pair$number] [dict get $found time$number]]
     }
     return $result
 }
@@ -341,36 +344,44 @@ proc stress::measure {folder} {
         dict set pairs $pair $value
     }
     foreach {flag meaning} $flags value [lrange $values [llength $keys] end] {
-        if {$value < 0.5} {
+        if {[lindex $value 0] < 0.5} {
             error "stress: $meaning, so the run does not cover its cases"
         }
     }
 
+    # each device's worst pair, then the worst oxide and drain-source of all
     set oxide {0 {} {}}
     set drain {0 {} {}}
+    set worst {}
     foreach device $devices {
         lassign $device name d g s b
-        foreach {other label} [list $s source $d drain $b bulk] {
-            set value [dict get $pairs [list $g $other]]
-            if {$value > [lindex $oxide 0]} {
-                set oxide [list $value $name "gate to $label"]
+        set own {0 {} 0}
+        foreach {a other label} [list $g $s "gate to source" $g $d "gate to drain" $g $b "gate to bulk" $d $s "drain to source"] {
+            lassign [dict get $pairs [list $a $other]] value time
+            if {$label eq "drain to source"} {
+                if {$value > [lindex $drain 0]} {
+                    set drain [list $value $name $label]
+                }
+            } elseif {$value > [lindex $oxide 0]} {
+                set oxide [list $value $name $label]
+            }
+            if {$value > [lindex $own 0]} {
+                set own [list $value $label $time]
             }
         }
-        set value [dict get $pairs [list $d $s]]
-        if {$value > [lindex $drain 0]} {
-            set drain [list $value $name "drain to source"]
-        }
+        lappend worst [list $name {*}$own]
     }
+    set worst [lrange [lsort -real -decreasing -index 1 $worst] 0 9]
     set stage 0
     set stageAt {}
     foreach a [lrange $rails 0 end-1] b [lrange $rails 1 end] {
-        set value [dict get $pairs [list $b $a]]
+        set value [lindex [dict get $pairs [list $b $a]] 0]
         if {$value > $stage} {
             set stage $value
             set stageAt "$a to $b"
         }
     }
-    return [dict create devices [llength $devices] oxide $oxide drain $drain stage [list $stage $stageAt]]
+    return [dict create devices [llength $devices] oxide $oxide drain $drain stage [list $stage $stageAt] worst $worst]
 }
 
 proc stress::main {} {
@@ -387,6 +398,11 @@ proc stress::main {} {
     puts "largest oxide voltage: $oxideAt, $oxidePair"
     puts "largest drain-source voltage: $drainAt"
     puts "largest stage voltage: $stageAt"
+    puts "worst devices, each by its largest terminal pair:"
+    foreach entry [dict get $result worst] {
+        lassign $entry name value pair time
+        puts [format "  %-40s %-16s %.4f V at %.4f us" $name $pair $value [expr {1e6 * $time}]]
+    }
     puts "MOS devices checked: [dict get $result devices]"
 }
 

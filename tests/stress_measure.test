@@ -67,6 +67,43 @@ test stress-known-3 {the worst device is found in either order of the netlist} -
     list [lindex [dict get $result oxide] 1] [lindex [dict get $result drain] 1]
 } -result {xdut.xcore.x3.xp xdut.xinv.xp0}
 
+proc worstList {result} {
+    lmap entry [dict get $result worst] {
+        lassign $entry name value pair time
+        list $name $pair [format %.3f $value] [format %.2f [expr {1e9 * $time}]]
+    }
+}
+
+test stress-worst-1 {the worst devices in order, each with its own worst pair and the time it is reached} -body {
+    join [worstList [stress::measure [stressFolder worst]]] \n
+} -result {xdut.xcore.x3.xp {gate to source} 1.900 1.00
+xdut.xinv.xp0 {drain to source} 1.700 3.00
+xdut.xcore.x2.xp {drain to source} 1.400 3.00
+xdut.xcore.x3.xn {drain to source} 1.400 3.00
+xdut.xtie.xt {gate to source} 1.200 3.00
+xdut.xinv.xn0 {gate to drain} 1.100 3.00
+xdut.xcore.x1.xp {drain to source} 1.000 3.00
+xdut.xcore.x2.xn {gate to source} 1.000 3.00
+xdut.xcore.x1.xn {gate to drain} 0.700 3.00}
+
+test stress-pair-1 {gate to drain is checked: a device with its drain far from its gate sets the oxide maximum} -body {
+    set result [stress::measure [stressFolder gatedrain {"xtie vdd gnd tie" "xtie vdd gnd tie\nxgd vout gnd tap tap sg13_lv_nmos w=1u l=1u ng=1"}]]
+    list [format %.3f [lindex [dict get $result oxide] 0]] {*}[lrange [dict get $result oxide] 1 end] [lindex [worstList $result] 0]
+} -result {2.000 xdut.xgd {gate to drain} {xdut.xgd {gate to drain} 2.000 3.00}}
+
+test stress-pair-2 {gate to bulk is checked, with the bulk apart from the source} -body {
+    set result [stress::measure [stressFolder gatebulk {"xtie vdd gnd tie" "xtie vdd gnd tie\nxgb tap state1 gnd vout sg13_lv_nmos w=1u l=1u ng=1"}]]
+    list [format %.3f [lindex [dict get $result oxide] 0]] {*}[lrange [dict get $result oxide] 1 end] [lindex [worstList $result] 0]
+} -result {2.500 xdut.xgb {gate to bulk} {xdut.xgb {gate to bulk} 2.500 3.00}}
+
+test stress-worst-2 {with more than ten devices the list stops at ten, in either order of the netlist} -body {
+    set added "xtie vdd gnd tie\nxgd vout gnd tap tap sg13_lv_nmos w=1u l=1u ng=1\nxgb tap state1 gnd vout sg13_lv_nmos w=1u l=1u ng=1"
+    set first [worstList [stress::measure [stressFolder eleven [list "xtie vdd gnd tie" $added]]]]
+    set second [worstList [stress::measure [stressFolder elevenback [list "xtie vdd gnd tie" $added \
+        "X1 rfp rfn gnd tap leaf\nX2 rfp rfn tap v2 leaf" "X2 rfp rfn tap v2 leaf\nX1 rfp rfn gnd tap leaf"]]]]
+    list [llength $first] [lmap entry [lrange $first 0 2] {lindex $entry 0}] [lindex $first end 0] [expr {[lsort $first] eq [lsort $second]}]
+} -result {10 {xdut.xgb xdut.xgd xdut.xcore.x3.xp} xdut.xcore.x2.xn 1}
+
 test stress-flags-1 {a run whose step did not leave from S_M fails} -body {
     stress::measure [stressFolder flag {} {"Vkept middlekept 0 1.2" "Vkept middlekept 0 0"}]
 } -returnCodes error -result {stress: the step back to full amplitude did not leave from S_M, so the run does not cover its cases}
@@ -116,7 +153,8 @@ test stress-main-1 {the script prints its three figures and the places as plain 
             lappend figures $line
         }
     }
-    list $figures [expr {[string first "largest oxide voltage: xdut.xcore.x3.xp, gate to source" $output] >= 0}]
-} -result {{{oxide_max_v = 1.9000} {vds_max_v = 1.7000} {stage_max_v = 1.0000}} 1}
+    list $figures [expr {[string first "largest oxide voltage: xdut.xcore.x3.xp, gate to source" $output] >= 0}] \
+        [regexp {\n  xdut.xcore.x3.xp +gate to source +1.9000 V at 0.0010 us\n} $output]
+} -result {{{oxide_max_v = 1.9000} {vds_max_v = 1.7000} {stage_max_v = 1.0000}} 1 1}
 
 cleanupTests
