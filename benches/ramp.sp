@@ -12,31 +12,57 @@ ramp: macro at a fixed source ramped from about 420 mV to 950 mV at the port and
 .param range_5k=0
 .param levelled=1 range_level={range_5k} rload={range_5k > 0.5 ? 5e3 : 20e3} trst=20n
 
+* control thresholds at TAP, typical (control bench), refitted with the control
+* rising: bank 3 out, bank 2 out; falling: bank 2 in, bank 3 in
+.param tap_b3_off={range_5k > 0.5 ? 0.60 : 0.52} tap_b2_off={range_5k > 0.5 ? 0.64 : 0.62}
+.param tap_b2_on={0.786*tap_b2_off} tap_b3_on={0.786*tap_b3_off}
+
 * The servo sets the port to vbottom in S_L and is frozen at tsettle, so the
 * source is fixed from then on and follows the ramp in port volts. The ramp
-* stops for thold after any enable edge, turns when the port reaches vtop and
-* ends when the port is back at vbottom with no hold running.
-* thold is five TAP time constants (about 230 ns at typical, as VOUT charges)
-* with margin, and the post script checks it against the time constant of
-* every run. TAP lags the ramp by about 200 ns, so a change comes about 60 mV
-* of port amplitude later than on a static sweep at this rate.
-.param vbottom=0.42 vtop=0.95 rate=0.3e6 thold=1.3u tsettle=500n tend=50n
+* runs at rate_fast, and at rate_slow while TAP, projected tlead ahead along
+* its own slope, lies within band of a threshold. tlead is VOUT's time
+* constant, which TAP follows, so the projection is where TAP would settle at
+* the present source; the change then comes within about rate_slow * tlead of
+* where a static sweep puts it, and a late switch is not taken for a cascade.
+* After a change of state the ramp holds until the switch gates have settled
+* and then for thold, five TAP time constants; the post script checks both.
+.param vbottom=0.42 vtop=0.95 rate_fast=1e6 rate_slow=0.1e6 band=25m tlead=200n
+.param thold=300n tsettle=500n tend=50n
 .param tfreeze={tsettle}
-.param tstop=12u
+.param tstep=20p
+.param tstop=16u
 .csparam tstop={tstop}
+.csparam tstep={tstep}
 
 xdut rfp rfn vout vdd 0 range rst_n state1 state0 plural_harvest
 
-* hold after an enable edge
-Blogic2 logic2 0 V = v(xdut.en2) > 0.5*v(vdd) ? 1 : 0
-Blogic3 logic3 0 V = v(xdut.en3) > 0.5*v(vdd) ? 1 : 0
+* hold after a change of state
+Blogic2 logic2 0 V = v(sel2) > 0.5*v(vdd) ? 1 : 0
+Blogic3 logic3 0 V = v(sel3) > 0.5*v(vdd) ? 1 : 0
 Rlag2 logic2 lag2 1k
 Clag2 lag2 0 1p
 Rlag3 logic3 lag3 1k
 Clag3 lag3 0 1p
-Bhold 0 hold I = 1p*(abs(v(logic2) - v(lag2)) > 0.5 || abs(v(logic3) - v(lag3)) > 0.5 ? 1e10*(1.2 - v(hold)) : (v(hold) > 0.1 ? -1/{thold} : 0))
+Bedge edge 0 V = abs(v(logic2) - v(lag2)) > 0.5 || abs(v(logic3) - v(lag3)) > 0.5 ? 1 : 0
+Redge edge 0 1meg
+Bwait 0 wait I = 1p*(v(edge) > 0.5 ? -1e10*v(wait) : (time > 0 && v(hold) > 0.5 && v(gates_settled) > 0.5 ? 1/{thold} : 0))
+Cwait wait 0 1p
+Rwait wait 0 1e15
+Bhold 0 hold I = 1p*1e10*(v(edge) > 0.5 ? 1.2 - v(hold) : (v(wait) > 1 ? -v(hold) : 0))
 Chold hold 0 1p
 Rhold hold 0 1e15
+
+* TAP projected along its slope
+Btapcopy tapcopy 0 V = v(tap)
+Rtap1 tapcopy tap1 1k
+Ctap1 tap1 0 1p
+Rtap2 tap1 tap2 1k
+Ctap2 tap2 0 1p
+Rtaplag tap2 taplag 10k
+Ctaplag taplag 0 1p
+Bnear near 0 V = min(min(abs(v(tap2) + {tlead/10n}*(v(tap2) - v(taplag)) - {tap_b3_off}), abs(v(tap2) + {tlead/10n}*(v(tap2) - v(taplag)) - {tap_b2_off})),
++ min(abs(v(tap2) + {tlead/10n}*(v(tap2) - v(taplag)) - {tap_b2_on}), abs(v(tap2) + {tlead/10n}*(v(tap2) - v(taplag)) - {tap_b3_on}))) < {band} ? 1 : 0
+Rnear near 0 1meg
 
 * turn and end, from the detected port amplitude
 Bturned 0 turned I = 1p*1e10*(v(level) > {kdetect*vtop} ? 1.2 - v(turned) : 0)
@@ -45,14 +71,14 @@ Rturned turned 0 1e15
 Bfinished 0 finished I = 1p*1e10*(v(turned) > 0.5 && v(hold) < 0.2 && v(level) < {kdetect*vbottom} ? 1.2 - v(finished) : 0)
 Cfinished finished 0 1p
 Rfinished finished 0 1e15
-Bendtime 0 endtime I = 1p*(v(finished) > 0.5 ? 1/{tend} : 0)
+Bendtime 0 endtime I = 1p*(time > 0 && v(finished) > 0.5 ? 1/{tend} : 0)
 Cendtime endtime 0 1p
 Rendtime endtime 0 1e15
 Bdone done 0 V = v(endtime) > 1 ? 1 : 0
 Rdone done 0 1meg
 
 * ramp
-Bramp 0 ramp I = 1p*{rate}*(time > {tsettle} && v(hold) < 0.2 && v(finished) < 0.5 ? (v(turned) > 0.5 ? -1 : 1) : 0)
+Bramp 0 ramp I = 1p*(time > {tsettle} && v(hold) < 0.2 && v(finished) < 0.5 ? (v(near) > 0.5 ? {rate_slow} : {rate_fast})*(v(turned) > 0.5 ? -1 : 1) : 0)
 Cramp ramp 0 1p
 Rramp ramp rampstart 1e15
 Vrampstart rampstart 0 {vbottom}
@@ -60,12 +86,12 @@ Btarget target 0 V = v(ramp)
 
 .control
 set num_threads=1
-save v(rfp) v(rfn) v(vout) v(xdut.tap) v(xdut.en2) v(xdut.en3) v(vdd) v(rst_n) v(ramp) v(hold) v(turned) v(done)
+save v(rfp) v(rfn) v(vout) v(tap) v(sel2) v(sel3) v(gate2p) v(gate2n) v(gate3p) v(gate3n) v(vdd) v(rst_n) v(ramp) v(hold) v(turned) v(done)
 stop when v(done) > 0.5
-tran 40p $&tstop 0 40p
+tran $&tstep $&tstop 0 $&tstep
 
 let vd = v(rfp) - v(rfn)
 set wr_singlescale
 set wr_vecnames
-wrdata ramp.txt vd v(vout) v(xdut.tap) v(xdut.en2) v(xdut.en3) v(vdd) v(rst_n) v(ramp) v(hold) v(turned)
+wrdata ramp.txt vd v(vout) v(tap) v(sel2) v(sel3) v(gate2p) v(gate2n) v(gate3p) v(gate3n) v(vdd) v(rst_n) v(ramp) v(hold) v(turned)
 .endc

@@ -9,25 +9,28 @@ namespace eval ramp {
     variable period 1e-9
     variable beforeCycles 5
     variable settledCycles 20
-    variable columns {vd v(vout) v(xdut.tap) v(xdut.en2) v(xdut.en3) v(vdd) v(rst_n) v(ramp) v(hold) v(turned)}
+    variable columns {vd v(vout) v(tap) v(sel2) v(sel3) v(gate2p) v(gate2n) v(gate3p) v(gate3n)
+        v(vdd) v(rst_n) v(ramp) v(hold) v(turned)}
     # names of the four expected changes: direction and the bank that leaves or returns
     variable kinds {up,3,2 up_b3 up,2,1 up_b2 down,1,2 down_b2 down,2,3 down_b3}
 }
 
-# State changes after the reset, from the enables averaged over each cycle so
-# that RF on the enable lines can't count as an edge. Each change is a dict
+# State changes after the reset, from the control's decisions averaged over
+# each cycle so that RF on them can't count as an edge. Each change is a dict
 # of its time, the banks before and after, and the ramp's direction.
 proc ramp::changes {table} {
     variable period
     set times [wave::column $table time]
-    set release [cycles::crossing $times [wave::column $table v(rst_n)] 0 \
-        [expr {0.5 * [lindex [wave::column $table v(vdd)] 0]}]]
+    if {[catch {cycles::crossing $times [wave::column $table v(rst_n)] 0 \
+            [expr {0.5 * [lindex [wave::column $table v(vdd)] 0]}]} release]} {
+        error "ramp: RST_N is never released"
+    }
     set count [expr {int(floor(([lindex $times end] - $release) / $period))}]
     if {$count < 1} {
         error "ramp: the run ends within a cycle of the reset"
     }
-    set en2 [cycles::means $times [wave::column $table v(xdut.en2)] $release $period $count]
-    set en3 [cycles::means $times [wave::column $table v(xdut.en3)] $release $period $count]
+    set en2 [cycles::means $times [wave::column $table v(sel2)] $release $period $count]
+    set en3 [cycles::means $times [wave::column $table v(sel3)] $release $period $count]
     set vdd [cycles::means $times [wave::column $table v(vdd)] $release $period $count]
     set turned [wave::column $table v(turned)]
 
@@ -72,11 +75,15 @@ proc ramp::holdEnd {table time} {
     return [lindex $times end]
 }
 
-# Chatter: changes against the ramp's direction, beyond one of a kind, or
-# while the ramp is held after an earlier change
+# Chatter and cascades. Chatter is what the stability row counts: a change
+# against the ramp's direction, or a second change at one threshold (the same
+# direction, from and to). A cascade is a change in the ramp's direction at
+# another threshold while the hold of the change before it still runs, as
+# when one bank leaving lifts TAP past the next threshold at a fixed source.
 proc ramp::chatter {table changes} {
     variable period
     set chatter 0
+    set cascades 0
     set seen [dict create]
     set previous {}
     foreach change $changes {
@@ -85,13 +92,15 @@ proc ramp::chatter {table changes} {
         set against [expr {([dict get $change direction] eq "up") == ([dict get $change to] > [dict get $change from])}]
         set repeated [dict exists $seen $kind]
         set held [expr {$previous ne {} && ($time - $previous < 2 * $period || [holding $table [expr {$time - 2 * $period}]])}]
-        if {$against || $repeated || $held} {
+        if {$against || $repeated} {
             incr chatter
+        } elseif {$held} {
+            incr cascades
         }
         dict set seen $kind 1
         set previous $time
     }
-    return $chatter
+    return [list $chatter $cascades]
 }
 
 # Time of the first change after a time, or {} if there is none
@@ -111,7 +120,7 @@ proc ramp::tapTau {table time end} {
     variable settledCycles
     set times [wave::column $table time]
     set count [expr {int(floor(($end - $time) / $period))}]
-    set means [cycles::means $times [wave::column $table v(xdut.tap)] $time $period $count]
+    set means [cycles::means $times [wave::column $table v(tap)] $time $period $count]
     set settled [cycles::mean [lrange $means end-[expr {$settledCycles - 1}] end]]
     set first [expr {[lindex $means 0] - $settled}]
     if {abs($first) < 2e-3} {
@@ -134,7 +143,7 @@ proc ramp::steps {table change {next {}}} {
     variable settledCycles
     set times [wave::column $table time]
     set vd [wave::column $table vd]
-    set tap [wave::column $table v(xdut.tap)]
+    set tap [wave::column $table v(tap)]
     set time [dict get $change time]
     # the change is seen at the end of its cycle, so the cycle before that is clean
     set before [expr {$time - ($beforeCycles + 1) * $period}]
@@ -152,7 +161,16 @@ proc ramp::steps {table change {next {}}} {
     if {$next eq {} || $next > $end} {
         set tau [tapTau $table $time $end]
     }
-    return [dict create port_mv [expr {1e3 * $portBefore}] tau $tau hold [expr {$end - $time}] \
+    # switch gates over the last cycle of the hold, in the state the change left
+    set gates {}
+    foreach {bank names} $banks::gateColumns {
+        foreach name $names {
+            dict lappend gates $bank [cycles::average $times [wave::column $table $name] [expr {$end - $period}] $end]
+        }
+    }
+    set vdd [lindex [wave::column $table v(vdd)] 0]
+    set settled [banks::gatesSettled [dict get $change to] $gates $vdd]
+    return [dict create port_mv [expr {1e3 * $portBefore}] tau $tau hold [expr {$end - $time}] gates_settled $settled \
         port_step_pct [expr {100 * ($portAfter / $portBefore - 1)}] \
         tap_step_mv [expr {1e3 * ($tapAfter - $tapBefore)}]]
 }
@@ -168,15 +186,22 @@ proc ramp::measure {path} {
     if {[lindex [wave::column $table v(turned)] end] < 0.5} {
         error "ramp: the ramp never turned at the top"
     }
+    banks::checkSupply [wave::column $table v(vdd)]
     set changes [changes $table]
-    set figures [dict create state_changes [llength $changes] chatter [chatter $table $changes]]
+    lassign [chatter $table $changes] chatter cascades
+    set figures [dict create state_changes [llength $changes] chatter $chatter cascades $cascades]
     # TAP keeps creeping with VOUT, so the time constant read at the end of a
     # longer hold comes out longer. It is printed, and a hold under five of
     # them is noted, not failed.
     set taus {}
     set notes {}
     foreach change $changes {
-        set steps [steps $table $change [nextChange $changes [dict get $change time]]]
+        set next [nextChange $changes [dict get $change time]]
+        set steps [steps $table $change $next]
+        if {($next eq {} || $next > [dict get $change time] + [dict get $steps hold]) && ![dict get $steps gates_settled]} {
+            lappend notes [format "the hold after the change at %.4f us ends before the switch gates have settled" \
+                [expr {1e6 * [dict get $change time]}]]
+        }
         set tau [dict get $steps tau]
         if {$tau eq {}} {
             continue
@@ -222,7 +247,7 @@ proc ramp::main {} {
             foreach note $value {
                 puts $note
             }
-        } elseif {$name in {state_changes chatter}} {
+        } elseif {$name in {state_changes chatter cascades}} {
             puts "$name = $value"
         } else {
             puts [format "%s = %.4g" $name $value]

@@ -11,7 +11,8 @@ namespace eval rect {
     variable settleCycles 100
     variable targetTolerance 0.01
     variable servoTolerance 0.001
-    variable zeroShare 0.01
+    variable zeroTime 1e-9
+    variable zeroShare 0.5
     variable columns {vd pport pload v(vout) v(tap) v(sel2) v(sel3) v(gate2p) v(gate2n)
         v(gate3p) v(gate3n) v(vdd) v(phase) v(target) v(gain) v(drift_limit)}
 }
@@ -185,6 +186,7 @@ proc rect::figures {table window} {
 proc rect::measure {path} {
     variable columns
     variable zeroShare
+    variable zeroTime
     set table [wave::read $path]
     foreach name [list time {*}$columns] {
         wave::column $table $name
@@ -231,9 +233,11 @@ proc rect::measure {path} {
         eff_fall_pct [dict get $falling eff_pct] \
         vout_v [expr {min([dict get $rising vout_v], [dict get $falling vout_v])}]]
 
-    # rise time only for a run that starts from zero
+    # rise time only for a run that starts from zero. A run that starts at an
+    # estimate is pulled there within a few hundred picoseconds, so its VOUT
+    # averages well above zeroShare of the settled value over zeroTime.
     set final [dict get $rising vout_v]
-    if {abs([lindex [wave::column $table v(vout)] 0]) < $zeroShare * $final} {
+    if {[cycles::average $times [wave::column $table v(vout)] 0 $zeroTime] < $zeroShare * $final} {
         set riseTime [cycles::crossing $times [wave::column $table v(vout)] 0 [expr {0.9 * $final}]]
         if {$riseTime > [dict get $rise from]} {
             error "rect: VOUT reaches 90% of its settled value only after the rising window"

@@ -25,8 +25,8 @@ proc near {figures expected tolerance} {
 set clean [ramp::measure [rampFile clean.txt]]
 
 test ramp-known-1 {one change per threshold: four changes, no chatter} -body {
-    list [dict get $clean state_changes] [dict get $clean chatter]
-} -result {4 0}
+    list [dict get $clean state_changes] [dict get $clean chatter] [dict get $clean cascades]
+} -result {4 0 0}
 
 test ramp-known-2 {port amplitude at each change, mean of the cycles before it} -body {
     near $clean {up_b3_mv 667.5 up_b2_mv 844.2 down_b2_mv 888.4 down_b3_mv 684.8} 0.5
@@ -49,25 +49,59 @@ test ramp-tau-2 {a hold shorter than five TAP time constants is noted} -body {
     list [llength [dict get $figures notes]] [lindex [dict get $figures notes] 0] [dict get $clean notes]
 } -match glob -result {4 {the hold after the change at 0.3010 us lasts 99 ns, less than five TAP time constants of 2? ns} {}}
 
+test ramp-tau-3 {the slowest TAP settling is printed, whichever change it follows} -body {
+    set first [ramp::measure [rampFile slowfirst.txt length 1800 thold 300e-9 changes {300e-9 2 700e-9 1 1000e-9 2 1350e-9 3} tau {40e-9 15e-9 15e-9 15e-9}]]
+    set last [ramp::measure [rampFile slowlast.txt length 1800 thold 300e-9 changes {300e-9 2 700e-9 1 1000e-9 2 1350e-9 3} tau {15e-9 15e-9 15e-9 40e-9}]]
+    list [format %.1f [dict get $first tap_tau_ns]] [format %.1f [dict get $last tap_tau_ns]]
+} -result {40.0 40.0}
+
+test ramp-gate-1 {a hold that ends before the switch gates settle is noted} -body {
+    set slow [ramp::measure [rampFile slowgate.txt gateTau 60e-9]]
+    set fast [ramp::measure [rampFile fastgate.txt gateTau 10e-9]]
+    list [llength [dict get $slow notes]] [lindex [dict get $slow notes] 0] [llength [dict get $fast notes]]
+} -result {4 {the hold after the change at 0.3010 us ends before the switch gates have settled} 0}
+
+test ramp-reset-1 {a run whose reset is never released fails} -body {
+    ramp::measure [rampFile noreset.txt release 2e-6]
+} -returnCodes error -result {ramp: RST_N is never released}
+
+test ramp-reset-2 {a run with no cycle after the reset fails} -body {
+    ramp::measure [rampFile latereset.txt release 1499.5e-9]
+} -returnCodes error -result {ramp: the run ends within a cycle of the reset}
+
+test ramp-vdd-1 {a VDD column off the supply fails} -body {
+    ramp::measure [rampFile novdd.txt vdd 0.5]
+} -returnCodes error -match glob -result {banks: the VDD column runs from 0.5 V to 0.5 V*}
+
 test ramp-chatter-1 {a bank returning on the way up, and leaving twice, is chatter twice} -body {
     set figures [ramp::measure [rampFile against.txt changes {300e-9 2 450e-9 3 600e-9 2 750e-9 1 1000e-9 2 1250e-9 3}]]
-    list [dict get $figures state_changes] [dict get $figures chatter]
-} -result {6 2}
+    list [dict get $figures state_changes] [dict get $figures chatter] [dict get $figures cascades]
+} -result {6 2 0}
 
-test ramp-chatter-2 {a change inside the hold of the one before is chatter} -body {
+test ramp-chatter-2 {a change in the ramp's direction inside the hold of the one before is a cascade, not chatter} -body {
     set figures [ramp::measure [rampFile held.txt changes {300e-9 2 350e-9 1 1000e-9 2 1250e-9 3}]]
-    list [dict get $figures state_changes] [dict get $figures chatter]
-} -result {4 1}
+    list [dict get $figures state_changes] [dict get $figures chatter] [dict get $figures cascades]
+} -result {4 0 1}
 
-test ramp-chatter-3 {a jump over a state is two changes, the second chatter} -body {
+test ramp-chatter-3 {a jump over a state is two changes, the second a cascade} -body {
     set figures [ramp::measure [rampFile jump.txt changes {300e-9 1 1000e-9 2 1250e-9 3}]]
-    list [dict get $figures state_changes] [dict get $figures chatter]
-} -result {4 1}
+    list [dict get $figures state_changes] [dict get $figures chatter] [dict get $figures cascades]
+} -result {4 0 1}
+
+test ramp-chatter-5 {a change against the ramp inside a hold is chatter, not a cascade} -body {
+    set figures [ramp::measure [rampFile back.txt changes {300e-9 2 350e-9 3 500e-9 2 700e-9 1 1000e-9 2 1250e-9 3}]]
+    list [dict get $figures state_changes] [dict get $figures chatter] [dict get $figures cascades]
+} -result {6 2 0}
+
+test ramp-cascade-1 {a cascade on the way down is counted as well} -body {
+    set figures [ramp::measure [rampFile downcascade.txt changes {300e-9 2 500e-9 1 1000e-9 2 1040e-9 3}]]
+    list [dict get $figures state_changes] [dict get $figures chatter] [dict get $figures cascades]
+} -result {4 0 1}
 
 test ramp-chatter-4 {a bank leaving on the way down, and returning twice, is chatter twice} -body {
     set figures [ramp::measure [rampFile down.txt changes {300e-9 2 500e-9 1 1000e-9 2 1150e-9 1 1300e-9 2}]]
-    list [dict get $figures state_changes] [dict get $figures chatter] [dict exists $figures down_b3_mv]
-} -result {5 2 0}
+    list [dict get $figures state_changes] [dict get $figures chatter] [dict get $figures cascades] [dict exists $figures down_b3_mv]
+} -result {5 2 0 0}
 
 test ramp-state-1 {bank 3 in with bank 2 out fails} -body {
     ramp::measure [rampFile illegal.txt illegal 1]
@@ -102,6 +136,6 @@ test ramp-main-1 {the script prints name = number lines for the counts and the f
         }
     }
     llength $names
-} -result 15
+} -result 16
 
 cleanupTests

@@ -20,6 +20,7 @@ namespace eval rampCase {
         ripple 0.7
         illegal 0
         vdd 1.2
+        gateTau 0
     }
 }
 
@@ -29,24 +30,31 @@ proc rampCase::table {args} {
     set step [dict get $o step]
     set vdd [dict get $o vdd]
     set thold [dict get $o thold]
-    set tau [dict get $o tau]
     set changes [dict get $o changes]
-    set lines [list "time vd v(vout) v(xdut.tap) v(xdut.en2) v(xdut.en3) v(vdd) v(rst_n) v(ramp) v(hold) v(turned)"]
+    set lines [list "time vd v(vout) v(tap) v(sel2) v(sel3) v(gate2p) v(gate2n) v(gate3p) v(gate3n) v(vdd) v(rst_n) v(ramp) v(hold) v(turned)"]
+    set gate2 $vdd
+    set gate3 $vdd
     set ramp [dict get $o vbottom]
     set banks 3
     set lastChange -1
     set tapFrom 0
     set tap [expr {0.5 * $ramp}]
     set count [expr {int([dict get $o length] * 1e-9 / $step)}]
+    set index -1
     for {set i 0} {$i <= $count} {incr i} {
         set time [expr {$i * $step}]
+        set number 0
         foreach {at next} $changes {
             if {$time >= $at && $time - $step < $at} {
                 set banks $next
                 set lastChange $at
                 set tapFrom $tap
+                set index $number
             }
+            incr number
         }
+        # one time constant for all changes, or one for each
+        set tau [lindex [dict get $o tau] [expr {min(max($index, 0), [llength [dict get $o tau]] - 1)}]]
         set hold 0.1
         foreach {at next} $changes {
             if {$time >= $at} {
@@ -71,12 +79,21 @@ proc rampCase::table {args} {
             set en2 0.0
             set en3 $vdd
         }
+        foreach bank {2 3} {
+            set goal [set en$bank]
+            if {[dict get $o gateTau] > 0} {
+                set gate$bank [expr {$goal + ([set gate$bank] - $goal) * exp(-$step / [dict get $o gateTau])}]
+            } else {
+                set gate$bank $goal
+            }
+        }
         set en2 [expr {$en2 - ($en2 > 0 ? abs($ripple) : 0) + ($en2 > 0 ? 0 : 0.1 * $ripple)}]
         set en3 [expr {$en3 - ($en3 > 0 ? abs($ripple) : 0) + ($en3 > 0 ? 0 : 0.1 * $ripple)}]
         set rst [expr {$time >= [dict get $o release] ? $vdd : 0.0}]
         set vd [expr {$amplitude * sin(2 * acos(-1) * $time / 1e-9 + 0.3)}]
-        lappend lines [format "%.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e" \
-            $time $vd [expr {4 * $tap}] $tap $en2 $en3 $vdd $rst $ramp $hold $turned]
+        lappend lines [format "%.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e" \
+            $time $vd [expr {4 * $tap}] $tap $en2 $en3 [expr {$gate2 + $ripple}] [expr {$gate2 - $ripple}] \
+            [expr {$gate3 + $ripple}] [expr {$gate3 - $ripple}] $vdd $rst $ramp $hold $turned]
     }
     return [join $lines "\n"]\n
 }
