@@ -24,10 +24,11 @@ ramp: macro at a fixed source ramped from about 420 mV to 950 mV at the port and
 * constant, which TAP follows, so the projection is where TAP would settle at
 * the present source; the change then comes within about rate_slow * tlead of
 * where a static sweep puts it, and a late switch is not taken for a cascade.
-* After a change of state the ramp holds until the switch gates have settled
-* and then for thold, five TAP time constants; the post script checks both.
+* After a change of state the ramp holds until the switch gates have made
+* their transition (each within 30% of VDD of its final level) and then for
+* thold, five TAP time constants; the post script checks both.
 .param vbottom=0.42 vtop=0.95 rate_fast=1e6 rate_slow=0.1e6 band=25m tlead=200n
-.param thold=300n tsettle=500n tend=50n
+.param thold=300n tsettle=500n tend=50n gate_tolerance=0.3
 .param tfreeze={tsettle}
 .param tstep=20p
 .param tstop=16u

@@ -14,28 +14,34 @@ rect20k: macro in the 20 kOhm class, levelled at {vrf}, rising then falling hist
 .param drift_limit_pct=0.05
 
 * settled rising history, typical
-* Refit these whenever the core or the control changes, from the windows of
-* rect20k runs: the amplitudes at which the rising history enters S_M and
-* S_H, VOUT = slope * vrf + offset in each state, TAP's share of VOUT in each
-* state, V2's and V3's shares, and the source gain. TAP starts at least 20 mV
-* above the last rising threshold passed, so the triggers come up in the
-* state of the rising history.
-.param vrf_mid=0.598 vrf_high=0.70
-.param vout_low_slope=5.7 vout_low_offset=-1.42
-.param vout_mid_slope=3.8 vout_mid_offset=-0.482
-.param vout_high_slope=3.5 vout_high_offset=-0.367
-.param share_tap_low=0.2605 share_tap_mid=0.269 share_tap_high=0.262 share_v2=0.510 share_v3=0.755
-.param gain_low=2.05 gain_mid=1.727 gain_high=1.633
+* Refit these whenever the core or the control changes, from rect20k windows:
+* the amplitudes at which the rising history enters S_M and S_H (runs from
+* zero, from_zero=1), VOUT and TAP in each state as formulas of vrf (VOUT in
+* S_L bends at low amplitude, so it is a parabola), V2's and V3's shares of
+* VOUT, and the source gain in each state. TAP starts at least 20 mV above
+* the last rising threshold passed, so the triggers come up in the state of
+* the rising history. The fit points are 450 and 600 mV (S_L, and 500 mV of
+* the first cut), 600 and 700 mV (S_M), and 700 and 900 mV (S_H).
+.param vrf_mid=0.598 vrf_high=0.725
+.param vout_low_a=-31.07 vout_low_b=39.87 vout_low_c=-10.74
+.param vout_mid_slope=4.50 vout_mid_offset=-0.901
+.param vout_high_slope=3.99 vout_high_offset=-0.807
+.param tap_low_slope=1.415 tap_low_offset=-0.328
+.param tap_mid_slope=1.047 tap_mid_offset=-0.144
+.param tap_high_slope=0.967 tap_high_offset=-0.140
+.param share_v2=0.510 share_v3=0.755
+.param gain_low=2.05 gain_mid=1.74 gain_high=1.62
 .param tap_mid=0.52 tap_high=0.62
 
 * The stretch row rise_time needs the 600 mV run from zero, so that run alone
 * starts from zero with every bank in; every other run starts at the estimate.
+* from_zero=1 starts a run at any amplitude from zero, as a refit needs.
 .param from_zero={abs(vrf - 0.6) < 1e-3 ? 1 : 0}
 .param state0={vrf < vrf_mid ? 1 : (vrf < vrf_high ? 2 : 3)}
-.param vout0={state0 == 1 ? vout_low_slope*vrf + vout_low_offset : (state0 == 2 ? vout_mid_slope*vrf + vout_mid_offset : vout_high_slope*vrf + vout_high_offset)}
+.param vout0={state0 == 1 ? (vout_low_a*vrf + vout_low_b)*vrf + vout_low_c : (state0 == 2 ? vout_mid_slope*vrf + vout_mid_offset : vout_high_slope*vrf + vout_high_offset)}
 .param start_settled={1 - from_zero}
 .param ic_vout={vout0}
-.param ic_tap={state0 == 1 ? share_tap_low*vout0 : (state0 == 2 ? max(share_tap_mid*vout0, tap_mid + 0.02) : max(share_tap_high*vout0, tap_high + 0.02))}
+.param ic_tap={state0 == 1 ? tap_low_slope*vrf + tap_low_offset : (state0 == 2 ? max(tap_mid_slope*vrf + tap_mid_offset, tap_mid + 0.02) : max(tap_high_slope*vrf + tap_high_offset, tap_high + 0.02))}
 .param ic_v2={share_v2*vout0} ic_v3={share_v3*vout0}
 .param ic_gate2={state0 < 3 ? vdd : 0} ic_gate3={state0 < 2 ? vdd : 0}
 .param gain0={from_zero ? 1.1 : (state0 == 1 ? gain_low : (state0 == 2 ? gain_mid : gain_high))}

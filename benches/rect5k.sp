@@ -13,43 +13,117 @@ rect5k: macro in the 5 kOhm class, levelled at {vrf}, rising then falling histor
 .param levelled=1 rload=5k range_level=1 trst=5n
 .param drift_limit_pct=0.2
 
-* phases: rising at vrf from zero, 900 mV until S_H is reached, falling at vrf
-.param tphase1=2.2u tphase2max=1u tstay=30n tphase3=2.2u
-.param tstop={tphase1+tphase2max+tstay+tphase3}
+* settled rising history, typical
+* Refit these whenever the core or the control changes, from the windows of
+* rect5k runs (see rect20k for the meaning of each constant). The 5 kOhm
+* class stays in S_L up to about 700 mV.
+.param vrf_mid=0.75 vrf_high=0.85
+.param vout_low_slope=2.6 vout_low_offset=-0.30
+.param vout_mid_slope=2.6 vout_mid_offset=-0.30
+.param vout_high_slope=2.6 vout_high_offset=-0.30
+.param share_tap_low=0.2605 share_tap_mid=0.269 share_tap_high=0.262 share_v2=0.510 share_v3=0.755
+.param gain_low=2.05 gain_mid=1.9 gain_high=1.8
+.param tap_mid=0.60 tap_high=0.64
+
+* Every run starts at the estimate; from_zero=1 starts from zero, which a
+* refit of the constants above needs.
+.param from_zero=0
+.param state0={vrf < vrf_mid ? 1 : (vrf < vrf_high ? 2 : 3)}
+.param vout0={state0 == 1 ? vout_low_slope*vrf + vout_low_offset : (state0 == 2 ? vout_mid_slope*vrf + vout_mid_offset : vout_high_slope*vrf + vout_high_offset)}
+.param start_settled={1 - from_zero}
+.param ic_vout={vout0}
+.param ic_tap={state0 == 1 ? share_tap_low*vout0 : (state0 == 2 ? max(share_tap_mid*vout0, tap_mid + 0.02) : max(share_tap_high*vout0, tap_high + 0.02))}
+.param ic_v2={share_v2*vout0} ic_v3={share_v3*vout0}
+.param ic_gate2={state0 < 3 ? vdd : 0} ic_gate3={state0 < 2 ? vdd : 0}
+.param gain0={from_zero ? 1.1 : (state0 == 1 ? gain_low : (state0 == 2 ? gain_mid : gain_high))}
+
+* time step and run limits
+.param tstep=20p
+.param tquiet=150n tphase1max=4u tphase2max=4u tphase3max=4u tend=5n
+.param tstop={tphase1max+tphase2max+tphase3max+tend}
 .csparam tstop={tstop}
+.csparam tstep={tstep}
 
 xdut rfp rfn vout vdd 0 range rst_n state1 state0 plural_harvest
 
+* quiet output and servo
+* VOUT and the servo gain are averaged by two 1 ns poles and compared with
+* their own 10 ns lag, which reads the drift of 20 1 ns means at a quarter of
+* the measurement's limits. quiet holds while the gates are settled as well.
+Bvoutcopy voutcopy 0 V = v(vout)
+Rvout1 voutcopy vout1 1k
+Cvout1 vout1 0 1p
+Rvout2 vout1 vout2 1k
+Cvout2 vout2 0 1p
+Rvoutlag vout2 voutlag 10k
+Cvoutlag voutlag 0 1p
+Bgaincopy gaincopy 0 V = v(gain)
+Rgainlag gaincopy gainlag 10k
+Cgainlag gainlag 0 1p
+Bquiet quiet 0 V = v(gates_settled) > 0.5 && abs(v(vout2) - v(voutlag)) < {0.25e-2*drift_limit_pct}*abs(v(vout2))
++ && abs(v(gaincopy) - v(gainlag)) < 0.25e-3*abs(v(gaincopy)) ? 1 : 0
+Rquiet quiet 0 1meg
+
 * schedule
-* The excursion ends tstay after both enables are seen low, or at tphase2max.
-Vstart2 phase2start 0 PWL(0 0 {tphase1} 0 {tphase1+10p} 1)
-Vforce3 phase3force 0 PWL(0 0 {tphase1+tphase2max} 0 {tphase1+tphase2max+10p} 1)
-Bseen 0 seen I = 1p*1e10*(v(phase2start) > 0.5 && v(xdut.en2) < 0.5*v(vdd) && v(xdut.en3) < 0.5*v(vdd) ? 1.2 - v(seen) : 0)
-Cseen seen 0 1p
-Rseen seen 0 1e15
-Bsince 0 since I = 1p*(v(seen) > 0.5 || v(phase3force) > 0.5 ? 1/{tstay} : 0)
-Csince since 0 1p
-Rsince since 0 1e15
-Bphase phase 0 V = v(phase2start) < 0.5 ? 1 : (v(since) > 1 ? 3 : 2)
+* Every timer is held at zero in the operating point, where a constant
+* current would charge it to its current times 1e15. Phase 1 holds vrf until quiet for tquiet. Phase 2 holds 900 mV until S_H is
+* reached with its gates settled. Phase 3 holds vrf until quiet for tquiet, or
+* until the control is back in its rising state, whose settled point phase 1
+* has already measured. Each phase also ends at its limit, which the
+* measurement then refuses.
+Brising2 0 rising2 I = 1p*1e10*(v(phase) < 1.5 ? (v(sel2) > 0.5*v(vdd) ? 1 : 0) - v(rising2) : 0)
+Crising2 rising2 0 1p
+Rrising2 rising2 0 1e15
+Brising3 0 rising3 I = 1p*1e10*(v(phase) < 1.5 ? (v(sel3) > 0.5*v(vdd) ? 1 : 0) - v(rising3) : 0)
+Crising3 rising3 0 1p
+Rrising3 rising3 0 1e15
+Bquiet1 0 quiet1 I = 1p*(time > {tclamp} && v(phase) < 1.5 && v(quiet) > 0.5 ? 1/{tquiet} : -1e10*v(quiet1))
+Cquiet1 quiet1 0 1p
+Rquiet1 quiet1 0 1e15
+Bdone1 0 done1 I = 1p*1e10*(v(quiet1) > 1 || time > {tphase1max} ? 1 - v(done1) : 0)
+Cdone1 done1 0 1p
+Rdone1 done1 0 1e15
+Btime2 0 time2 I = 1p*(time > 0 && v(done1) > 0.5 ? 1/{tphase2max} : 0)
+Ctime2 time2 0 1p
+Rtime2 time2 0 1e15
+Bdone2 0 done2 I = 1p*1e10*(v(done1) > 0.5 && (v(sel2) < 0.5*v(vdd) && v(sel3) < 0.5*v(vdd) && v(gates_settled) > 0.5 || v(time2) > 1) ? 1 - v(done2) : 0)
+Cdone2 done2 0 1p
+Rdone2 done2 0 1e15
+Btime3 0 time3 I = 1p*(time > 0 && v(done2) > 0.5 ? 1/{tphase3max} : 0)
+Ctime3 time3 0 1p
+Rtime3 time3 0 1e15
+Bquiet3 0 quiet3 I = 1p*(time > 0 && v(phase) > 2.5 && v(quiet) > 0.5 ? 1/{tquiet} : -1e10*v(quiet3))
+Cquiet3 quiet3 0 1p
+Rquiet3 quiet3 0 1e15
+Breturned returned 0 V = v(phase) > 2.5 && (v(sel2) > 0.5*v(vdd)) == (v(rising2) > 0.5) && (v(sel3) > 0.5*v(vdd)) == (v(rising3) > 0.5) ? 1 : 0
+Rreturned returned 0 1meg
+Bdone3 0 done3 I = 1p*1e10*(v(done2) > 0.5 && (v(quiet3) > 1 || v(returned) > 0.5 || v(time3) > 1) ? 1 - v(done3) : 0)
+Cdone3 done3 0 1p
+Rdone3 done3 0 1e15
+Bphase phase 0 V = 1 + (v(done1) > 0.5 ? 1 : 0) + (v(done2) > 0.5 ? 1 : 0) + (v(done3) > 0.5 ? 1 : 0)
+Rphase phase 0 1meg
 Bhigh high 0 V = v(phase) > 1.5 && v(phase) < 2.5 ? 1 : 0
 Rhigh high highsmooth 1k
 Chigh highsmooth 0 0.3p
 Btarget target 0 V = {vrf} + (0.9 - {vrf})*v(highsmooth)
-Bdone done 0 V = v(since) > {1 + tphase3/tstay} ? 1 : 0
+Btimeend 0 timeend I = 1p*(time > 0 && v(done3) > 0.5 ? 1/{tend} : 0)
+Ctimeend timeend 0 1p
+Rtimeend timeend 0 1e15
+Bdone done 0 V = v(timeend) > 1 ? 1 : 0
 Rdone done 0 1meg
 Blimit drift_limit 0 V = {drift_limit_pct}
 Rlimit drift_limit 0 1meg
 
 .control
 set num_threads=1
-save v(rfp) v(rfn) i(vsensep) i(vsensen) v(vout) v(xdut.tap) v(xdut.en2) v(xdut.en3) v(vdd) v(phase) v(target) v(gain) v(drift_limit) v(done)
+save v(rfp) v(rfn) i(vsensep) i(vsensen) v(vout) v(tap) v(sel2) v(sel3) v(gate2p) v(gate2n) v(gate3p) v(gate3n) v(vdd) v(phase) v(target) v(gain) v(drift_limit) v(done)
 stop when v(done) > 0.5
-tran 20p $&tstop 0 20p
+tran $&tstep $&tstop 0 $&tstep
 
 let vd = v(rfp) - v(rfn)
 let pport = v(rfp)*i(vsensep) + v(rfn)*i(vsensen)
 let pload = v(vout)*v(vout)/@rload[resistance]
 set wr_singlescale
 set wr_vecnames
-wrdata rect.txt vd pport pload v(vout) v(xdut.tap) v(xdut.en2) v(xdut.en3) v(vdd) v(phase) v(target) v(gain) v(drift_limit)
+wrdata rect.txt vd pport pload v(vout) v(tap) v(sel2) v(sel3) v(gate2p) v(gate2n) v(gate3p) v(gate3n) v(vdd) v(phase) v(target) v(gain) v(drift_limit)
 .endc

@@ -32,19 +32,19 @@ xdut rfp rfn vout vdd 0 range rst_n state1 state0 plural_harvest
 * schedule
 * highseen is set once S_H is reached after the release, middlekept when the
 * step back to vrf leaves from S_M.
-Bhighseen 0 highseen I = 1p*1e10*(time > {trst} && v(xdut.en2) < 0.5*v(vdd) && v(xdut.en3) < 0.5*v(vdd) ? 1.2 - v(highseen) : 0)
+Bhighseen 0 highseen I = 1p*1e10*(time > {trst} && v(sel2) < 0.5*v(vdd) && v(sel3) < 0.5*v(vdd) ? 1.2 - v(highseen) : 0)
 Chighseen highseen 0 1p
 Rhighseen highseen 0 1e15
 Bhightime 0 hightime I = 1p*(v(highseen) > 0.5 || time > {trst+thighmax} ? 1/{tstayhigh} : 0)
 Chightime hightime 0 1p
 Rhightime hightime 0 1e15
-Bmiddleseen 0 middleseen I = 1p*1e10*(v(hightime) > 1 && v(xdut.en2) > 0.5*v(vdd) && v(xdut.en3) < 0.5*v(vdd) ? 1.2 - v(middleseen) : 0)
+Bmiddleseen 0 middleseen I = 1p*1e10*(v(hightime) > 1 && v(sel2) > 0.5*v(vdd) && v(sel3) < 0.5*v(vdd) ? 1.2 - v(middleseen) : 0)
 Cmiddleseen middleseen 0 1p
 Rmiddleseen middleseen 0 1e15
 Bmiddletime 0 middletime I = 1p*(v(middleseen) > 0.5 || v(hightime) > {1 + tmiddlemax/tstayhigh} ? 1/{tstaymiddle} : 0)
 Cmiddletime middletime 0 1p
 Rmiddletime middletime 0 1e15
-Bmiddlekept 0 middlekept I = 1p*1e10*(v(middletime) > 1 && v(middletime) < 1.05 && v(xdut.en2) > 0.5*v(vdd) && v(xdut.en3) < 0.5*v(vdd) ? 1.2 - v(middlekept) : 0)
+Bmiddlekept 0 middlekept I = 1p*1e10*(v(middletime) > 1 && v(middletime) < 1.05 && v(sel2) > 0.5*v(vdd) && v(sel3) < 0.5*v(vdd) ? 1.2 - v(middlekept) : 0)
 Cmiddlekept middlekept 0 1p
 Rmiddlekept middlekept 0 1e15
 Bmiddle middle 0 V = v(hightime) > 1 && v(middletime) < 1 ? 1 : 0

@@ -9,6 +9,9 @@ namespace eval ramp {
     variable period 1e-9
     variable beforeCycles 5
     variable settledCycles 20
+    # a hold must outlast the switch gates' transition: each gate within this
+    # share of VDD of its final level
+    variable gateTransition 0.3
     variable columns {vd v(vout) v(tap) v(sel2) v(sel3) v(gate2p) v(gate2n) v(gate3p) v(gate3n)
         v(vdd) v(rst_n) v(ramp) v(hold) v(turned)}
     # names of the four expected changes: direction and the bank that leaves or returns
@@ -169,7 +172,8 @@ proc ramp::steps {table change {next {}}} {
         }
     }
     set vdd [lindex [wave::column $table v(vdd)] 0]
-    set settled [banks::gatesSettled [dict get $change to] $gates $vdd]
+    variable gateTransition
+    set settled [banks::gatesSettled [dict get $change to] $gates $vdd $gateTransition]
     return [dict create port_mv [expr {1e3 * $portBefore}] tau $tau hold [expr {$end - $time}] gates_settled $settled \
         port_step_pct [expr {100 * ($portAfter / $portBefore - 1)}] \
         tap_step_mv [expr {1e3 * ($tapAfter - $tapBefore)}]]
@@ -199,7 +203,7 @@ proc ramp::measure {path} {
         set next [nextChange $changes [dict get $change time]]
         set steps [steps $table $change $next]
         if {($next eq {} || $next > [dict get $change time] + [dict get $steps hold]) && ![dict get $steps gates_settled]} {
-            lappend notes [format "the hold after the change at %.4f us ends before the switch gates have settled" \
+            lappend notes [format "the hold after the change at %.4f us ends before the switch gates have made their transition" \
                 [expr {1e6 * [dict get $change time]}]]
         }
         set tau [dict get $steps tau]

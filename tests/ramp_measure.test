@@ -56,10 +56,10 @@ test ramp-tau-3 {the slowest TAP settling is printed, whichever change it follow
 } -result {40.0 40.0}
 
 test ramp-gate-1 {a hold that ends before the switch gates settle is noted} -body {
-    set slow [ramp::measure [rampFile slowgate.txt gateTau 60e-9]]
-    set fast [ramp::measure [rampFile fastgate.txt gateTau 10e-9]]
+    set slow [ramp::measure [rampFile slowgate.txt gateTau 100e-9]]
+    set fast [ramp::measure [rampFile fastgate.txt gateTau 50e-9]]
     list [llength [dict get $slow notes]] [lindex [dict get $slow notes] 0] [llength [dict get $fast notes]]
-} -result {4 {the hold after the change at 0.3010 us ends before the switch gates have settled} 0}
+} -result {4 {the hold after the change at 0.3010 us ends before the switch gates have made their transition} 0}
 
 test ramp-reset-1 {a run whose reset is never released fails} -body {
     ramp::measure [rampFile noreset.txt release 2e-6]

@@ -21,15 +21,18 @@ proc banks::count {sel2 sel3 vdd {where {}}} {
 # given by banks. A bank's gates sit above 1 - tolerance of VDD when it is in
 # (a gate that is in rides some way above VDD) and below tolerance of VDD when
 # it is out.
-proc banks::gatesSettled {banks gates vdd} {
+proc banks::gatesSettled {banks gates vdd {tolerance {}}} {
     variable gateTolerance
+    if {$tolerance eq {}} {
+        set tolerance $gateTolerance
+    }
     foreach bank {2 3} {
         set in [expr {$banks >= $bank}]
         foreach level [dict get $gates $bank] {
-            if {$in && $level < (1 - $gateTolerance) * $vdd} {
+            if {$in && $level < (1 - $tolerance) * $vdd} {
                 return 0
             }
-            if {!$in && $level > $gateTolerance * $vdd} {
+            if {!$in && $level > $tolerance * $vdd} {
                 return 0
             }
         }
