@@ -25,10 +25,12 @@ ramp: macro at a fixed source ramped from about 420 mV to 950 mV at the port and
 * the present source; the change then comes within about rate_slow * tlead of
 * where a static sweep puts it, and a late switch is not taken for a cascade.
 * After a change of state the ramp holds until the switch gates have made
-* their transition (each within 30% of VDD of its final level) and then for
-* thold, five TAP time constants; the post script checks both.
+* their transition (each within 30% of VDD of its final level) and then until
+* TAP, projected as above, has stayed within tap_quiet of its present level for
+* thold; the post script checks that each hold lasts five TAP time constants
+* and outlasts the gate transition.
 .param vbottom=0.42 vtop=0.95 rate_fast=1e6 rate_slow=0.1e6 band=25m tlead=200n
-.param thold=300n tsettle=500n tend=50n gate_tolerance=0.3
+.param thold=200n tap_quiet=3m tsettle=500n tend=50n gate_tolerance=0.3
 .param tfreeze={tsettle}
 .param tstep=20p
 .param tstop=16u
@@ -46,7 +48,7 @@ Rlag3 logic3 lag3 1k
 Clag3 lag3 0 1p
 Bedge edge 0 V = abs(v(logic2) - v(lag2)) > 0.5 || abs(v(logic3) - v(lag3)) > 0.5 ? 1 : 0
 Redge edge 0 1meg
-Bwait 0 wait I = 1p*(v(edge) > 0.5 ? -1e10*v(wait) : (time > 0 && v(hold) > 0.5 && v(gates_settled) > 0.5 ? 1/{thold} : 0))
+Bwait 0 wait I = 1p*(v(edge) > 0.5 ? -1e10*v(wait) : (time > 0 && v(hold) > 0.5 && v(gates_settled) > 0.5 ? (v(tapquiet) > 0.5 ? 1/{thold} : -1e10*v(wait)) : 0))
 Cwait wait 0 1p
 Rwait wait 0 1e15
 Bhold 0 hold I = 1p*1e10*(v(edge) > 0.5 ? 1.2 - v(hold) : (v(wait) > 1 ? -v(hold) : 0))
@@ -64,6 +66,8 @@ Ctaplag taplag 0 1p
 Bnear near 0 V = min(min(abs(v(tap2) + {tlead/10n}*(v(tap2) - v(taplag)) - {tap_b3_off}), abs(v(tap2) + {tlead/10n}*(v(tap2) - v(taplag)) - {tap_b2_off})),
 + min(abs(v(tap2) + {tlead/10n}*(v(tap2) - v(taplag)) - {tap_b2_on}), abs(v(tap2) + {tlead/10n}*(v(tap2) - v(taplag)) - {tap_b3_on}))) < {band} ? 1 : 0
 Rnear near 0 1meg
+Btapquiet tapquiet 0 V = abs({tlead/10n}*(v(tap2) - v(taplag))) < {tap_quiet} ? 1 : 0
+Rtapquiet tapquiet 0 1meg
 
 * turn and end, from the detected port amplitude
 Bturned 0 turned I = 1p*1e10*(v(level) > {kdetect*vtop} ? 1.2 - v(turned) : 0)
