@@ -47,7 +47,9 @@ rect20k: macro in the 20 kOhm class, levelled at {vrf}, rising then falling hist
 .param gain0={from_zero ? 1.1 : (state0 == 1 ? gain_low : (state0 == 2 ? gain_mid : gain_high))}
 
 * time step and run limits
-.param tstep=20p
+* 15 ps holds efficiency within 0.2 points of a 10 ps run (rect20k at 900 mV,
+* typical); 20 to 60 ps read 0.5 to 0.7 points low.
+.param tstep=15p
 .param tquiet=150n tphase1max=4u tphase2max=4u tphase3max=4u tend=5n
 .param tstop={tphase1max+tphase2max+tphase3max+tend}
 .csparam tstop={tstop}
