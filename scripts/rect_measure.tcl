@@ -175,6 +175,7 @@ proc rect::figures {table window} {
         eff_pct [expr {100 * $loadPower / $portPower}] \
         vout_v [average $table v(vout) $from $to] \
         tap_v [average $table v(tap) $from $to] \
+        gain [average $table v(gain) $from $to] \
         vrf_mv [expr {1e3 * $amplitude}] \
         drift_pct [expr {100 * [dict get $window drift]}] \
         banks [dict get $window banks]]
@@ -245,6 +246,10 @@ proc rect::measure {path} {
         dict set figures rise_us [expr {1e6 * $riseTime}]
     }
 
+    dict set figures vout_rise_v [dict get $rising vout_v]
+    dict set figures vout_fall_v [dict get $falling vout_v]
+    dict set figures gain_rise [dict get $rising gain]
+    dict set figures gain_fall [dict get $falling gain]
     dict set figures vrf_rise_mv [dict get $rising vrf_mv]
     dict set figures vrf_fall_mv [dict get $falling vrf_mv]
     dict set figures drift_rise_pct [dict get $rising drift_pct]

@@ -43,8 +43,8 @@ test rect-cycles-2 {means over whole cycles drop a 2 GHz ripple} -body {
 
 test rect-known-1 {known answer: the falling window is the lower} -body {
     set figures [rect::measure [rectFile known1.txt amplitudes {0.6024 0.9 0.5964}]]
-    rounded $figures {eff_pct eff_rise_pct eff_fall_pct vout_v vrf_rise_mv vrf_fall_mv banks_rise banks_fall tap_rise_v}
-} -result {eff_pct 36.125 eff_rise_pct 45 eff_fall_pct 36.125 vout_v 1.7 vrf_rise_mv 602.4 vrf_fall_mv 596.4 banks_rise 3 banks_fall 2 tap_rise_v 0.36}
+    rounded $figures {eff_pct eff_rise_pct eff_fall_pct vout_v vout_rise_v vout_fall_v gain_rise vrf_rise_mv vrf_fall_mv banks_rise banks_fall tap_rise_v}
+} -result {eff_pct 36.125 eff_rise_pct 45 eff_fall_pct 36.125 vout_v 1.7 vout_rise_v 1.8 vout_fall_v 1.7 gain_rise 0.9 vrf_rise_mv 602.4 vrf_fall_mv 596.4 banks_rise 3 banks_fall 2 tap_rise_v 0.36}
 
 test rect-known-2 {known answer: the rising window is the lower, in the other order} -body {
     set figures [rect::measure [rectFile known2.txt portPower {500e-6 900e-6 400e-6} finals {1.6 2.6 1.75}]]
@@ -200,7 +200,7 @@ test rect-main-1 {the script prints figures as name = number and nothing else wi
         }
     }
     set names
-} -result {eff_pct eff_rise_pct eff_fall_pct vout_v rise_us vrf_rise_mv vrf_fall_mv drift_rise_pct drift_fall_pct banks_rise banks_fall tap_rise_v tap_fall_v}
+} -result {eff_pct eff_rise_pct eff_fall_pct vout_v rise_us vout_rise_v vout_fall_v gain_rise gain_fall vrf_rise_mv vrf_fall_mv drift_rise_pct drift_fall_pct banks_rise banks_fall tap_rise_v tap_fall_v}
 
 test rect-main-2 {the script fails without SIGNOFF_DIR} -body {
     exec env -u SIGNOFF_DIR tclsh [file join $root scripts rect_measure.tcl]
