@@ -16,13 +16,14 @@ rect5k: macro in the 5 kOhm class, levelled at {vrf}, rising then falling histor
 * settled rising history, typical
 * Refit these whenever the core or the control changes, from the windows of
 * rect5k runs (see rect20k for the meaning of each constant). The 5 kOhm
-* class stays in S_L up to about 700 mV.
+* class stays in S_L up to about 700 mV. The fit point is 700 mV, S_L, the
+* only amplitude of the rows; the other states keep rough values.
 .param vrf_mid=0.75 vrf_high=0.85
-.param vout_low_slope=2.6 vout_low_offset=-0.30
+.param vout_low_slope=4.0 vout_low_offset=-0.6324
 .param vout_mid_slope=2.6 vout_mid_offset=-0.30
 .param vout_high_slope=2.6 vout_high_offset=-0.30
-.param share_tap_low=0.2605 share_tap_mid=0.269 share_tap_high=0.262 share_v2=0.510 share_v3=0.755
-.param gain_low=2.05 gain_mid=1.9 gain_high=1.8
+.param share_tap_low=0.2637 share_tap_mid=0.269 share_tap_high=0.262 share_v2=0.510 share_v3=0.755
+.param gain_low=2.214 gain_mid=1.9 gain_high=1.8
 .param tap_mid=0.60 tap_high=0.64
 
 * Every run starts at the estimate; from_zero=1 starts from zero, which a

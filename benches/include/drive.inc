@@ -122,6 +122,11 @@ Rgate3nf gate3n gate3na 1k
 Cgate3na gate3na 0 1p
 Rgate3nb gate3na gate3nf 1k
 Cgate3nf gate3nf 0 1p
-Bgates gates_settled 0 V = ((v(sel2) > 0.5*v(vdd) ? min(v(gate2pf), v(gate2nf)) > {1 - gate_tolerance}*v(vdd) : max(v(gate2pf), v(gate2nf)) < {gate_tolerance}*v(vdd))
-+ && (v(sel3) > 0.5*v(vdd) ? min(v(gate3pf), v(gate3nf)) > {1 - gate_tolerance}*v(vdd) : max(v(gate3pf), v(gate3nf)) < {gate_tolerance}*v(vdd))) ? 1 : 0
+Bgate2ok gate2_ok 0 V = (v(sel2) > 0.5*v(vdd))*(min(v(gate2pf), v(gate2nf)) > ({1 - gate_tolerance})*v(vdd))
++ + (v(sel2) <= 0.5*v(vdd))*(max(v(gate2pf), v(gate2nf)) < ({gate_tolerance})*v(vdd))
+Rgate2ok gate2_ok 0 1meg
+Bgate3ok gate3_ok 0 V = (v(sel3) > 0.5*v(vdd))*(min(v(gate3pf), v(gate3nf)) > ({1 - gate_tolerance})*v(vdd))
++ + (v(sel3) <= 0.5*v(vdd))*(max(v(gate3pf), v(gate3nf)) < ({gate_tolerance})*v(vdd))
+Rgate3ok gate3_ok 0 1meg
+Bgates gates_settled 0 V = v(gate2_ok)*v(gate3_ok)
 Rgates gates_settled 0 1meg
