@@ -9,7 +9,7 @@ control: sensed node ramped slowly up and down, with the switch gates as load
 * Switch width of one leg in each bank. Each enable drives the gates of its
 * two legs through 207 kOhm of rhigh, with 150 fF at the driver end for each
 * leg, as the switch cells draw them. The gates are kit NMOS at 5 um a finger.
-.param wswitch2=1500u wswitch3=6000u
+.param wswitch2=2000u wswitch3=3000u
 .param fingers2={wswitch2/5u} fingers3={wswitch3/5u}
 
 * Gate load of one enable. The channel sits at the bench's DC level and the

@@ -14,8 +14,8 @@ ramp: macro at a fixed source ramped from about 420 mV to 950 mV at the port and
 
 * control thresholds at TAP, typical (control bench), refitted with the control
 * rising: bank 3 out, bank 2 out; falling: bank 2 in, bank 3 in
-.param tap_b3_off={range_5k > 0.5 ? 0.60 : 0.52} tap_b2_off={range_5k > 0.5 ? 0.64 : 0.62}
-.param tap_b2_on={0.786*tap_b2_off} tap_b3_on={0.786*tap_b3_off}
+.param tap_b3_off={range_5k > 0.5 ? 0.46 : 0.40} tap_b2_off={range_5k > 0.5 ? 0.56 : 0.48}
+.param tap_b2_on={0.77*tap_b2_off} tap_b3_on={0.77*tap_b3_off}
 
 * The servo sets the port to vbottom in S_L and is frozen at tsettle, so the
 * source is fixed from then on and follows the ramp in port volts. The ramp

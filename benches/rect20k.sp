@@ -17,21 +17,22 @@ rect20k: macro in the 20 kOhm class, levelled at {vrf}, rising then falling hist
 * Refit these whenever the core or the control changes, from rect20k windows:
 * the amplitudes at which the rising history enters S_M and S_H (runs from
 * zero, from_zero=1), VOUT and TAP in each state as formulas of vrf (VOUT in
-* S_L bends at low amplitude, so it is a parabola), V2's and V3's shares of
+* S_L bends at low amplitude, so it is a parabola), V2's share of
 * VOUT, and the source gain in each state. TAP starts at least 20 mV above
 * the last rising threshold passed, so the triggers come up in the state of
-* the rising history. The fit points are 450 and 600 mV (S_L, and 500 mV of
-* the first cut), 600 and 700 mV (S_M), and 700 and 900 mV (S_H).
-.param vrf_mid=0.598 vrf_high=0.725
-.param vout_low_a=-31.07 vout_low_b=39.87 vout_low_c=-10.74
-.param vout_mid_slope=4.50 vout_mid_offset=-0.901
-.param vout_high_slope=3.99 vout_high_offset=-0.807
-.param tap_low_slope=1.415 tap_low_offset=-0.328
-.param tap_mid_slope=1.047 tap_mid_offset=-0.144
-.param tap_high_slope=0.967 tap_high_offset=-0.140
-.param share_v2=0.510 share_v3=0.755
-.param gain_low=2.05 gain_mid=1.74 gain_high=1.62
-.param tap_mid=0.52 tap_high=0.62
+* the rising history. The constants come from settled core-bench points at
+* typical: 450, 500 and 600 mV (S_L), 500 to 600 mV (S_M) and 600 to 900 mV
+* (S_H), with the state boundaries where TAP meets the rising thresholds.
+.param vrf_mid=0.485 vrf_high=0.587
+.param vout_low_a=-4.867 vout_low_b=7.883 vout_low_c=-1.486
+.param vout_mid_slope=3.05 vout_mid_offset=-0.370
+.param vout_high_slope=3.027 vout_high_offset=-0.648
+.param tap_low_slope=1.10 tap_low_offset=-0.134
+.param tap_mid_slope=1.01 tap_mid_offset=-0.113
+.param tap_high_slope=0.960 tap_high_offset=-0.1405
+.param share_v2=0.67
+.param gain_low=3.7 gain_mid=3.1 gain_high=2.8
+.param tap_mid=0.40 tap_high=0.48
 
 * The stretch row rise_time needs the 600 mV run from zero, so that run alone
 * starts from zero with every bank in; every other run starts at the estimate.
@@ -42,7 +43,7 @@ rect20k: macro in the 20 kOhm class, levelled at {vrf}, rising then falling hist
 .param start_settled={1 - from_zero}
 .param ic_vout={vout0}
 .param ic_tap={state0 == 1 ? tap_low_slope*vrf + tap_low_offset : (state0 == 2 ? max(tap_mid_slope*vrf + tap_mid_offset, tap_mid + 0.02) : max(tap_high_slope*vrf + tap_high_offset, tap_high + 0.02))}
-.param ic_v2={share_v2*vout0} ic_v3={share_v3*vout0}
+.param ic_v2={share_v2*vout0}
 .param ic_gate2={state0 < 3 ? vdd : 0} ic_gate3={state0 < 2 ? vdd : 0}
 .param gain0={from_zero ? 1.1 : (state0 == 1 ? gain_low : (state0 == 2 ? gain_mid : gain_high))}
 

@@ -16,15 +16,16 @@ rect5k: macro in the 5 kOhm class, levelled at {vrf}, rising then falling histor
 * settled rising history, typical
 * Refit these whenever the core or the control changes, from the windows of
 * rect5k runs (see rect20k for the meaning of each constant). The 5 kOhm
-* class stays in S_L up to about 700 mV. The fit point is 700 mV, S_L, the
-* only amplitude of the rows; the other states keep rough values.
-.param vrf_mid=0.75 vrf_high=0.85
-.param vout_low_slope=4.0 vout_low_offset=-0.6324
-.param vout_mid_slope=2.6 vout_mid_offset=-0.30
-.param vout_high_slope=2.6 vout_high_offset=-0.30
-.param share_tap_low=0.2637 share_tap_mid=0.269 share_tap_high=0.262 share_v2=0.510 share_v3=0.755
-.param gain_low=2.214 gain_mid=1.9 gain_high=1.8
-.param tap_mid=0.60 tap_high=0.64
+* class is in S_M at 700 mV, the only amplitude of the rows. The constants
+* come from the core bench at 700 mV in each state (typical); the other
+* amplitudes keep rough values.
+.param vrf_mid=0.575 vrf_high=0.74
+.param vout_low_slope=2.6 vout_low_offset=-0.159
+.param vout_mid_slope=2.5 vout_mid_offset=-0.183
+.param vout_high_slope=2.5 vout_high_offset=-0.861
+.param share_tap_low=0.338 share_tap_mid=0.338 share_tap_high=0.44 share_v2=0.67
+.param gain_low=4.0 gain_mid=3.2 gain_high=2.9
+.param tap_mid=0.46 tap_high=0.56
 
 * Every run starts at the estimate; from_zero=1 starts from zero, which a
 * refit of the constants above needs.
@@ -34,7 +35,7 @@ rect5k: macro in the 5 kOhm class, levelled at {vrf}, rising then falling histor
 .param start_settled={1 - from_zero}
 .param ic_vout={vout0}
 .param ic_tap={state0 == 1 ? share_tap_low*vout0 : (state0 == 2 ? max(share_tap_mid*vout0, tap_mid + 0.02) : max(share_tap_high*vout0, tap_high + 0.02))}
-.param ic_v2={share_v2*vout0} ic_v3={share_v3*vout0}
+.param ic_v2={share_v2*vout0}
 .param ic_gate2={state0 < 3 ? vdd : 0} ic_gate3={state0 < 2 ? vdd : 0}
 .param gain0={from_zero ? 1.1 : (state0 == 1 ? gain_low : (state0 == 2 ? gain_mid : gain_high))}
 

@@ -11,15 +11,16 @@ stress: every MOS of the macro over a whole run at {vrf}, RANGE = {range_5k}, fr
 
 .param vrf=0.9 range_5k=0
 .param levelled=1 range_level={range_5k} rload={range_5k > 0.5 ? 5e3 : 20e3}
-.param vmiddle={range_5k > 0.5 ? 0.65 : 0.47}
+.param vmiddle={range_5k > 0.5 ? 0.52 : 0.42}
 
-* The source starts near the settled S_L ratio of source to port (2.05 at
-* 600 mV, typical, with the 4.26 nH coil) and is held there while the
-* rectifier charges, as a fixed source would be. The servo
-* levels every later phase. The middle level is where each class holds S_M
-* on the way down from S_H at fast_hot, whose thresholds sit about 13% below
-* typical (at 550 mV the 20 kOhm class stays in S_H there).
-.param gain0=2.0 tblank=300n
+* The source starts near the S_L ratio of source to port (about 3.7 with the
+* 2.94 nH coil, from the core's port impedance) and is held there while the
+* rectifier charges, as a fixed source would be. The servo levels every later
+* phase. The middle level is where each class holds S_M on the way down from
+* S_H at fast_hot, whose thresholds sit about 15% below typical and whose
+* hysteresis is about 32%, so bank 2 returns only near 450 mV (20 kOhm) and
+* 530 mV (5 kOhm) there.
+.param gain0=3.5 tblank=300n
 
 * phases: S_L forced under reset, released to S_H, down to vmiddle until S_M
 * holds, then a fast step back to vrf

@@ -7,7 +7,7 @@ namespace eval stress {
     # kit subcircuits that hold no MOS
     variable kitLeaves {cap_cmim cap_rfcmim cparasitic rppd rhigh rsil rparasitic
         ptap1 ntap1 isolbox dantenna dpantenna dpwdnw schottky_nbl1 sg13_svaricap bondpad}
-    variable rails {0 xdut.tap xdut.xcore.v2 xdut.xcore.v3 vout}
+    variable rails {0 xdut.tap xdut.xcore.v2 vout}
     # schedule flags of the bench, each set once its case has been run
     variable flags {highseen {S_H was never reached after the release}
         middlekept {the step back to full amplitude did not leave from S_M}}

@@ -54,7 +54,7 @@ test stress-known-1 {known maxima, the oxide one reached only at a pulse} -body 
         [format %.3f [lindex [dict get $result drain] 0]] [lindex [dict get $result drain] 1] \
         [format %.3f [lindex [dict get $result stage] 0]] [lindex [dict get $result stage] 1] \
         [dict get $result devices]
-} -result {1.900 xdut.xcore.x3.xp {gate to source} 1.700 xdut.xinv.xp0 1.000 {xdut.xcore.v3 to vout} 9}
+} -result {1.900 xdut.xcore.x3.xp {gate to source} 1.700 xdut.xinv.xp0 1.000 {xdut.xcore.v2 to vout} 9}
 
 test stress-known-2 {gate and drain swapped in one cell moves both maxima} -body {
     set result [stress::measure [stressFolder swapped {"XP b a hi hi" "XP a b hi hi"}]]

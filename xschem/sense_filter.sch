@@ -15,10 +15,10 @@ T {Every trigger rises at Vr and falls at Vf on its input: 313 and 241 mV at typ
 T {Retune: for wanted rising thresholds T1 < T2 < T3 < T4 at TAP, placed at one corner, take ki = Vr / Ti with that corner's Vr. With L = 405.7 um} -400 330 0 0 0.25 0.25 {}
 T {(1.2 MOhm at w = 0.5 um), the segments are RA = (1 - k1) L, RB = (k1 - k2) L, RC = (k2 - k3) L, RD = (k3 - k4) L and RE = k4 L, taps in that order.} -400 360 0 0 0.25 0.25 {}
 T {Each falling threshold is then Ti Vf / Vr, so the hysteresis at TAP is 23% of Ti at typical (19% at slow_cold, 32% at fast_hot).} -400 390 0 0 0.25 0.25 {}
-T {Today: IN3_20K k1 0.593 (0.529 V), IN3_5K k2 0.514 (0.607 V), IN2_20K k3 0.498 (0.625 V), IN2_5K k4 0.482 (0.645 V), typical.} -400 420 0 0 0.25 0.25 {}
+T {Today: IN3_20K k1 0.776 (0.40 V), IN3_5K k2 0.672 (0.46 V), IN2_20K k3 0.641 (0.48 V), IN2_5K k4 0.549 (0.56 V), typical. Placed from the core's per-state curves: bank 3 leaves before S_L drops under 35% at fast_hot and after 500 mV at slow_cold, bank 2 leaves before S_M drops under 35% at fast_hot.} -400 420 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 0 -300 0 0 {name=RA
 w=0.5e-6
-l=165.0e-6
+l=90.7e-6
 m=1
 b=0
 body=GND
@@ -29,7 +29,7 @@ C {lab_pin.sym} 0 -270 2 1 {name=l2 sig_type=std_logic lab=IN3_20K}
 T {1 - k1. 1.2 MOhm in all, so 0.8 uA from TAP at 1 V} 70 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 -180 0 0 {name=RB
 w=0.5e-6
-l=32.1e-6
+l=42.3e-6
 m=1
 b=0
 body=GND
@@ -40,7 +40,7 @@ C {lab_pin.sym} 0 -150 2 1 {name=l4 sig_type=std_logic lab=IN3_5K}
 T {k1 - k2} 70 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 -60 0 0 {name=RC
 w=0.5e-6
-l=6.7e-6
+l=12.7e-6
 m=1
 b=0
 body=GND
@@ -51,7 +51,7 @@ C {lab_pin.sym} 0 -30 2 1 {name=l6 sig_type=std_logic lab=IN2_20K}
 T {k2 - k3} 70 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 60 0 0 {name=RD
 w=0.5e-6
-l=6.3e-6
+l=37.1e-6
 m=1
 b=0
 body=GND
@@ -62,7 +62,7 @@ C {lab_pin.sym} 0 90 2 1 {name=l8 sig_type=std_logic lab=IN2_5K}
 T {k3 - k4} 70 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 180 0 0 {name=RE
 w=0.5e-6
-l=195.6e-6
+l=222.9e-6
 m=1
 b=0
 body=GND

@@ -74,8 +74,8 @@ Cstate0 state0 0 10f
 * Every bench and script reads these copies, so the hierarchical names appear
 * here alone. sel2 and sel3 are the control's decisions (high: bank in); the
 * enables stand in for them until the control brings them out.
-Bsel2 sel2 0 V = v(xdut.en2)
-Bsel3 sel3 0 V = v(xdut.en3)
+Bsel2 sel2 0 V = v(xdut.xcontrol.sel2)
+Bsel3 sel3 0 V = v(xdut.xcontrol.sel3)
 Bgate2p gate2p 0 V = v(xdut.xcore.xs2.gp)
 Bgate2n gate2n 0 V = v(xdut.xcore.xs2.gn)
 Bgate3p gate3p 0 V = v(xdut.xcore.xs3.gp)
@@ -88,11 +88,10 @@ Btap tap 0 V = v(xdut.tap)
 * point stays the one from zero, because with the clamps in it the kit's well
 * diodes stopped it, and ngspice's .ic refuses a parameter on a node inside a
 * subcircuit.
-.param start_settled=0 tclamp=2n ic_vout=0 ic_tap=0 ic_v2=0 ic_v3=0 ic_gate2={vdd} ic_gate3={vdd}
+.param start_settled=0 tclamp=2n ic_vout=0 ic_tap=0 ic_v2=0 ic_gate2={vdd} ic_gate3={vdd}
 Bstartvout 0 vout I = time > 0 && time < {tclamp} && {start_settled} > 0.5 ? 0.1*({ic_vout} - v(vout)) : 0
 Bstarttap 0 xdut.tap I = time > 0 && time < {tclamp} && {start_settled} > 0.5 ? 0.1*({ic_tap} - v(xdut.tap)) : 0
 Bstartv2 0 xdut.xcore.v2 I = time > 0 && time < {tclamp} && {start_settled} > 0.5 ? 0.1*({ic_v2} - v(xdut.xcore.v2)) : 0
-Bstartv3 0 xdut.xcore.v3 I = time > 0 && time < {tclamp} && {start_settled} > 0.5 ? 0.1*({ic_v3} - v(xdut.xcore.v3)) : 0
 Bstartgate2p 0 xdut.xcore.xs2.gp I = time > 0 && time < {tclamp} && {start_settled} > 0.5 ? 0.1*({ic_gate2} - v(xdut.xcore.xs2.gp)) : 0
 Bstartgate2n 0 xdut.xcore.xs2.gn I = time > 0 && time < {tclamp} && {start_settled} > 0.5 ? 0.1*({ic_gate2} - v(xdut.xcore.xs2.gn)) : 0
 Bstartgate3p 0 xdut.xcore.xs3.gp I = time > 0 && time < {tclamp} && {start_settled} > 0.5 ? 0.1*({ic_gate3} - v(xdut.xcore.xs3.gp)) : 0
