@@ -55,6 +55,11 @@ Btarget target 0 V = {vrf} + ({vmiddle} - {vrf})*v(middlesmooth)
 Bdone done 0 V = v(middletime) > {1 + tlast/tstaymiddle} ? 1 : 0
 Rdone done 0 1meg
 
+* The whole macro started at full amplitude stopped on a timestep too small
+* within 2 ns under gear integration (fast_hot, nodes coilrp and vvdd#branch),
+* at 20 and 10 ps and with abstol 1e-11; trapezoidal integration runs through.
+.options method=trap
+
 .control
 set num_threads=1
 set filetype=binary

@@ -61,7 +61,7 @@ About 8 times the 1.2 pF well load, so the well
 follows the channel and gate to well stays near its DC} 430 -60 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 150 300 0 0 {name=RDP
 w=0.5e-6
-l=70e-6
+l=35e-6
 model=rhigh
 body=GND
 spiceprefix=X
@@ -69,9 +69,10 @@ b=0
 m=1}
 C {lab_pin.sym} 150 270 0 0 {name=l18 sig_type=std_logic lab=PP}
 C {lab_pin.sym} 150 330 0 0 {name=l19 sig_type=std_logic lab=BP}
-T {about 220 kOhm across the switch. With the leg off and the bank's first
+T {about 110 kOhm across the switch. With the leg off and the bank's first
 stage capacitor-coupled, the bank-side line has no DC path and the junctions
-pumped it to 1.37 V (fast_hot, 900 mV, S_H). It now sits at the port's DC level} 100 380 0 0 0.25 0.25 {}
+pumped it to 1.37 V (fast_hot, 900 mV, S_H). It now sits at the port's DC level.
+220 kOhm still let it reach 1.37 V at slow_cold with VDD absent} 100 380 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -50 160 0 0 {name=CEP
 model=cap_cmim
 w=10.0e-6
@@ -140,7 +141,7 @@ About 8 times the 1.2 pF well load, so the well
 follows the channel and gate to well stays near its DC} 1230 -60 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 950 300 0 0 {name=RDN
 w=0.5e-6
-l=70e-6
+l=35e-6
 model=rhigh
 body=GND
 spiceprefix=X
@@ -148,9 +149,10 @@ b=0
 m=1}
 C {lab_pin.sym} 950 270 0 0 {name=l35 sig_type=std_logic lab=PN}
 C {lab_pin.sym} 950 330 0 0 {name=l36 sig_type=std_logic lab=BN}
-T {about 220 kOhm across the switch. With the leg off and the bank's first
+T {about 110 kOhm across the switch. With the leg off and the bank's first
 stage capacitor-coupled, the bank-side line has no DC path and the junctions
-pumped it to 1.37 V (fast_hot, 900 mV, S_H). It now sits at the port's DC level} 900 380 0 0 0.25 0.25 {}
+pumped it to 1.37 V (fast_hot, 900 mV, S_H). It now sits at the port's DC level.
+220 kOhm still let it reach 1.37 V at slow_cold with VDD absent} 900 380 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 750 160 0 0 {name=CEN
 model=cap_cmim
 w=10.0e-6

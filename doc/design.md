@@ -2,45 +2,51 @@
 
 ## Rectifier chain
 
-Every bank is a chain of four differential-drive stages. A stage holds two cross-coupled NMOS from its RF nodes to its low rail and two cross-coupled PMOS from its RF nodes to its high rail, so each transistor is driven by the full differential swing and no gate sees the chain's DC level. The NMOS of every stage sit in an isolated p-well (nBuLay under an NWell ring, modelled with the kit's isolbox) whose bulk is the stage's low rail. The PMOS share that NWell ring, which sits on the stage's high rail. Stage 1 is DC-coupled to the bank's RF lines, and stages 2 to 4 take RF through cap_cmim coupling capacitors of about 20 times the stage's node capacitance, so the divider keeps 95% of the amplitude.
+Every bank is a chain of three differential-drive stages. A stage holds two cross-coupled NMOS from its RF nodes to its low rail and two cross-coupled PMOS from its RF nodes to its high rail, so each transistor is driven by the full differential swing and no gate sees the chain's DC level. The NMOS of every stage sit in an isolated p-well (nBuLay under an NWell ring, modelled with the kit's isolbox) whose bulk is the stage's low rail, and the PMOS share that ring on the stage's high rail.
 
-| bank | Wp a device | Wn a device | coupling capacitors | switch a leg |
-|---|---|---|---|---|
-| 1 | 30 um (6 x 5 um) | 15 um (3 x 5 um) | 2.5 pF | none, always in |
-| 2 | 50 um (10 x 5 um) | 25 um (5 x 5 um) | 4 pF | 500 um (100 x 5 um) |
-| 3 | 120 um (24 x 5 um) | 60 um (12 x 5 um) | 10 pF | 1500 um (300 x 5 um) |
+| bank | Wp a device | Wn a device | L | coupling capacitors | switch a leg |
+|---|---|---|---|---|---|
+| 1 | 30 um | 15 um | 0.2 um | stage 1 DC-coupled, 2.5 pF | none, always in |
+| 2 | 160 um | 80 um | 0.2 um | every stage, 11.9 pF | 2000 um |
+| 3 | 300 um | 150 um | 0.2 um | every stage, 19.8 pF | 3000 um |
 
-All devices are sg13_lv MOS at L = 0.13 um. The widths are about 2.5 times those of the reference design, because at 450 mV the first-cut widths gave 21% at typical and these give 48.3% in S_L (core bench, ideal drive at the port). The 21% comes from a single run outside CI while the first cut was built, and the 48.3% from a 6 us run of the core bench at typical with every bank in, made outside CI after the CI run of fc16cd0, whose VOUT drift over the last window was 0.0003%.
+We use L = 0.2 um because the kit's reverse short-channel effect gives the longer device the lower threshold: at ss and 0 C the NMOS falls from 0.49 to 0.43 V and the PMOS from 0.51 to 0.46 V, which is what lets the slow corner rectify 450 mV at all. Three stages beat four there, because a capacitor-coupled stage adds only about 50 mV at 450 mV. The coupling capacitors are about 18 to 20 times the stage's node capacitance, so the divider keeps about 95% of the amplitude.
 
-The inner rails (V1, V2, V3) and VOUT of the three banks are joined. A switched-out bank's stages then always sit between two adjacent rails of the working chain. With separate rails, a switched-out bank's coupling capacitors hold its inner rails while bank 1 drives VOUT up after a fast input step (fast_hot, 550 to 900 mV), and its last stage, a cross-coupled latch without RF, would see 1.5 V or more. V1 is also the sensed node (TAP).
+In banks 2 and 3 the first stage is capacitor-coupled as well. With a DC-coupled first stage, a switched-out bank latched one RF line to GND, and the bootstrapped switch leg on that side then conducted (20% at 900 mV, fast_hot, S_H). The inner rails (TAP, V2) and VOUT of the three banks are joined, so a switched-out bank's stages always sit between two rails of the working chain. TAP, the first-stage output, is the node the control senses.
 
-The core also holds the port capacitor Cport (4 pF, two cap_cmim halves in opposite sense) and the output capacitor (10 pF cap_cmim). Cport takes a fixed share of the port capacitance, which is 5.9 pF in S_L (the same 6 us core-bench run) and about 4.6 pF in S_H (core bench, a single run outside CI while the first cut was built). Every estimated wire load is an explicit capacitor in the SPICE level that owns the wire, with its estimate in the comment.
+The core also holds the port capacitor Cport (4 pF, two cap_cmim halves in opposite sense) and the output capacitor (10 pF). The port capacitance is 8.6 to 9.0 pF in S_L, 6.9 to 7.6 pF in S_M and 6.1 to 6.9 pF in S_H (core bench), and the bench coil of 2.94 nH resonates with it in S_L at 450 mV, typical.
 
 ## Bank switches
 
-Each leg of banks 2 and 3 passes through one series NMOS in its own isolated p-well. The gate is fed from EN and the bulk from GND, each through 207 kOhm of rhigh, so at RF both follow the channel. A 150 fF cap_cmim at the driver end of each gate resistor keeps the RF off the enable line. The NWell rings of the switches sit on VOUT, the highest DC level in the core.
+Each leg of banks 2 and 3 passes through one series NMOS (L = 0.13 um) in its own isolated p-well. The gate is fed from EN through 220 kOhm of rhigh, with 150 fF at the driver end, so at RF the gate follows the channel. The well is tied to its own port-side channel terminal by a bootstrap cap_cmim of about eight times its load (10 pF for bank 2, 15 pF for bank 3), so it follows the RF too, and its DC comes from WB through another 220 kOhm. WB is a tenth of the control supply. Gate to well therefore sees VDD less WB plus a small RF residue, 1.205 V at start-up at 900 mV, fast_hot, where the first cut reached 1.53 V. An rhigh of about 110 kOhm across each leg gives a switched-out bank's line a DC path to the port.
+
+The switches are sized against the weak-input banks' reactive current: at 450 mV, slow_cold, the switches still take about a quarter of the port power in S_L, and wider ones load the port with their own wells and bottom plates. Their gate charge is 6.4 pC (bank 2) and 9.0 pC (bank 3) at typical, which sets the return time below.
 
 ## Control
 
-TAP is divided down by one rhigh string (1.2 MOhm, 0.8 uA from TAP at 1 V) to four taps, each with a 25 fF cap_cmim against the 2 GHz ripple. Each tap feeds one current-starved Schmitt trigger. All four triggers are the same cell and rise at 0.309 V and fall at 0.243 V on their input at typical (control bench, CI run of fc16cd0), so each tap ratio sets one threshold at TAP and the hysteresis is about 21% of it.
+TAP is divided by one rhigh string (1.2 MOhm) into four taps, each with a 25 fF cap_cmim against the 2 GHz ripple, and each tap feeds one current-starved Schmitt trigger. All four triggers are the same cell. It rises at Vr and falls at Vf on its own input: 313 and 241 mV at typical, 342 and 278 mV at slow_cold, 267 and 182 mV at fast_hot, so each tap ratio sets one threshold at TAP and the hysteresis is 19 to 32% of it.
 
-The trigger's input pair is an NMOS of 1/4 um and a PMOS of 1/1 um. Two long PMOS starve it: a held leg of 0.3/60 um and a switched leg of 0.8/60 um that is in only while the output is low, which makes the hysteresis. The starve gates go to the class enable, so the two triggers of the unused load class draw only leakage. The logic is kit cells: RANGE selects the class through two muxes, EN2 = NAND(RST_N, b2) and EN3 = O21AI(b2, b3, RST_N), so EN3 = 1 with EN2 = 0 cannot occur and RST_N low forces S_L.
-
-| class | trigger | rising threshold at TAP | tap ratio |
+| class | trigger | rising threshold at TAP, typical | falling threshold at TAP, typical |
 |---|---|---|---|
-| 20 kOhm | bank 3 out | 0.52 V | 0.593 |
-| 5 kOhm | bank 3 out | 0.60 V | 0.514 |
-| 20 kOhm | bank 2 out | 0.62 V | 0.498 |
-| 5 kOhm | bank 2 out | 0.64 V | 0.482 |
+| 20 kOhm | bank 3 out | 0.40 V | 0.31 V |
+| 20 kOhm | bank 2 out | 0.48 V | 0.37 V |
+| 5 kOhm | bank 3 out | 0.46 V | 0.36 V |
+| 5 kOhm | bank 2 out | 0.56 V | 0.44 V |
 
-The thresholds sit near the crossovers of the per-state efficiency curves at typical. In the 20 kOhm class, S_L and S_M are equal near 590 mV, and S_M and S_H near 700 mV (core bench, ideal drive at the port, single runs outside CI). In the 5 kOhm class, S_L stays the best state up to at least 700 mV, so its thresholds are higher. The hysteresis must exceed the step of TAP when a bank leaves at a fixed port amplitude (40 to 110 mV), or the control toggles under the levelling servo, and about 21% gives at least 28 mV of margin at every threshold at typical.
+The thresholds were placed on the core's per-state curves at all three corners, because they move by about -15% at fast_hot and +9% at slow_cold with the trigger's devices. Bank 3 must be out before S_L drops under 35% at fast_hot (near 470 mV there) but not before 500 mV at slow_cold, where only S_L gives 1 V. Bank 2 must be out before S_M drops under 35% at fast_hot (near 550 mV). In the 5 kOhm class S_M is the best state at 700 mV at every corner, and S_H is under 35% there at slow_cold, so bank 2 leaves later. To move a threshold, take ki = Vr / Ti for the wanted rising thresholds T1 < T2 < T3 < T4 at one corner, and give the string's segments (1 - k1), (k1 - k2), (k2 - k3), (k3 - k4) and k4 of its 405.7 um, taps in that order. The same rule is written in the sense_filter schematic.
 
-To move a threshold, compute k = 0.309 V / (new threshold at TAP) and give each segment of the string 405.8 um times the step in k across it, keeping the total. The string runs from TAP through the 20 kOhm bank-3 tap, the 5 kOhm bank-3 tap, the 20 kOhm bank-2 tap and the 5 kOhm bank-2 tap to ground.
+The trigger's input pair is an NMOS of 1/4 um and a PMOS of 1/1 um. Two long PMOS starve it, a held leg of 0.3/60 um and a switched leg of 0.8/60 um that is in only while the output is low, which makes the hysteresis. Their gates sit on GND, and a small enable switch in series turns a class off, while a disabled trigger pulls every inner node to a rail and holds its output low. RANGE and RST_N reach the logic through RC filters that also divide the pin by 2.4%, and the whole control runs from its own rail vddf behind about 20 kOhm and 1.9 pF. That rail sits 8 mV (typical) to 20 mV (fast_hot) below VDD, so rail-to-rail logic never puts the full 1.32 V of the fast corner across a MOS.
+
+The logic is kit inverters and NOR2 gates. A disabled or reset trigger holds its output low, so each NOR2 always has one input low and no series node floats, and the one gate that would float in S_H (sel3) is a NOR2 with a held series node. sel2 and sel3 are the decisions (high = bank in), and sel3 = 1 needs sel2 = 1, so S_L, S_M and S_H are the only states. Every kit gate drives the next through 207 kOhm and 150 fF (about 30 ns), which keeps each edge's kick on a held node well under a millivolt.
+
+The enable drivers pull down in 27 to 50 ns, and pull up through one shared current limit of about 2.7 uA at typical, so a bank leaves at once as the input grows and returns over its gate charge as the input falls (about 2 us for bank 2 and 3 to 4 us for bank 3). With both drivers sharing the limit, the largest 1 us mean of the control-supply current stays near 2.6 uA at typical. WB is 0.1 x VDD from ten equal rhigh segments (0.09 uA at typical) with 1.4 pF, and is 0 with VDD absent.
 
 ## Bench drive
 
-Every macro bench drives the port from a floating 50 Ohm differential source through a coil of 4.26 nH with R = 2 pi f L / 10, split over both legs. The coil resonates with the port's 5.9 pF in S_L at 450 mV, typical. In the efficiency benches a servo levels the port to the target amplitude inside the one transient, so each measurement window is within 1% of it whatever the bank state. The servo detects the port with a leaky peak follower and integrates the error into the source's gain, with a loop time constant of 46 to 74 ns. The amplitude printed for each window is measured on the waveform, as the mean of the per-cycle differential peaks.
+Every macro bench drives the port from a floating 50 Ohm differential source through a 2.94 nH coil with R = 2 pi f L / 10, split over both legs. In the efficiency benches a servo levels the port to the target amplitude inside the one transient, so each window is within 1% of it whatever the bank state. The printed amplitude is measured on the waveform, as the mean of the per-cycle differential peaks.
 
-An efficiency run starts from zero at the target (rising history), goes to 900 mV until S_H is reached, and returns to the target (falling history). A window of 20 cycles counts only when every 20 ns window in the 100 ns before it has a VOUT drift under 0.05% (20 kOhm) or 0.2% (5 kOhm), the servo gain moves less than 0.1% over that span, and the bank state holds to the end of the phase. Efficiency is the mean of VOUT^2/RL over the mean port power v(RFP) i(RFP) + v(RFN) i(RFN) over the window.
+An efficiency run starts near its settled state: brief clamps pull VOUT, TAP, V2 and the switch gates to an estimate (formulas of vrf at the top of each deck) during the first 2 ns. The 600 mV run of the 20 kOhm class starts from zero instead, since it also gives the rise time. Phase 1 holds vrf until VOUT, the servo gain and the switch gates have been quiet for 150 ns, phase 2 goes to 900 mV until S_H is decided and its gates have settled, and phase 3 returns to vrf. Phase 3 ends as soon as sel2 and sel3 are back in the rising state, because one state at one amplitude has one settled point, and it then shares the rising window. Only a falling history that stays in another state (inside a hysteresis band) gets a window of its own, so no run waits for a slow bank return.
 
-The ramp bench keeps the source fixed after a levelled start at 420 mV, ramps it at 0.3 mV/ns of port amplitude up to 950 mV and back, and holds the source for 1.3 us after any enable edge, so that a loop which would oscillate at a fixed source shows up as a change inside the hold.
+A window is the last 20 cycles of a phase. It counts only when the 100 cycles ending there have every 20-cycle window under the drift limit (0.05% of VOUT at 20 kOhm, 0.2% at 5 kOhm, on cycle means), the servo has moved less than 0.1%, the decided state has held, and every switch gate has settled in that state (within 5% of VDD). Efficiency is the mean of VOUT^2/RL over the mean port power v(RFP) i(RFP) + v(RFN) i(RFN). The maximum step is 15 ps, the largest that holds efficiency within 0.2 points of a 10 ps run.
+
+The ramp bench keeps the source fixed after a levelled start at 420 mV and ramps it at 1 mV/ns, slowing to 0.1 mV/ns while TAP, projected 200 ns ahead, is within 25 mV of a threshold, up to 950 mV and back. After every change of state it holds until the switch gates have made their transition and TAP has been quiet for 200 ns. A change against the ramp's direction, or a second change at one threshold, counts as chatter. A second change in the ramp's direction inside one hold is a cascade: at a fixed source bank 3 leaving raises the port, and with it TAP, past bank 2's threshold. It is printed as ramp.cascades and allowed by the loop_stability row.

@@ -1,6 +1,54 @@
 # Design failures
 
-Each note gives what went wrong while the first cut was built, why, and what was changed. Figures are schematic-level at typical unless a note says otherwise. They come from single runs made outside CI while the first cut was built, on the bench that each note names. Core bench figures come from single runs of `benches/core.sp` (the core alone, driven by an ideal differential sine at the port) made with ngspice outside CI while the first cut was built. No committed configuration or make target runs that deck, so CI does not repeat them.
+Each note gives what went wrong, why, and what was changed. The first part covers the corners revision (three stages a bank, bootstrapped switch wells, the reworked control and benches). Its figures are schematic-level and come from single runs made outside CI while that revision was built: core-bench runs through `make core` (the core alone, ideal differential sine at the port, settled to the drift rule), control-bench runs through `signoff sim`, and macro-bench runs through `signoff sim` at typical. The second part is kept from the first cut.
+
+## Corners revision: rectifier core
+
+**Slow devices at 0 C (output_500 and efficiency_20k at slow_cold).** The first cut gave 0.57 V at 500 mV and 4.4% at 450 mV at slow_cold because sg13_lv at L = 0.13 um has a threshold of 0.49 V (NMOS) and 0.51 V (PMOS) at ss, 0 C. The kit's reverse short-channel effect lowers them to 0.43 and 0.46 V at L = 0.2 um, and more stages lose at 450 mV. Every bank now has three stages at L = 0.2 um, bank 3 is 2.5 times wider (Wp 300, Wn 150 um) and bank 2 3.2 times (160 and 80 um). In S_L the core gives 35.2% at 450 mV and 1.143 V at 500 mV at slow_cold (core bench, 2.5 us from near the settled rails). The 450 mV point has no margin, and about 2 points of it are still settling in the switch wells at the end of 2.5 us (a 5 us run gave 37.9%).
+
+**Off bank conducting through its bootstrapped switch.** With a DC-coupled first stage in banks 2 and 3, an off bank latches one RF line to GND, the bootstrapped well of that leg rises about 0.5 V above it and forward-biases the source junction, so the off leg conducts: 20% at 900 mV, fast_hot, S_H (the switches took 334 of 900 uW). Every stage of banks 2 and 3 is now capacitor-coupled (11.9 and 19.8 pF), which gives 37.6% there and costs about 2.6 points at 450 mV, slow_cold.
+
+**Off bank line without a DC path.** With the first stage capacitor-coupled, the bank-side line of an off switch followed the rails through the coupling capacitors and reached 1.373 V gate to source on the off leg 2.2 us after a step to 900 mV at fast_hot, still rising. An rhigh of 220 kOhm across each leg brought it to 1.225 V. At slow_cold with VDD absent the same line still reached 1.372 V gate to source and 1.335 V drain to source, because the slow corner's resistors return it more weakly, so the return is now 110 kOhm (see the pending list for the rerun).
+
+**Bootstrap on the bank side.** The well's own load (the isolbox, about 1.9 pF) then flows through the switch channel: 32.6% at 450 mV, slow_cold, S_L, against 40.9% with the bootstrap on the port side, where it stays. A bootstrap switched by a 100 um NMOS put about 9 Ohm in series with 2.7 mA of bootstrap current (20%) and was dropped. A 2 pF capacitor from gate to bank side did not help (24% against 23% at 900 mV, fast_hot, S_H, before the coupled first stage).
+
+**Bank and switch widths.** Bank 3 at 480/240 um gave about 36% at 450 mV, slow_cold (37.3% at 360/180 um, 1 us runs), because the series switch carries more reactive current. A 20000 um bank 3 switch gave 36.0%, because its own well, bootstrap and bottom plates load the port. The switches are 2000 um (bank 2) and 3000 um (bank 3) a leg, 6.4 and 9.0 pC of gate charge at typical.
+
+**Switched-out banks in S_H.** The off banks still take RF through the off switches' capacitance, 45 to 110 uW at 650 to 900 mV. At 900 mV, typical, S_H, bank 1 alone gives 60.8%, bank 1 with the off bank 2 50.6%, and the whole core 43.2% (core bench). The efficiency at fast_hot in S_H is 37.1 to 42.4%, so the rows hold there with little margin.
+
+## Corners revision: control
+
+**Stiff pins.** RANGE and RST_N drove kit inverter inputs straight from the bench's 1 kOhm, and the 5 kOhm class stopped on a timestep too small at typical while sel2 rose. RC filters inside the control (rhigh and cap_cmim) cured it and slow the edges.
+
+**Starve gates switched by kit inverters.** The 60 um starve PMOS gates (about 1 pF on each class line) switched in about 5 ns at a RANGE change, and the model swung a starve drain to -7.6 V (8.9 V drain to source, fast_hot). The starve gates now sit on GND with a small series enable switch.
+
+**Kicks past the rails.** With kit gates driving each other directly, sel3 kicked to -106 mV (1.426 V across a PMOS) and the enable driver's internal node 29 mV above VDD. Each kit gate now drives the next through 207 kOhm and 150 fF (about 30 ns). Charge sharing in the trigger lifted the enable-switch node 11.5 mV above VDD until MP3 was lengthened and A got 55 fF, and a NOR2 edge pulled a disabled trigger's output 3.7 mV below ground until MN8 held it. A 0.5 pF cap on the driver's shared node made the bank 3 return non-monotonic (six changes at fast_hot) and was removed.
+
+**Rail-to-rail logic at the limit.** Even with no floating node, any device with VDD on one terminal and GND on the other sees exactly 1.32 V at fast_hot, and sub-millivolt Miller kicks took the control to 1.3202 V. The control now runs from its own rail vddf behind about 20 kOhm of rhigh and 1.9 pF (20 mV below VDD at the 1 uA of fast_hot), and the RANGE and RST_N filters divide their pins by 2.4%. The worst control device is then 1.312 V at fast_hot (control bench, both classes).
+
+**Mismatch sample 17.** The first cut's timestep failure in the switch's isolbox came with an enable edge of about 1 ns. The drivers now fall in 27 to 50 ns, and the same seed runs through.
+
+## Corners revision: benches and measurements
+
+**`.ic` on a subcircuit node.** ngspice rejects `.ic v(xdut.tap)={...}` with a parameter value, so the efficiency benches start from an estimate through B-source clamps that act for the first 2 ns of the transient only. Clamping in the operating point failed at 450 mV (source stepping, then a timestep too small in a well diode).
+
+**Timers charged in the operating point.** A timer (a B current into 1 pF with 1e15 Ohm) whose condition is true at t = 0 charges to 6.7e6 V in the operating point. Every timer is held at zero while time is 0.
+
+**Gate above VDD.** From zero, a gate that is in rides 0.1 to 0.18 V above VDD while the port rises, so the settled-gate test is one-sided.
+
+**Time step.** At 900 mV, typical, a maximum step of 20, 40 and 60 ps read 0.51, 0.68 and 0.61 points below a 10 ps run and 15 ps read 0.19 below (rect20k). The efficiency benches use 15 ps, and a step above 20 ps saves no CPU because ngspice already steps about 20 ps on the 1 GHz drive.
+
+**Ramp hold on settled gates.** Holding until every gate was within 4% of its level made each hold about 3 us. The hold now waits for the gate transition (within 30% of VDD) and then for TAP to be quiet.
+
+**Rise time on a started run.** A run that starts at the estimate has zero in its first sample, and rise_us read 0.00015 us. A run counts as from zero only when VOUT averages under half its settled value over the first ns.
+
+**Unbracketed parameters in B sources.** `{1 - gate_tolerance}*v(vdd)` became `1 - 0.04*v(vdd)`, so a gate at 0.95 V passed as settled. The post script refused that window; the expressions are now bracketed.
+
+**Cascade at a fixed source.** On the first-cut core at typical, bank 3 leaving at 649 mV lifted the port 28% and TAP 106 mV, past bank 2's threshold 100 mV higher, and bank 2 left 0.88 us later. The ramp now counts this as a cascade (ramp.cascades), which its row allows, and chatter only as its row defines it.
+
+# First cut
+
+The notes below were made while the first cut was built, from single runs outside CI. Core bench figures there come from the first cut's `benches/core.sp`.
 
 ## Rectifier core
 
