@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CONFIG := signoff/plural_harvest.toml
 
-.PHONY: all netlists test typ signoff pending clean core
+.PHONY: all netlists test typ signoff pending clean core crossings
 
 all: netlists
 
@@ -69,9 +69,25 @@ core: $(addprefix build/netlist/,$(addsuffix .spice,$(CORE_CELLS)))
 	  echo ".param vrf=$(VRF) en2=$(EN2) en3=$(EN3) rload=$(RLOAD) tstop=$(TSTOP)"; \
 	  echo ".param ic_vout=$(IC_VOUT) ic_tap=$(IC_TAP) ic_v2=$(IC_V2)"; \
 	  echo ".include cells.spice"; \
-	  sed '1d;s|\$$ROOT|$(CURDIR)|g' benches/core.sp; } > $(CORE_RUN)/run.sp
+	  sed '1d;/^\.param vrf=/d;s|\$$ROOT|$(CURDIR)|g' benches/core.sp; } > $(CORE_RUN)/run.sp
 	cd $(CORE_RUN) && /usr/bin/time -f "cpu_s %U" ngspice -b run.sp > run.log 2>&1
 	@grep -E '^(eff_pct|vout_v|tap_v|v2_v|drift_pct|pin_uw|port_r_ohm|port_c_ff) |^cpu_s' $(CORE_RUN)/run.log
+
+# Corner crossings, outside CI: the control bench in both classes and the core
+# bench in S_L at 450 and 500 mV and in S_H at 900 mV, at each crossing corner.
+# The figures land in build/crossings/, and doc/crossings.md records them.
+CROSSINGS := signoff/crossings/crossings.toml
+CROSSING_CORNERS := slow_cold slow_cold_high fast_hot_low slow_bcs fast_wcs
+crossings: netlists
+	@mkdir -p build/crossings
+	for corner in $(CROSSING_CORNERS); do \
+	    signoff sim $(CROSSINGS) control --corner $$corner --samples 0 | grep '^control' > build/crossings/control_$$corner.txt; \
+	    signoff sim $(CROSSINGS) core --corner $$corner --samples 0 --at vrf=0.45,0.5 \
+	        --at ic_vout=0.9 --at ic_tap=0.3 --at ic_v2=0.6 | grep '^core' > build/crossings/core_low_$$corner.txt; \
+	    signoff sim $(CROSSINGS) core --corner $$corner --samples 0 --at vrf=0.9 --at en2=0 --at en3=0 \
+	        --at ic_vout=2.0 --at ic_tap=0.7 --at ic_v2=1.35 | grep '^core' > build/crossings/core_high_$$corner.txt; \
+	done
+	cat build/crossings/*.txt
 
 signoff: netlists
 	signoff run $(CONFIG)

@@ -8,6 +8,9 @@ core alone: efficiency and output at a set port amplitude, enables from the benc
 * The header sets vdd, vrf, en2 and en3 (1 = bank in), rload, tstop and the
 * starting rail voltages ic_vout, ic_tap and ic_v2 (0 starts from zero).
 .param window=20n
+
+* defaults for signoff sim, where --at overrides them; make core drops this line
+.param vrf=0.45 en2=1 en3=1 rload=20k tstop=2.5u ic_vout=0 ic_tap=0 ic_v2=0
 .csparam tstop={tstop}
 .csparam window={window}
 .csparam rload={rload}
