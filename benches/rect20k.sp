@@ -51,7 +51,10 @@ rect20k: macro in the 20 kOhm class, levelled at {vrf}, rising then falling hist
 * 15 ps holds efficiency within 0.2 points of a 10 ps run (rect20k at 900 mV,
 * typical); 20 to 60 ps read 0.5 to 0.7 points low.
 .param tstep=15p
-.param tquiet=150n tphase1max=4u tphase2max=4u tphase3max=4u tend=5n
+* Each phase ends on its own event, or at its limit. The limits keep one run
+* near 8 CPU minutes; a window still unsettled at a limit is refused by the
+* post script, not accepted.
+.param tquiet=150n tphase1max=2.5u tphase2max=2u tphase3max=3u tend=5n
 .param tstop={tphase1max+tphase2max+tphase3max+tend}
 .csparam tstop={tstop}
 .csparam tstep={tstep}
