@@ -4,16 +4,16 @@ plural_harvest is an adjustable differential-drive RF-to-DC rectifier macro for 
 
 ```
             +--------------------------- core ---------------------------+
- RFP o--+---|--------------------------> bank 1 (4 stages) ------------+ |
+ RFP o--+---|--------------------------> bank 1 (3 stages) ------------+ |
  RFN o--+   |                                                           | |
-        |   |   sw2 (2 x NMOS) ------> bank 2 (4 stages) -------------+-+--o VOUT
+        |   |   sw2 (2 x NMOS) ------> bank 2 (3 stages) -------------+-+--o VOUT
         +---|                                                          | |  Cout
-        |   |   sw3 (2 x NMOS) ------> bank 3 (4 stages) -------------+ |
-        |   |   Cport across RFP/RFN, inner rails V1 (TAP), V2, V3 joined |
-        |   +----------^-----------------^---------|---------------------+
-        |              |EN2              |EN3      | TAP
-        |   +----------+-----------------+---------v---------+
-        |   | control: sense filter, 4 Schmitt triggers, logic |<-- VDD, RANGE, RST_N
+        |   |   sw3 (2 x NMOS) ------> bank 3 (3 stages) -------------+ |
+        |   |   Cport across RFP/RFN, inner rails V1 (TAP) and V2 joined  |
+        |   +----------^-----------------^------^--|---------------------+
+        |              |EN2              |EN3   |WB| TAP
+        |   +----------+-----------------+------+--v---------+
+        |   | control: sense filter, 4 triggers, logic, drivers|<-- VDD, RANGE, RST_N
         |   +--------------------------------------------------+--> STATE1, STATE0
 ```
 
