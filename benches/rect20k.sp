@@ -54,7 +54,7 @@ rect20k: macro in the 20 kOhm class, levelled at {vrf}, rising then falling hist
 * Each phase ends on its own event, or at its limit. The limits keep one run
 * near 8 CPU minutes; a window still unsettled at a limit is refused by the
 * post script, not accepted.
-.param tquiet=150n tphase1max=2.5u tphase2max=2u tphase3max=3u tend=5n
+.param tquiet=150n tphase1max={from_zero > 0.5 ? 4e-6 : 2.5e-6} tphase2max=2u tphase3max=3u tend=5n
 .param tstop={tphase1max+tphase2max+tphase3max+tend}
 .csparam tstop={tstop}
 .csparam tstep={tstep}

@@ -107,4 +107,77 @@ repeat them.
      - ramp bench (row loop_stability; figure tap_tau_ns)
      - Hold of 1.3 us against a measured TAP time constant of 256 ns at typical (five time constants) but up to 419 ns at slow_cold (three); chatter 2 at every corner, open (ramp, CI run)
 
-Cases R1 to R12 come from the review of the plan. S1 and S2 come from a second reading of the plan and the specification, in which nothing was simulated; both held for the plan, and the runs above show what the first cut does there.
+   * - C1
+     - rect20k, typical, 600 mV: the rising window was taken while the bank 3 switch gate was still falling through its 1 us RC, so 66.6% was read where the settled state gives about 71%, and rise_us was taken against 1.993 V instead of 1.797 V
+     - serious
+     - A window counts only when the switch gates have settled and VOUT holds the drift limit to the end of its phase; rise_us against the settled value
+     - test with a trace whose enables settle before the gates (tests/rect_measure.test); rect20k at every corner
+     - @C1
+   * - C2
+     - rect20k, slow_cold: 4.2% and 0.158 V at 450 mV, 20.9 to 27.9% and 0.55 to 0.62 V at 500 mV, because sg13_lv at L = 0.13 um has a threshold of 0.49 V (NMOS) and 0.51 V (PMOS) at ss, 0 C
+     - serious
+     - Three stages a bank, L = 0.2 um in the weak-input banks, wider bank 3
+     - rows efficiency_20k and output_500 at slow_cold
+     - @C2
+   * - C3
+     - stress, fast_hot, 900 mV: switch gate to well 1.53 V under reset and 1.41 to 1.46 V in S_M, because the gate follows the channel fully and the well only 51%
+     - serious
+     - Bootstrap capacitor from each well to its own channel terminal, well resistors returned to WB (about a tenth of VDD)
+     - row oxide_stress in both classes, with a fast step and RST_N high
+     - @C3
+   * - C4
+     - stress, fast_hot: 1.43 V drain to source on the o21ai's floating series node and on a starved-off trigger's output
+     - serious
+     - No floating node in the control, slow logic edges
+     - row drain_stress; the stress measurement prints its ten worst devices
+     - @C4
+   * - C5
+     - control, typical: 4.1 uA in the 1 us window from about 5 pC of switch-gate charge
+     - serious
+     - One current limit of about 3 uA shared by both enable pull-ups, strong pull-downs; a falling history ends once the control is back in the rising state
+     - row control_current; control figures idd_quiet_ua and the charge per return
+     - @C5
+   * - C6
+     - ramp, 5 kOhm class, typical: bank 3 leaving raises TAP above the bank-2 threshold, so bank 2 follows in the same hold (a cascade, not an oscillation)
+     - minor
+     - chatter counted by its row's definition, cascades printed, thresholds spaced by the TAP step, the ramp slowed near each threshold
+     - ramp bench, rows loop_stability and function_ramp; figure cascades
+     - @C6
+   * - C7
+     - control, 30 samples, 5 kOhm class: sample 17 stopped on a timestep too small in a switch well's isolation diode, so the four sigma rows had no figure
+     - serious
+     - The cause mended, every sample and seed kept
+     - the four sigma rows, 60 samples
+     - @C7
+   * - C8
+     - tests: the runner exits 0 when a test file crashes outside a test; several measurement paths untested
+     - serious
+     - The runner fails on an errored file or when no test ran; the missing cases added
+     - make test
+     - @C8
+   * - C9
+     - run cost: 8 to 15 CPU minutes an efficiency run, 64 minutes of CI
+     - serious
+     - Larger time step where it holds, runs that start near settled, early end of the falling history
+     - the run records: CPU of each bench and CI wall time
+     - @C9
+   * - C10
+     - VDD absent, 500 mV, slow_cold: every switch is off and bank 1 alone gives well under 0.4 V
+     - minor
+     - The datasheet states the unpowered output at each corner
+     - not covered yet: the datasheet is not written
+     - @C10
+   * - C11
+     - documents: a pending reason citing another row's attempts, core-bench figures from a deck that no target runs, a thesis cited as the reference design
+     - minor
+     - Reasons name their own attempts, `make core` runs the core bench, citations by title and section
+     - reading signoff/pending and doc/
+     - @C11
+   * - C12
+     - slow_cold, 450 mV, S_L with the wider weak-input bank: its reactive current through a 1500 um switch takes a probe chain from 51.9% to 32.2%
+     - serious
+     - Switch width, gate charge, return time and bank capacitance chosen together
+     - row efficiency_20k at 450 mV, slow_cold
+     - @C12
+
+Cases R1 to R12 come from the review of the plan. S1 and S2 come from a second reading of the plan and the specification, in which nothing was simulated; both held for the plan, and the runs above show what the first cut does there. Cases C1 to C12 come from the review of the first cut, which reran its benches, probed one rectifier chain outside the project and ran the tests against copies with planted slips. Their last column gives what the corners revision measured, with the run that made it.

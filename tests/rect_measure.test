@@ -102,7 +102,7 @@ test rect-gate-2 {a gate that is still falling at the end of the phase leaves no
 
 test rect-gate-3 {a gate that is still rising as its bank returns leaves no window} -body {
     rect::measure [rectFile gate3.txt banks {1 1 2} gateTau {0 0 100e-9}]
-} -returnCodes error -match glob -result {*from 0.2400 us to 0.4400 us*the bank state holds, the switch gates unsettled at 0.4400 us)}
+} -returnCodes error -match glob -result {*from 0.2400 us to 0.4400 us*the bank state holds, the switch gates unsettled at 0.3790 us)}
 
 test rect-gate-4 {the same return, settled early enough, gives the falling window} -body {
     set figures [rect::measure [rectFile gate4.txt banks {1 1 2} gateTau {0 0 20e-9}]]
@@ -205,5 +205,15 @@ test rect-main-1 {the script prints figures as name = number and nothing else wi
 test rect-main-2 {the script fails without SIGNOFF_DIR} -body {
     exec env -u SIGNOFF_DIR tclsh [file join $root scripts rect_measure.tcl]
 } -returnCodes error -match glob -result {*SIGNOFF_DIR is not set*}
+
+test rect-gates-in {a gate that is in counts from 75% of VDD, one that is out only under 5%} -body {
+    set vdd 1.2
+    list [banks::gatesSettled 3 {2 {0.91 0.95} 3 {0.92 1.1}} $vdd] \
+        [banks::gatesSettled 3 {2 {0.89 0.95} 3 {0.92 1.1}} $vdd] \
+        [banks::gatesSettled 3 {2 {0.95 0.95} 3 {1.1 0.89}} $vdd] \
+        [banks::gatesSettled 2 {2 {1.0 1.0} 3 {0.05 0.07}} $vdd] \
+        [banks::gatesSettled 2 {2 {1.0 1.0} 3 {0.07 0.05}} $vdd] \
+        [banks::gatesSettled 2 {2 {1.0 1.0} 3 {0.05 0.05}} $vdd]
+} -result {1 0 0 0 0 1}
 
 cleanupTests

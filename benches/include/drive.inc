@@ -88,22 +88,27 @@ Btap tap 0 V = v(xdut.tap)
 * point stays the one from zero, because with the clamps in it the kit's well
 * diodes stopped it, and ngspice's .ic refuses a parameter on a node inside a
 * subcircuit.
-.param start_settled=0 tclamp=2n ic_vout=0 ic_tap=0 ic_v2=0 ic_gate2={vdd} ic_gate3={vdd}
+.param start_settled=0 tclamp=2n tclampgate=300n ic_vout=0 ic_tap=0 ic_v2=0 ic_gate2={vdd} ic_gate3={vdd}
 Bstartvout 0 vout I = time > 0 && time < {tclamp} && {start_settled} > 0.5 ? 0.1*({ic_vout} - v(vout)) : 0
 Bstarttap 0 xdut.tap I = time > 0 && time < {tclamp} && {start_settled} > 0.5 ? 0.1*({ic_tap} - v(xdut.tap)) : 0
 Bstartv2 0 xdut.xcore.v2 I = time > 0 && time < {tclamp} && {start_settled} > 0.5 ? 0.1*({ic_v2} - v(xdut.xcore.v2)) : 0
-Bstartgate2p 0 xdut.xcore.xs2.gp I = time > 0 && time < {tclamp} && {start_settled} > 0.5 ? 0.1*({ic_gate2} - v(xdut.xcore.xs2.gp)) : 0
-Bstartgate2n 0 xdut.xcore.xs2.gn I = time > 0 && time < {tclamp} && {start_settled} > 0.5 ? 0.1*({ic_gate2} - v(xdut.xcore.xs2.gn)) : 0
-Bstartgate3p 0 xdut.xcore.xs3.gp I = time > 0 && time < {tclamp} && {start_settled} > 0.5 ? 0.1*({ic_gate3} - v(xdut.xcore.xs3.gp)) : 0
-Bstartgate3n 0 xdut.xcore.xs3.gn I = time > 0 && time < {tclamp} && {start_settled} > 0.5 ? 0.1*({ic_gate3} - v(xdut.xcore.xs3.gn)) : 0
+* The gates are held longer and more gently (1 mS for 300 ns), because the
+* port's start knocked a gate that is in down to about 0.84 V, and the shared
+* pull-up limit then took several us to bring it back.
+Bstartgate2p 0 xdut.xcore.xs2.gp I = time > 0 && time < {tclampgate} && {start_settled} > 0.5 ? 1m*({ic_gate2} - v(xdut.xcore.xs2.gp)) : 0
+Bstartgate2n 0 xdut.xcore.xs2.gn I = time > 0 && time < {tclampgate} && {start_settled} > 0.5 ? 1m*({ic_gate2} - v(xdut.xcore.xs2.gn)) : 0
+Bstartgate3p 0 xdut.xcore.xs3.gp I = time > 0 && time < {tclampgate} && {start_settled} > 0.5 ? 1m*({ic_gate3} - v(xdut.xcore.xs3.gp)) : 0
+Bstartgate3n 0 xdut.xcore.xs3.gn I = time > 0 && time < {tclampgate} && {start_settled} > 0.5 ? 1m*({ic_gate3} - v(xdut.xcore.xs3.gn)) : 0
 
 * settled switch gates
 * Each gate, averaged over about a cycle by two 1 ns poles, lies above
-* 1 - gate_tolerance of VDD for a bank in, or below gate_tolerance of VDD for a
-* bank out. A gate that is in sits up to 0.1 V above VDD while the port rises,
-* so its limit is one-sided. The measurements allow 5%, so the benches stop a
+* 1 - gate_in_tolerance of VDD for a bank in, or below gate_tolerance of VDD
+* for a bank out. A gate that is in sits up to 0.1 V above VDD while the port
+* rises, so its limit is one-sided, and it returns through the shared pull-up
+* limit, so it is taken as in from 75% of VDD on and the drift rule on VOUT
+* covers the rest. The measurements allow 5% and 25%, so the benches stop a
 * little later than they need.
-.param gate_tolerance=0.04
+.param gate_tolerance=0.04 gate_in_tolerance=0.24
 Rgate2pf gate2p gate2pa 1k
 Cgate2pa gate2pa 0 1p
 Rgate2pb gate2pa gate2pf 1k
@@ -120,10 +125,10 @@ Rgate3nf gate3n gate3na 1k
 Cgate3na gate3na 0 1p
 Rgate3nb gate3na gate3nf 1k
 Cgate3nf gate3nf 0 1p
-Bgate2ok gate2_ok 0 V = (v(sel2) > 0.5*v(vdd))*(min(v(gate2pf), v(gate2nf)) > ({1 - gate_tolerance})*v(vdd))
+Bgate2ok gate2_ok 0 V = (v(sel2) > 0.5*v(vdd))*(min(v(gate2pf), v(gate2nf)) > ({1 - gate_in_tolerance})*v(vdd))
 + + (v(sel2) <= 0.5*v(vdd))*(max(v(gate2pf), v(gate2nf)) < ({gate_tolerance})*v(vdd))
 Rgate2ok gate2_ok 0 1meg
-Bgate3ok gate3_ok 0 V = (v(sel3) > 0.5*v(vdd))*(min(v(gate3pf), v(gate3nf)) > ({1 - gate_tolerance})*v(vdd))
+Bgate3ok gate3_ok 0 V = (v(sel3) > 0.5*v(vdd))*(min(v(gate3pf), v(gate3nf)) > ({1 - gate_in_tolerance})*v(vdd))
 + + (v(sel3) <= 0.5*v(vdd))*(max(v(gate3pf), v(gate3nf)) < ({gate_tolerance})*v(vdd))
 Rgate3ok gate3_ok 0 1meg
 Bgates gates_settled 0 V = v(gate2_ok)*v(gate3_ok)

@@ -3,6 +3,9 @@
 namespace eval banks {
     # the measurements' own margin on a settled gate, as a share of VDD
     variable gateTolerance 0.05
+    # a gate that is in returns through the shared pull-up limit, so it counts
+    # as in from 75% of VDD and the drift rule on VOUT covers the rest
+    variable gateInTolerance 0.25
     variable gateColumns {2 {v(gate2p) v(gate2n)} 3 {v(gate3p) v(gate3n)}}
 }
 
@@ -18,18 +21,22 @@ proc banks::count {sel2 sel3 vdd {where {}}} {
 }
 
 # Whether the switch gates, each averaged over a cycle, have reached the state
-# given by banks. A bank's gates sit above 1 - tolerance of VDD when it is in
-# (a gate that is in rides some way above VDD) and below tolerance of VDD when
-# it is out.
-proc banks::gatesSettled {banks gates vdd {tolerance {}}} {
+# given by banks. A bank's gates sit above 1 - the in tolerance of VDD when it
+# is in (a gate that is in rides some way above VDD) and below tolerance of
+# VDD when it is out.
+proc banks::gatesSettled {banks gates vdd {tolerance {}} {inTolerance {}}} {
     variable gateTolerance
+    variable gateInTolerance
     if {$tolerance eq {}} {
         set tolerance $gateTolerance
+    }
+    if {$inTolerance eq {}} {
+        set inTolerance [expr {$tolerance eq $gateTolerance ? $gateInTolerance : $tolerance}]
     }
     foreach bank {2 3} {
         set in [expr {$banks >= $bank}]
         foreach level [dict get $gates $bank] {
-            if {$in && $level < (1 - $tolerance) * $vdd} {
+            if {$in && $level < (1 - $inTolerance) * $vdd} {
                 return 0
             }
             if {!$in && $level > $tolerance * $vdd} {
