@@ -112,31 +112,31 @@ repeat them.
      - serious
      - A window counts only when the switch gates have settled and VOUT holds the drift limit to the end of its phase; rise_us against the settled value
      - test with a trace whose enables settle before the gates (tests/rect_measure.test); rect20k at every corner
-     - @C1
+     - The 600 mV run reads 54.4% in S_H with its window after the bank 2 and bank 3 gates have settled, and rise_us 0.286 us against the settled 1.139 V (rect20k, typical, CI run of ffb4cf2). The test case with enables settling before the gate refuses that window (rect-gate cases in tests/rect_measure.test)
    * - C2
      - rect20k, slow_cold: 4.2% and 0.158 V at 450 mV, 20.9 to 27.9% and 0.55 to 0.62 V at 500 mV, because sg13_lv at L = 0.13 um has a threshold of 0.49 V (NMOS) and 0.51 V (PMOS) at ss, 0 C
      - serious
      - Three stages a bank, L = 0.2 um in the weak-input banks, wider bank 3
      - rows efficiency_20k and output_500 at slow_cold
-     - @C2
+     - The core alone gives 35.2% at 450 mV (37.9% after 5 us) and 1.143 V at 500 mV in S_L at slow_cold (core bench, runs outside CI). The macro gives 29.95% at 450 mV and no settled window at 500 to 650 mV within the phase limits (rect20k, slow_cold, CI run of ffb4cf2). Open
    * - C3
      - stress, fast_hot, 900 mV: switch gate to well 1.53 V under reset and 1.41 to 1.46 V in S_M, because the gate follows the channel fully and the well only 51%
      - serious
      - Bootstrap capacitor from each well to its own channel terminal, well resistors returned to WB (about a tenth of VDD)
      - row oxide_stress in both classes, with a fast step and RST_N high
-     - @C3
+     - Gate to well 1.205 V at start-up and at most 1.225 V on any switch device (core bench, fast_hot, 900 mV, runs outside CI). The macro's stress bench reads 1.49 V, from the enables pushed above VDD at start-up (CI run of ffb4cf2). Open
    * - C4
      - stress, fast_hot: 1.43 V drain to source on the o21ai's floating series node and on a starved-off trigger's output
      - serious
      - No floating node in the control, slow logic edges
      - row drain_stress; the stress measurement prints its ten worst devices
-     - @C4
+     - Every control device at or under 1.312 V at fast_hot (control bench, both classes, a run outside CI); in the macro 1.49 V on the enable driver's pull-down at start-up, with the ten worst devices printed (stress, CI run of ffb4cf2). Open
    * - C5
      - control, typical: 4.1 uA in the 1 us window from about 5 pC of switch-gate charge
      - serious
      - One current limit of about 3 uA shared by both enable pull-ups, strong pull-downs; a falling history ends once the control is back in the rising state
      - row control_current; control figures idd_quiet_ua and the charge per return
-     - @C5
+     - 2.59 uA at most at typical in both classes, quiet current 0.35 uA, 7.4 and 8.5 pC per return of bank 2 and bank 3 (control, CI run of ffb4cf2). Met
    * - C6
      - ramp, 5 kOhm class, typical: bank 3 leaving raises TAP above the bank-2 threshold, so bank 2 follows in the same hold (a cascade, not an oscillation)
      - minor
@@ -148,13 +148,13 @@ repeat them.
      - serious
      - The cause mended, every sample and seed kept
      - the four sigma rows, 60 samples
-     - @C7
+     - All 60 samples ran to their figures; threshold sigma 2.9 to 4.1 mV (control, 30 samples a class, CI run of ffb4cf2). Met
    * - C8
      - tests: the runner exits 0 when a test file crashes outside a test; several measurement paths untested
      - serious
      - The runner fails on an errored file or when no test ran; the missing cases added
      - make test
-     - @C8
+     - tests/all.tcl exits 1 when a file stops with an error or no test ran (checked on a copy with a planted error and on an empty folder); 109 tests pass, with the listed cases added (CI run of ffb4cf2)
    * - C9
      - run cost: 8 to 15 CPU minutes an efficiency run, 64 minutes of CI
      - serious
@@ -166,18 +166,18 @@ repeat them.
      - minor
      - The datasheet states the unpowered output at each corner
      - not covered yet: the datasheet is not written
-     - @C10
+     - Not measured yet; the datasheet and its unpowered output come with the model. With VDD absent the bank 2 switch also sees 1.32 to 1.37 V at slow_cold (core bench variants), listed in signoff/pending
    * - C11
      - documents: a pending reason citing another row's attempts, core-bench figures from a deck that no target runs, a thesis cited as the reference design
      - minor
      - Reasons name their own attempts, `make core` runs the core bench, citations by title and section
      - reading signoff/pending and doc/
-     - @C11
+     - Reasons in signoff/pending name the attempts on their own row, ``make core`` runs the core bench, the dissertation is cited by title in the design failures note
    * - C12
      - slow_cold, 450 mV, S_L with the wider weak-input bank: its reactive current through a 1500 um switch takes a probe chain from 51.9% to 32.2%
      - serious
      - Switch width, gate charge, return time and bank capacitance chosen together
      - row efficiency_20k at 450 mV, slow_cold
-     - @C12
+     - The switches take about a quarter of the port power at 450 mV, slow_cold, S_L (a probe copy of the core with current senses, outside the project); with 2000 and 3000 um switches the macro gives 29.95% there (rect20k, CI run of ffb4cf2). Open
 
 Cases R1 to R12 come from the review of the plan. S1 and S2 come from a second reading of the plan and the specification, in which nothing was simulated; both held for the plan, and the runs above show what the first cut does there. Cases C1 to C12 come from the review of the first cut, which reran its benches, probed one rectifier chain outside the project and ran the tests against copies with planted slips. Their last column gives what the corners revision measured, with the run that made it.

@@ -19,32 +19,32 @@ plural_harvest is an adjustable differential-drive RF-to-DC rectifier macro for 
 
 ## Results
 
-Figures are schematic-level (transistors with the kit's junction areas, kit resistors and capacitors, estimated wire loads) from one whole `signoff run` in CI on a clean clone of commit fc16cd0 on 2026-12-23 (the CI run of fc16cd0). The core is not drawn yet, so nothing here is extracted, and there is no model yet. Rows that are not met stand in `signoff/pending` with their reasons.
+Figures are schematic-level (transistors with the kit's junction areas, kit resistors and capacitors, estimated wire loads) from one whole `.ci/run` on a clean clone of commit ffb4cf2 (the CI run of ffb4cf2). The core is not drawn yet, so nothing here is extracted, and there is no model yet. Rows that are not met stand in `signoff/pending` with their reasons and attempts.
 
 | specification row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| efficiency, 600 mV, 20 kOhm | at least 45% | 66.6% | typ | met |
-| efficiency, 450 to 900 mV, 20 kOhm | at least 35% | 47.1% (typ, 450 mV), 48.1% (fast_hot, 900 mV) | typ, fast_hot | met there; open at slow_cold, whose runs at 500, 550 and 650 mV do not settle and whose run at 450 mV stops |
-| efficiency, 700 mV, 5 kOhm | at least 35% | 54.7% | fast_hot | met |
-| output at 500 mV, 20 kOhm | at least 1.0 V | 1.43 V typ, 1.46 V fast_hot | typ, fast_hot | met there; open at slow_cold, 0.57 V on the core bench (a run outside CI, see the Design failures) |
-| oxide and drain-source voltage at 900 mV | at most 1.32 V | 1.53 V oxide, 1.43 V drain-source | fast_hot | open |
-| hysteresis at the sensed node | at least 20 mV | 89.3 mV | slow_cold | met |
+| efficiency, 600 mV, 20 kOhm | at least 45% | 54.4% | typ | met |
+| efficiency, 450 to 900 mV, 20 kOhm | at least 35% | 39.5% typ (700 mV), 34.5% fast_hot (650 mV), 29.95% slow_cold (450 mV) | every corner | met at typ; open at fast_hot and slow_cold, where some runs also leave no settled window |
+| efficiency, 700 mV, 5 kOhm | at least 35% | 45.8% | fast_hot | met |
+| output at 500 mV, 20 kOhm | at least 1.0 V | 1.155 V typ, 0.907 V fast_hot (falling history) | every corner | met at typ; open at fast_hot and slow_cold |
+| oxide and drain-source voltage at 900 mV | at most 1.32 V | 1.49 V (enables pushed above VDD at start-up) | fast_hot | open |
+| hysteresis at the sensed node | at least 20 mV | 89.9 mV | slow_cold | met |
 | bank-enable edges over one slow ramp | exactly 4 | 4 | every corner | met |
-| threshold sigma under mismatch | at most 15 mV | 3.3 to 5.1 mV from 59 of 60 samples | typ | open: one sample stops on a timestep too small |
-| control-supply current | at most 4 uA | 4.1 uA | typ | open: gate charge of the bank 3 switch |
-| state changes over the ramp, 20 kOhm | exactly 4 | 4 | typ | met |
-| chatter at a fixed source | 0 | 2 | every corner | open |
+| threshold sigma under mismatch | at most 15 mV | 2.9 to 4.1 mV, every one of the 60 samples ran | typ, 60 samples | met |
+| control-supply current | at most 4 uA | 2.59 uA | typ | met |
+| state changes over the ramp, 20 kOhm | exactly 4 | @RAMP4 | typ | @RAMP4S |
+| chatter at a fixed source | 0 | @CHATTER | every corner | @CHATTERS |
 | model agreement, logic bench, flow | | | | not built yet |
 
 The macro's efficiency at each corner against the port amplitude, 20 kOhm class, lower of the rising and falling histories (rect20k, same run):
 
 | amplitude (mV) | 450 | 500 | 550 | 600 | 650 | 700 | 750 | 800 | 850 | 900 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typ (%) | 47.1 | 67.8 | 73.0 | 66.6 | 70.9 | 67.8 | 70.2 | 70.4 | 68.7 | 66.0 |
-| fast_hot (%) | 63.0 | 60.2 | 60.7 | 60.1 | 62.9 | 61.7 | 58.9 | 55.6 | 51.9 | 48.1 |
-| slow_cold (%) | | | | 66.6 | | 71.6 | 70.7 | 70.1 | 72.3 | 72.3 |
+| typ (%) | 62.3 | 61.0 | 53.2 | 54.4 | 45.9 | 39.5 | 39.6 | 41.8 | 42.5 | 42.3 |
+| fast_hot (%) | | 39.1 | 37.6 | 35.3 | 34.5 | 36.5 | 36.4 | 36.5 | 36.4 | 35.5 |
+| slow_cold (%) | 29.95 | | | | | 55.5 | 47.6 | 42.1 | 43.4 | 44.9 |
 
-Empty cells gave no figure in that run. At slow_cold the runs at 500, 550 and 650 mV did not settle to the drift limit, and the run at 450 mV stopped on a timestep too small in the bench's source (see `signoff/pending`). Further figures and run times are in the Run records, the review cases in the Design review of the plan, and the design in the Design notes, all in `doc/`.
+Empty cells gave no figure in that run, because VOUT or the switch gates were still moving at the phase limit (see `signoff/pending`). The efficiency falls from about 62% at 450 mV to about 40% above 700 mV at typical, because the switched-out banks still take RF through the off switches' capacitance. Further figures and run times are in the run records, the review cases in the design review table, the corner crossings in their own note, and the design in the design notes, all in `doc/`.
 
 ## Using it
 

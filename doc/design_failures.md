@@ -28,6 +28,12 @@ Each note gives what went wrong, why, and what was changed. The first part cover
 
 **Mismatch sample 17.** The first cut's timestep failure in the switch's isolbox came with an enable edge of about 1 ns. The drivers now fall in 27 to 50 ns, and the same seed runs through.
 
+## Corners revision: control and drivers in the macro
+
+**Enables pushed above VDD at start-up.** With the pull-up limited to about 2.7 uA, the enable line can only source current. When the stress bench starts at 900 mV from zero at fast_hot, the port's DC level rises within tens of ns and lifts each gate that is in through its channel capacitance, and the gate's charge then flows back onto EN through 220 kOhm. EN2 and EN3 reached 1.49 V at 35 ns (stress bench, 20 kOhm class, fast_hot, one signoff sim run made before the CI run), which puts 1.49 V across the driver's pull-down NMOS and the state buffers' inputs. The fix needs a path that sinks current on a held enable, for example a strong PMOS switch in parallel with the limited pull-up, turned on by a copy of the decision delayed past the return, so that the 1 us current window still sees only the limited charge. It is not built yet, and the stress rows stay open.
+
+**Gates knocked down at the start of an efficiency run.** The brief clamps that start a run near its settled rails left the gates that are in at about 0.84 V after 0.25 us, and the limited pull-up then needed more than 2.5 us to bring them back, so no S_L or S_M window settled at typical. The gates are now held for 300 ns through 1 mS, and a gate that is in counts as settled from 75% of VDD, with the drift rule on VOUT covering the rest.
+
 ## Corners revision: benches and measurements
 
 **`.ic` on a subcircuit node.** ngspice rejects `.ic v(xdut.tap)={...}` with a parameter value, so the efficiency benches start from an estimate through B-source clamps that act for the first 2 ns of the transient only. Clamping in the operating point failed at 450 mV (source stepping, then a timestep too small in a well diode).
@@ -52,7 +58,7 @@ The notes below were made while the first cut was built, from single runs outsid
 
 ## Rectifier core
 
-**Low efficiency at low amplitude.** With the reference design's widths the core gave 21% at 450 mV in S_L and 27% at 600 mV in S_H (typical, core bench). The kit's lv devices have a threshold near 0.45 V and a stage's gate drive is about the differential amplitude, so they work below threshold there. Every bank was widened about 2.5 times (bank 3 now Wp 120 um and Wn 60 um a device), which gives 48.3% at 450 mV in S_L (a 6 us run of the core bench at typical, made after the CI run of fc16cd0) and 56% at 600 mV in S_H. Wp = 2 Wn gave the most current for the total width of the ratios tried (1, 1.5, 2).
+**Low efficiency at low amplitude.** With the widths of the adjustable rectifier in W. D. Padilha's dissertation "Proposal of an adjustable rectifier for wireless power transfer and a simulation-based design methodology for differential-drive rectifiers" (in Portuguese, Federal University of Santa Maria, 2022), chapter 5, the core gave 21% at 450 mV in S_L and 27% at 600 mV in S_H (typical, core bench). The kit's lv devices have a threshold near 0.45 V and a stage's gate drive is about the differential amplitude, so they work below threshold there. Every bank was widened about 2.5 times (bank 3 now Wp 120 um and Wn 60 um a device), which gives 48.3% at 450 mV in S_L (a 6 us run of the core bench at typical, made after the CI run of fc16cd0) and 56% at 600 mV in S_H. Wp = 2 Wn gave the most current for the total width of the ratios tried (1, 1.5, 2).
 
 **Switch loss.** The bank's reactive current through a 150 um switch cost 14 points in S_L at 600 mV. The switches are 500 um (bank 2) and 1500 um (bank 3). At 450 mV the bank 3 switch still takes 5.8% of the port power, and a 3000 um switch gained only 0.2 points.
 

@@ -1,31 +1,33 @@
 # Run records
 
-The figures here come from one whole run of `.ci/run` on a clean clone of commit fc16cd0 (the CI run of fc16cd0), on this project's 8-core machine with `signoff run` using all 8 cores. Every figure is schematic-level: transistors with the kit's junction areas, kit resistors and capacitors, and the estimated wire loads.
+The figures here come from one whole run of `.ci/run` on a clean clone of commit ffb4cf2 (the CI run of ffb4cf2) with an empty HOME, on this project's 8-core machine with `signoff run` using all 8 cores. Every figure is schematic-level: transistors with the kit's junction areas, kit resistors and capacitors, and the estimated wire loads.
 
 ## CPU time of one run of each bench
 
-One ngspice run uses one thread, so the wall time of a run is its CPU time. Times were read from the run folders (deck written to measurement done) and include the Tcl post script.
+One ngspice run uses one thread, so the wall time of a run is its CPU time while the machine is not oversubscribed. Times were read from the run folders (deck written to post script done) and include the Tcl post script. Eight runs shared the eight cores throughout.
 
-| bench | simulated | CPU of one run | plan's budget | runs |
+| bench | run | CPU of one run | budget | runs |
 |---|---|---|---|---|
-| rect20k above 520 mV | 4.7 us (2.2 us a history) | 460 to 530 s | 3 min | 24 |
-| rect20k at 520 mV and below | 8.3 us (4 us a history) | 800 to 870 s | 3 min | 9, two of which stopped early at 476 s |
-| rect5k | 4.7 us | 480 to 650 s | 3 min | 3 |
-| ramp | about 6 us | 780 to 990 s | 8 min | 6 |
-| stress | about 2.3 us | 340 to 370 s | 3 min | 2 |
-| control | 53 us at a 20 ns step | 3 to 8 s, 7 s on average | 20 s | 66 |
+| rect20k | started at the estimate, S_H at the window | 114 to 358 s | 4 min | 16 |
+| rect20k | started at the estimate, S_L or S_M, or a falling history inside a hysteresis band | 592 to 1061 s | 4 min | 14 |
+| rect20k | from zero at 600 mV (rise time) | 435 s (typ), 552 s (fast_hot), 917 s (slow_cold) | 4 min | 3 |
+| rect5k | 700 mV | 245 to 592 s | 4 min | 3 |
+| ramp | one slow ramp up and down | @RAMPCPU | 6 min | 6 |
+| stress | 900 mV from zero, both classes | 319 to 346 s | | 2 |
+| control | 93 us at a 20 ns step | 10 to 14 s | | 66 |
 
-The efficiency runs take about three times the plan's 3 CPU minutes, and five times at low amplitude. Each history is held for 2.2 us above 520 mV and 4 us at 520 mV and below, so that VOUT can settle to the drift rule of 0.05%, and at slow_cold some runs still do not settle (see `signoff/pending`). The plan's estimate of 1.5 us simulated in all did not hold.
+Every efficiency run ends each phase on its own event (quiet VOUT, servo and gates for 150 ns) or at the phase limits of 2.5, 2 and 3 us (4 us for phase 1 of a run from zero). Runs that end in S_H take 2 to 6 CPU minutes. Runs in S_L or S_M take 10 to 18 minutes, because a gate that is in returns through the shared pull-up limit and the switch wells settle with a time constant of about 3.4 us, so they run to the phase limits, and at slow_cold some still leave no settled window there. The efficiency runs therefore miss the budget of 4 CPU minutes by a factor of 2 to 4.
+
+## Time step
+
+The efficiency benches use a maximum step of 15 ps. On rect20k at 900 mV, typical, S_H, against a 10 ps run (66.47%), 15 ps read 0.19 points low, and 20, 40 and 60 ps read 0.51, 0.68 and 0.61 points low. A step above 20 ps saves no CPU, because ngspice's own step control already takes about 20 ps on the 1 GHz drive. These runs were made once, outside CI, on the first cut's core while the benches were reworked, and were not repeated on the three-stage core.
 
 ## CI
 
-The whole `.ci/run` on a clean clone of fc16cd0 with an empty HOME took 3839 s (64 minutes) of wall time on 8 cores, against the plan's aim of 30 minutes. Nearly all of it is `signoff run`, and about 80% of that is the 36 efficiency runs. The run ended in SIGNOFF OPEN: every failing item stood in a pending row.
-
 | figure | value | run |
 |---|---|---|
-| CI wall time | 3839 s | CI run of fc16cd0 |
-| CPU time in all | 443 minutes | same |
-| efficiency runs, CPU | 339 minutes | same |
-| ramp runs, CPU | 85 minutes | same |
-| stress runs, CPU | 12 minutes | same |
-| control runs, CPU | 8 minutes | same |
+| CI wall time | @WALL | CI run of ffb4cf2 |
+| tests | 109 passed, 0 failed | same |
+| verdict | @VERDICT | same |
+
+CI misses the aim of 30 minutes on 8 cores. The 33 rect20k runs and the 6 ramp runs take most of it, and the S_L and S_M runs cost 3 to 4 times the budget for the reasons above. Shorter runs need a start that also places the switch wells and the gates that are in, which the present clamps do not.
