@@ -246,18 +246,17 @@ proc rect::measure {path} {
         dict set figures rise_us [expr {1e6 * $riseTime}]
     }
 
-    dict set figures vout_rise_v [dict get $rising vout_v]
-    dict set figures vout_fall_v [dict get $falling vout_v]
-    dict set figures gain_rise [dict get $rising gain]
-    dict set figures gain_fall [dict get $falling gain]
-    dict set figures vrf_rise_mv [dict get $rising vrf_mv]
-    dict set figures vrf_fall_mv [dict get $falling vrf_mv]
-    dict set figures drift_rise_pct [dict get $rising drift_pct]
-    dict set figures drift_fall_pct [dict get $falling drift_pct]
-    dict set figures banks_rise [dict get $rising banks]
-    dict set figures banks_fall [dict get $falling banks]
-    dict set figures tap_rise_v [dict get $rising tap_v]
-    dict set figures tap_fall_v [dict get $falling tap_v]
+    foreach {riseName fallName key} {
+        vout_rise_v vout_fall_v vout_v
+        gain_rise gain_fall gain
+        vrf_rise_mv vrf_fall_mv vrf_mv
+        drift_rise_pct drift_fall_pct drift_pct
+        banks_rise banks_fall banks
+        tap_rise_v tap_fall_v tap_v
+    } {
+        dict set figures $riseName [dict get $rising $key]
+        dict set figures $fallName [dict get $falling $key]
+    }
     dict set figures fall_shared $shared
     dict set figures window_rise [list [dict get $rise from] [dict get $rise to]]
     dict set figures window_fall [list [dict get $fall from] [dict get $fall to]]
