@@ -142,7 +142,7 @@ repeat them.
      - minor
      - chatter counted by its row's definition, cascades printed, thresholds spaced by the TAP step, the ramp slowed near each threshold
      - ramp bench, rows loop_stability and function_ramp; figure cascades
-     - @C6
+     - No figure on the three-stage core: the ramp's hold waits for a projected TAP to stay within 3 mV, which the 2 GHz ripple left on TAP never allows, so no ramp turns (ramp, CI run of ffb4cf2). On the first cut's core the revised bench counted chatter 0 and one cascade at typical, 20 kOhm (a run outside CI). Open
    * - C7
      - control, 30 samples, 5 kOhm class: sample 17 stopped on a timestep too small in a switch well's isolation diode, so the four sigma rows had no figure
      - serious
@@ -160,7 +160,7 @@ repeat them.
      - serious
      - Larger time step where it holds, runs that start near settled, early end of the falling history
      - the run records: CPU of each bench and CI wall time
-     - @C9
+     - Efficiency runs of 114 to 358 CPU s in S_H and 592 to 1061 s in S_L and S_M, ramp runs of about 27 minutes, CI @WALL (run records, CI run of ffb4cf2). Open
    * - C10
      - VDD absent, 500 mV, slow_cold: every switch is off and bank 1 alone gives well under 0.4 V
      - minor

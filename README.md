@@ -32,8 +32,8 @@ Figures are schematic-level (transistors with the kit's junction areas, kit resi
 | bank-enable edges over one slow ramp | exactly 4 | 4 | every corner | met |
 | threshold sigma under mismatch | at most 15 mV | 2.9 to 4.1 mV, every one of the 60 samples ran | typ, 60 samples | met |
 | control-supply current | at most 4 uA | 2.59 uA | typ | met |
-| state changes over the ramp, 20 kOhm | exactly 4 | @RAMP4 | typ | @RAMP4S |
-| chatter at a fixed source | 0 | @CHATTER | every corner | @CHATTERS |
+| state changes over the ramp, 20 kOhm | exactly 4 | no figure: the ramp's hold never ends on the new core | typ | open (met by the first cut) |
+| chatter at a fixed source | 0 | no figure, as above | every corner | open |
 | model agreement, logic bench, flow | | | | not built yet |
 
 The macro's efficiency at each corner against the port amplitude, 20 kOhm class, lower of the rising and falling histories (rect20k, same run):

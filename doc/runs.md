@@ -12,7 +12,7 @@ One ngspice run uses one thread, so the wall time of a run is its CPU time while
 | rect20k | started at the estimate, S_L or S_M, or a falling history inside a hysteresis band | 592 to 1061 s | 4 min | 14 |
 | rect20k | from zero at 600 mV (rise time) | 435 s (typ), 552 s (fast_hot), 917 s (slow_cold) | 4 min | 3 |
 | rect5k | 700 mV | 245 to 592 s | 4 min | 3 |
-| ramp | one slow ramp up and down | @RAMPCPU | 6 min | 6 |
+| ramp | one slow ramp up and down, stopped at 16 us because its hold never ended | 1579 to 1695 s (typ and fast_hot) | 6 min | 6 |
 | stress | 900 mV from zero, both classes | 319 to 346 s | | 2 |
 | control | 93 us at a 20 ns step | 10 to 14 s | | 66 |
 
