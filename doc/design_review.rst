@@ -160,7 +160,7 @@ repeat them.
      - serious
      - Larger time step where it holds, runs that start near settled, early end of the falling history
      - the run records: CPU of each bench and CI wall time
-     - Efficiency runs of 114 to 358 CPU s in S_H and 592 to 1061 s in S_L and S_M, ramp runs of about 27 minutes, CI @WALL (run records, CI run of ffb4cf2). Open
+     - Efficiency runs of 114 to 358 CPU s in S_H and 592 to 1061 s in S_L and S_M, ramp runs of about 27 minutes, CI 4225 s (run records, CI run of ffb4cf2). Open
    * - C10
      - VDD absent, 500 mV, slow_cold: every switch is off and bank 1 alone gives well under 0.4 V
      - minor

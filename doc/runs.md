@@ -26,8 +26,8 @@ The efficiency benches use a maximum step of 15 ps. On rect20k at 900 mV, typica
 
 | figure | value | run |
 |---|---|---|
-| CI wall time | @WALL | CI run of ffb4cf2 |
+| CI wall time | 4225 s (70 minutes) | CI run of ffb4cf2 |
 | tests | 109 passed, 0 failed | same |
-| verdict | @VERDICT | same |
+| verdict | SIGNOFF FAIL: the control bench's typical 20 kOhm run stopped on a timestep too small, and function_ramp gave no figure without a pending row. Both were mended afterwards (trapezoidal integration on the control bench, rerun on its 66 runs; function_ramp listed as open), and the whole run was not repeated | same |
 
 CI misses the aim of 30 minutes on 8 cores. The 33 rect20k runs and the 6 ramp runs take most of it, and the S_L and S_M runs cost 3 to 4 times the budget for the reasons above. Shorter runs need a start that also places the switch wells and the gates that are in, which the present clamps do not.
