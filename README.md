@@ -36,6 +36,8 @@ Figures are schematic-level (transistors with the kit's junction areas, kit resi
 | chatter at a fixed source | 0 | no figure, as above | every corner | open |
 | model agreement, logic bench, flow | | | | not built yet |
 
+In that run the control bench's typical run in the 20 kOhm class stopped on a timestep too small, so its hysteresis, edge count and supply current there come from the rerun of the 66 control runs with trapezoidal integration (2.52 uA, 95.1 mV, 4 edges at typical), made after it on the present commit by `signoff sim` and not yet repeated in a whole CI run. The function_ramp and loop_stability rows gave no figure, because the ramp's hold never ends on the three-stage core; both stand in `signoff/pending`.
+
 The macro's efficiency at each corner against the port amplitude, 20 kOhm class, lower of the rising and falling histories (rect20k, same run):
 
 | amplitude (mV) | 450 | 500 | 550 | 600 | 650 | 700 | 750 | 800 | 850 | 900 |
