@@ -54,12 +54,11 @@ XLOAD3 EN3 WB RF enable_load w={wswitch3} nf={fingers3}
 
 * rshunt gives every node 1 TOhm to ground. Without it the kit's resistor model
 * leaves a singular matrix at the operating point, and a slow-cold run stopped on
-* a timestep too small while a trigger switched.
-.options method=gear reltol=1e-4 rshunt=1e12
-* Under gear integration ngspice stopped on a timestep too small at node range
-* in some runs (typical, 20 kOhm class, 69.8 us, and two 5 kOhm samples), with
-* the pin capacitance raised to 1 pF as well; trapezoidal integration runs.
-.options method=trap
+* a timestep too small while a trigger switched. Under gear integration ngspice
+* also stopped on a timestep too small at node range in some runs (typical,
+* 20 kOhm class, 69.8 us, and two 5 kOhm samples), with the pin capacitance
+* raised to 1 pF as well; trapezoidal integration runs.
+.options method=trap reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 save v(tap) v(en2) v(en3) v(rst_n) v(vdd) i(vdd) v(xdut.sel2) v(xdut.sel3) v(wb)
