@@ -39,7 +39,7 @@ The trigger's input pair is an NMOS of 1/4 um and a PMOS of 1/1 um. Two long PMO
 
 The logic is kit inverters and NOR2 gates. A disabled or reset trigger holds its output low, so each NOR2 always has one input low and no series node floats, and the one gate that would float in S_H (sel3) is a NOR2 with a held series node. sel2 and sel3 are the decisions (high = bank in), and sel3 = 1 needs sel2 = 1, so S_L, S_M and S_H are the only states. Every kit gate drives the next through 207 kOhm and 150 fF (about 30 ns), which keeps each edge's kick on a held node well under a millivolt.
 
-The enable drivers pull down in 27 to 50 ns, and pull up through one shared current limit of about 2.7 uA at typical, so a bank leaves at once as the input grows and returns over its gate charge as the input falls (about 2 us for bank 2 and 3 to 4 us for bank 3). With both drivers sharing the limit, the largest 1 us mean of the control-supply current stays near 2.6 uA at typical. WB is 0.1 x VDD from ten equal rhigh segments (0.09 uA at typical) with 1.4 pF, and is 0 with VDD absent.
+The enable drivers pull down in 27 to 50 ns, and pull up through one shared current limit of about 2.7 uA at typical, so a bank leaves at once as the input grows and returns over its gate charge as the input falls (about 2 us for bank 2 and 3 to 4 us for bank 3). With both drivers sharing the limit, the largest 1 us mean of the control-supply current stays near 2.6 uA at typical. The drivers can only source current, though. When the port's DC level rises with a bank in, as at a start from zero at 900 mV, the switch gates follow it and push their charge back onto EN, which then rises to 1.49 V at fast_hot (signoff sim stress, fast_hot, 20 kOhm class, 900 mV, commit c52a3dc, schematic). A sink on a held enable is still missing. It cannot go to vddf, which has no room to take the charge, so it has to reach the pad supply, and every device on EN then has to stand a few tens of mV above VDD (Design failures, section Corners revision: enable keeper). WB is 0.1 x VDD from ten equal rhigh segments (0.09 uA at typical) with 1.4 pF, and is 0 with VDD absent.
 
 ## Bench drive
 

@@ -30,9 +30,19 @@ Each note gives what went wrong, why, and what was changed. The first part cover
 
 ## Corners revision: control and drivers in the macro
 
-**Enables pushed above VDD at start-up.** With the pull-up limited to about 2.7 uA, the enable line can only source current. When the stress bench starts at 900 mV from zero at fast_hot, the port's DC level rises within tens of ns and lifts each gate that is in through its channel capacitance, and the gate's charge then flows back onto EN through 220 kOhm. EN2 and EN3 reached 1.49 V at 35 ns (stress bench, 20 kOhm class, fast_hot, one signoff sim run made before the CI run), which puts 1.49 V across the driver's pull-down NMOS and the state buffers' inputs. The fix needs a path that sinks current on a held enable, for example a strong PMOS switch in parallel with the limited pull-up, turned on by a copy of the decision delayed past the return, so that the 1 us current window still sees only the limited charge. It is not built yet, and the stress rows stay open.
+**Enables pushed above VDD at start-up.** With the pull-up limited to about 2.7 uA, the enable line can only source current. When the stress bench starts at 900 mV from zero at fast_hot, the port's DC level rises within tens of ns and lifts each gate that is in through its channel capacitance, and the gate's charge then flows back onto EN through 220 kOhm. EN2 and EN3 reached 1.49 V at 35 ns (stress bench, 20 kOhm class, fast_hot, one signoff sim run made before the CI run), which puts 1.49 V across the driver's pull-down NMOS and the state buffers' inputs. The fix needs a path that sinks current on a held enable, for example a strong PMOS switch in parallel with the limited pull-up, turned on by a copy of the decision delayed past the return, so that the 1 us current window still sees only the limited charge. It is not built yet, and the stress rows stay open. The attempts so far are under the enable keeper below.
 
 **Gates knocked down at the start of an efficiency run.** The brief clamps that start a run near its settled rails left the gates that are in at about 0.84 V after 0.25 us, and the limited pull-up then needed more than 2.5 us to bring them back, so no S_L or S_M window settled at typical. The gates are now held for 300 ns through 1 mS, and a gate that is in counts as settled from 75% of VDD, with the drift rule on VOUT covering the rest.
+
+## Corners revision: enable keeper
+
+These attempts on oxide_stress and drain_stress ran on the hand-edited netlist of a stress run at fast_hot, 20 kOhm class, 900 mV, cut to the first 400 ns of the start from zero (schematic level, one ngspice run each, about 50 CPU seconds). The reference is the stress bench on commit c52a3dc (signoff sim stress, fast_hot, range_5k = 0, 900 mV, about 340 CPU seconds), which gives 1.4915 V for both rows at 35 ns. Its ten worst devices are the pull-downs MNS2 and MNS3 (drain to source), the input inverters of both state buffers, MPS2, MPS3 and MPL (gate to drain), all between 1.489 and 1.4915 V, and the state buffer's output NMOS xstate0.xn1 at 1.3201 V drain to source at 0.86 us. That last one is a kit buffer switching rail to rail on the pad supply, so it stays open while the buffers run from the pad supply.
+
+The cut run shows where the charge comes from. The port's DC level rises from 0.10 V to 0.64 V in the first 20 ns and settles at 0.33 V, the switch gates follow it through their channel capacitance (10 ns means of 1.68 V at 20 ns), and the charge comes back onto EN through 220 kOhm. EN reaches 1.49 V, VL follows it through MPS2 and MPS3, and the return through MPL lifts vddf to 1.3195 V. At the operating point, before the drive starts, EN2 and EN3 already sit at 1.174 V, 0.13 V under vddf, with MPL in triode. A DC load on the enables at fast_hot (most likely the switch gates' leakage, not separated) therefore takes about half of vddf's 18 mV drop.
+
+**Keeper into vddf.** A 1 x 0.13 um PMOS from each enable to the driver's rail, on from the start, clamps EN to vddf as suggested, but vddf (1.9 pF behind 20 kOhm) cannot take the returning charge. EN reached 1.359 V and vddf 1.356 V, so every rail-to-rail device in the control sees more than VDD. Not mended: no sink on the control's own rail can hold it under 1.32 V.
+
+**Keeper into the pad supply.** Each enable got a stacked keeper from VDD (1 x 0.13 um switch and a cascode whose gate sits at a 0.18 V bias from a diode NMOS), a diode-connected PMOS after MPS2 and MPS3 so the keeper does not feed VL, a cascode NMOS on each pull-down with its gate at vddf, a keeper gate that falls over about 11 us (8.3 MOhm and 1.35 pF) while the bank is in and is pulled up at once when it leaves, and the state buffers on vddf with their inputs divided by 2.4%. EN then peaked at 1.340 V and settled at 1.322 V, and vddf at 1.314 V. The keeper was on from the operating point there, since reset holds both banks in, so the cut run did not exercise its delay. The attempt was not carried into the sources, because two faults remain. With the enables' DC load moved to the pad supply, vddf sits at 1.311 V at the operating point instead of 1.302 V (operating-point run of the same netlist), so the control loses most of its headroom unless its supply resistor grows. And the keeper gate's 1.35 pF would be recharged from vddf at every leave, about 1.5 pC against vddf's 1.9 pF (estimate, not run). A keeper gate of about 150 fF with a pull-down of about 10 nA, which needs a bias of its own, and a larger vddf resistor are not tried yet. Neither the full stress bench nor the control bench was run on this attempt.
 
 ## Corners revision: benches and measurements
 
