@@ -24,7 +24,15 @@ rect5k: macro in the 5 kOhm class, levelled at {vrf}, rising then falling histor
 .param vout_mid_slope=2.5 vout_mid_offset=-0.183
 .param vout_high_slope=2.5 vout_high_offset=-0.861
 .param share_tap_low=0.338 share_tap_mid=0.338 share_tap_high=0.44 share_v2=0.67
-.param gain_low=4.0 gain_mid=3.2 gain_high=2.9
+* The slow nodes come from 4 us runs at typical (rect20k at 450, 550 and
+* 800 mV, rect5k at 700 mV), at their last 1 ns means: the wells and WB at share_well of VOUT,
+* a gate or enable that is in gate_in_drop below VDD, the port's DC level at
+* share_port of TAP (where the line of a bank that is out also settles, over
+* about 5 us), and the stage nodes of a bank that is out latched latch_low
+* above and latch_high below their rails. Refit them from such runs with
+* start_slow=0 and the nodes saved.
+.param share_well=0.236 gate_in_drop=0.035 share_port=0.52 latch_low=0.01 latch_high=0.015
+.param gain_low=4.0 gain_mid=2.52 gain_high=2.9
 .param tap_mid=0.46 tap_high=0.56
 
 * Every run starts at the estimate; from_zero=1 starts from zero, which a
@@ -36,7 +44,10 @@ rect5k: macro in the 5 kOhm class, levelled at {vrf}, rising then falling histor
 .param ic_vout={vout0}
 .param ic_tap={state0 == 1 ? share_tap_low*vout0 : (state0 == 2 ? max(share_tap_mid*vout0, tap_mid + 0.02) : max(share_tap_high*vout0, tap_high + 0.02))}
 .param ic_v2={share_v2*vout0}
-.param ic_gate2={state0 < 3 ? vdd : 0} ic_gate3={state0 < 2 ? vdd : 0}
+.param ic_gate2={state0 < 3 ? vdd - gate_in_drop : 0} ic_gate3={state0 < 2 ? vdd - gate_in_drop : 0}
+.param start_slow={start_settled}
+.param ic_en2={ic_gate2} ic_en3={ic_gate3} ic_out2={state0 > 2.5 ? 1 : 0} ic_out3={state0 > 1.5 ? 1 : 0}
+.param ic_well={share_well*vout0} ic_port={share_port*ic_tap} ic_latch_low={latch_low} ic_latch_high={latch_high}
 .param gain0={from_zero ? 1.1 : (state0 == 1 ? gain_low : (state0 == 2 ? gain_mid : gain_high))}
 
 * time step and run limits
@@ -54,24 +65,33 @@ rect5k: macro in the 5 kOhm class, levelled at {vrf}, rising then falling histor
 xdut rfp rfn vout vdd 0 range rst_n state1 state0 plural_harvest
 
 * quiet output and servo
-* VOUT and the servo gain are averaged by two 1 ns poles and compared with
-* their own 10 ns lag, which reads the drift of 20 1 ns means at a quarter of
-* the measurement's limits. quiet holds while the gates are settled as well.
+* VOUT is averaged by two 1 ns and two 2 ns poles, and VOUT and the servo
+* gain are compared with their own 10 ns lag, which reads the drift of 20 1 ns
+* means at a quarter of the measurement's limits. quiet holds while the gates
+* are settled as well. The 2 ns poles are there because in S_H the 2 GHz
+* ripple on VOUT (1.8% peak to peak at 800 mV, typical) leaked through the
+* 1 ns poles at twice the limit, so those runs never went quiet.
 Bvoutcopy voutcopy 0 V = v(vout)
 Rvout1 voutcopy vout1 1k
 Cvout1 vout1 0 1p
 Rvout2 vout1 vout2 1k
 Cvout2 vout2 0 1p
-Rvoutlag vout2 voutlag 10k
+Rvout3 vout2 vout3 2k
+Cvout3 vout3 0 1p
+Rvout4 vout3 vout4 2k
+Cvout4 vout4 0 1p
+Rvoutlag vout4 voutlag 10k
 Cvoutlag voutlag 0 1p
 Bgaincopy gaincopy 0 V = v(gain)
 Rgainlag gaincopy gainlag 10k
 Cgainlag gainlag 0 1p
-Bquiet quiet 0 V = v(gates_settled) > 0.5 && abs(v(vout2) - v(voutlag)) < {0.25e-2*drift_limit_pct}*abs(v(vout2))
+Bquiet quiet 0 V = v(gates_settled) > 0.5 && abs(v(vout4) - v(voutlag)) < {0.25e-2*drift_limit_pct}*abs(v(vout4))
 + && abs(v(gaincopy) - v(gainlag)) < 0.25e-3*abs(v(gaincopy)) ? 1 : 0
 Rquiet quiet 0 1meg
 
 * schedule
+* Phase 1 counts its quiet spell only once every start clamp has let go, so
+* that no window lies under a clamp.
 * Every timer is held at zero in the operating point, where a constant
 * current would charge it to its current times 1e15. Phase 1 holds vrf until quiet for tquiet. Phase 2 holds 900 mV until S_H is
 * reached with its gates settled. Phase 3 holds vrf until quiet for tquiet, or
@@ -84,7 +104,7 @@ Rrising2 rising2 0 1e15
 Brising3 0 rising3 I = 1p*1e10*(v(phase) < 1.5 ? (v(sel3) > 0.5*v(vdd) ? 1 : 0) - v(rising3) : 0)
 Crising3 rising3 0 1p
 Rrising3 rising3 0 1e15
-Bquiet1 0 quiet1 I = 1p*(time > {tclamp} && v(phase) < 1.5 && v(quiet) > 0.5 ? 1/{tquiet} : -1e10*v(quiet1))
+Bquiet1 0 quiet1 I = 1p*(time > {tclamp} && v(start_held) < 0.5 && v(phase) < 1.5 && v(quiet) > 0.5 ? 1/{tquiet} : -1e10*v(quiet1))
 Cquiet1 quiet1 0 1p
 Rquiet1 quiet1 0 1e15
 Bdone1 0 done1 I = 1p*1e10*(v(quiet1) > 1 || time > {tphase1max} ? 1 - v(done1) : 0)

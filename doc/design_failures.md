@@ -52,6 +52,14 @@ Each note gives what went wrong, why, and what was changed. The first part cover
 
 **Cascade at a fixed source.** On the first-cut core at typical, bank 3 leaving at 649 mV lifted the port 28% and TAP 106 mV, past bank 2's threshold 100 mV higher, and bank 2 left 0.88 us later. The ramp now counts this as a cascade (ramp.cascades), which its row allows, and chatter only as its row defines it.
 
+**Settled start of the slow nodes.** The efficiency runs in S_L and S_M ran to their phase limits, because the switch wells, the enables, the port's DC level and the line of a bank that is out settle over 1 to 5 us after a start that sets only the rails and the gates. Four 4 us runs at typical without any phase end (rect20k at 450, 550 and 800 mV, rect5k at 700 mV) gave the settled levels behind the new start, and showed that the efficiency at 450 mV was still rising at 4 us (62.34% at 1.5 us, 62.74% at 4 us), so the window of the CI run of ffb4cf2 (62.26% at 1.06 us) was read on the way. The first attempts failed as follows (rect20k, typical, hand runs of the first 1.2 us):
+- The source gains refit to the windows (2.87 in S_L instead of 3.7) without setting the coupling capacitors made the start slower, because the overdrive had charged them: 59.3% at 450 mV from a window at 1.51 us (787 s). Mended by setting every coupling capacitor with the rails.
+- Stage nodes clamped to ground through 0.1 S for 2 ns stored current in the coil, which kicked VOUT to 2.0 V at release, and the control left S_M at 550 mV. Mended by setting each stage node against its own line and the port through its common mode, so that no clamp loads the RF.
+- Capacitor voltages held for 300 ns at fixed targets while the rails moved pumped VOUT to 1.22 V at 450 mV and TAP to 0.59 V at 550 mV. Mended by setting them with the rails for 2 ns only.
+- Clamps across each capacitor, drawing on the line as much as on the stage node, dragged the port's DC level to 0.09 V against its own clamp. Mended by clamping the node alone, to its line plus the estimate.
+- With the port's DC level let go after 2 ns it fell to 0.01 V and rose again over 1 us, and lifted the gates that are in to 1.25 V through their channel capacitance, so VOUT read 65 to 80% efficiency while the port gave up its charge. Mended by holding the port's DC level with the gates.
+- Gates let go at 300 ns, before the control had left its reset (it decides 0.4 to 0.5 us into the run), followed their enable back in by up to 0.17 V at 550 mV. Mended by holding the gates and the slow nodes until the control's decisions match the starting state, at most 1 us.
+
 # First cut
 
 The notes below were made while the first cut was built, from single runs outside CI. Core bench figures there come from the first cut's `benches/core.sp`.
