@@ -46,7 +46,7 @@ rect5k: macro in the 5 kOhm class, levelled at {vrf}, rising then falling histor
 .param ic_v2={share_v2*vout0}
 .param ic_gate2={state0 < 3 ? vdd - gate_in_drop : 0} ic_gate3={state0 < 2 ? vdd - gate_in_drop : 0}
 .param start_slow={start_settled}
-.param ic_en2={ic_gate2} ic_en3={ic_gate3} ic_out2={state0 > 2.5 ? 1 : 0} ic_out3={state0 > 1.5 ? 1 : 0}
+.param ic_gate_in={vdd - gate_in_drop} ic_out2={state0 > 2.5 ? 1 : 0} ic_out3={state0 > 1.5 ? 1 : 0}
 .param ic_well={share_well*vout0} ic_port={share_port*ic_tap} ic_latch_low={latch_low} ic_latch_high={latch_high}
 .param gain0={from_zero ? 1.1 : (state0 == 1 ? gain_low : (state0 == 2 ? gain_mid : gain_high))}
 

@@ -93,27 +93,32 @@ Bstartvout 0 vout I = time > 0 && time < {tclamp} && {start_settled} > 0.5 ? 0.1
 Bstarttap 0 xdut.tap I = time > 0 && time < {tclamp} && {start_settled} > 0.5 ? 0.1*({ic_tap} - v(xdut.tap)) : 0
 Bstartv2 0 xdut.xcore.v2 I = time > 0 && time < {tclamp} && {start_settled} > 0.5 ? 0.1*({ic_v2} - v(xdut.xcore.v2)) : 0
 * start_held marks the time the gates and the slow nodes below are held:
-* tclampgate, or with start_slow for as long as the control's decisions still
-* differ from the starting state, up to tclampmax. The control leaves its
-* reset and decides only 0.4 to 0.5 us into the run, and a gate let go before
-* that followed its enable back in by up to 0.17 V.
-.param tclampmax=1u
-Bstartheld start_held 0 V = {start_settled} > 0.5 && time > 0 && (time < {tclampgate} || {start_slow} > 0.5 && time < {tclampmax}
-+ && ((v(sel2) > 0.5*v(vdd)) != ({ic_gate2} > 0.5*{vdd}) || (v(sel3) > 0.5*v(vdd)) != ({ic_gate3} > 0.5*{vdd}))) ? 1 : 0
+* tclampgate, or tclampslow with start_slow. The control leaves its reset and
+* decides only 0.4 to 0.5 us into the run, and a gate let go before that
+* followed its enable back in by up to 0.17 V. With start_slow, each gate and
+* enable is held at the bench's estimate until tdecide and then at the state
+* that the control has decided (ic_gate_in or 0), so that an estimate of the
+* wrong state (at another corner) is let go in the control's state.
+.param tclampslow=700n tdecide=600n ic_gate_in={vdd}
+Bstartheld start_held 0 V = {start_settled} > 0.5 && time > 0 && (time < {tclampgate} || {start_slow} > 0.5 && time < {tclampslow}) ? 1 : 0
+Bstartin2 start_in2 0 V = {start_slow} > 0.5 && time > {tdecide} ? (v(sel2) > 0.5*v(vdd) ? 1 : 0) : ({ic_gate2} > 0.5*{vdd} ? 1 : 0)
+Bstartin3 start_in3 0 V = {start_slow} > 0.5 && time > {tdecide} ? (v(sel3) > 0.5*v(vdd) ? 1 : 0) : ({ic_gate3} > 0.5*{vdd} ? 1 : 0)
+Rstartin2 start_in2 0 1meg
+Rstartin3 start_in3 0 1meg
 Rstartheld start_held 0 1meg
 * The gates are held longer and more gently (1 mS for 300 ns), because the
 * port's start knocked a gate that is in down to about 0.84 V, and the shared
 * pull-up limit then took several us to bring it back.
-Bstartgate2p 0 xdut.xcore.xs2.gp I = v(start_held) > 0.5 ? 1m*({ic_gate2} - v(xdut.xcore.xs2.gp)) : 0
-Bstartgate2n 0 xdut.xcore.xs2.gn I = v(start_held) > 0.5 ? 1m*({ic_gate2} - v(xdut.xcore.xs2.gn)) : 0
-Bstartgate3p 0 xdut.xcore.xs3.gp I = v(start_held) > 0.5 ? 1m*({ic_gate3} - v(xdut.xcore.xs3.gp)) : 0
-Bstartgate3n 0 xdut.xcore.xs3.gn I = v(start_held) > 0.5 ? 1m*({ic_gate3} - v(xdut.xcore.xs3.gn)) : 0
+Bstartgate2p 0 xdut.xcore.xs2.gp I = v(start_held) > 0.5 ? 1m*(({start_slow} > 0.5 ? v(start_in2)*{ic_gate_in} : {ic_gate2}) - v(xdut.xcore.xs2.gp)) : 0
+Bstartgate2n 0 xdut.xcore.xs2.gn I = v(start_held) > 0.5 ? 1m*(({start_slow} > 0.5 ? v(start_in2)*{ic_gate_in} : {ic_gate2}) - v(xdut.xcore.xs2.gn)) : 0
+Bstartgate3p 0 xdut.xcore.xs3.gp I = v(start_held) > 0.5 ? 1m*(({start_slow} > 0.5 ? v(start_in3)*{ic_gate_in} : {ic_gate3}) - v(xdut.xcore.xs3.gp)) : 0
+Bstartgate3n 0 xdut.xcore.xs3.gn I = v(start_held) > 0.5 ? 1m*(({start_slow} > 0.5 ? v(start_in3)*{ic_gate_in} : {ic_gate3}) - v(xdut.xcore.xs3.gn)) : 0
 
 * slow nodes at the start
 * A bench that sets start_slow as well holds the nodes that settle over
 * microseconds at its estimates through 1 mS while start_held: the switch wells
-* and WB (180 kOhm into 15 pF each), the enables (the shared pull-up limit),
-* the line of a bank that is out (its 90 kOhm return into 36 to 60 pF of
+* and WB (180 kOhm into 15 pF each), the enables (the shared pull-up limit,
+* held as the gates), the line of a bank that is out (its 90 kOhm return into 36 to 60 pF of
 * coupling capacitors) and the port's DC level, which otherwise rises over
 * about 1 us and lifts the switch gates that are in above VDD through their
 * channel capacitance. These start through 0.1 S for tclamp. With the rails it
@@ -124,20 +129,20 @@ Bstartgate3n 0 xdut.xcore.xs3.gn I = v(start_held) > 0.5 ? 1m*({ic_gate3} - v(xd
 * the N side ic_latch_high below the upper one. The port and the capacitors
 * are set through their common mode and against their line, so that no
 * clamp loads the RF.
-.param start_slow=0 ic_well=0 ic_en2={vdd} ic_en3={vdd} ic_out2=0 ic_out3=0 ic_port=0 ic_latch_low=0 ic_latch_high=0
+.param start_slow=0 ic_well=0 ic_out2=0 ic_out3=0 ic_port=0 ic_latch_low=0 ic_latch_high=0
 Bstartwell2p 0 xdut.xcore.xs2.wp I = v(start_held) > 0.5 && {start_slow} > 0.5 ? 1m*({ic_well} - v(xdut.xcore.xs2.wp)) : 0
 Bstartwell2n 0 xdut.xcore.xs2.wn I = v(start_held) > 0.5 && {start_slow} > 0.5 ? 1m*({ic_well} - v(xdut.xcore.xs2.wn)) : 0
 Bstartwell3p 0 xdut.xcore.xs3.wp I = v(start_held) > 0.5 && {start_slow} > 0.5 ? 1m*({ic_well} - v(xdut.xcore.xs3.wp)) : 0
 Bstartwell3n 0 xdut.xcore.xs3.wn I = v(start_held) > 0.5 && {start_slow} > 0.5 ? 1m*({ic_well} - v(xdut.xcore.xs3.wn)) : 0
 Bstartwb 0 xdut.wb I = v(start_held) > 0.5 && {start_slow} > 0.5 ? 1m*({ic_well} - v(xdut.wb)) : 0
-Bstarten2 0 xdut.en2 I = v(start_held) > 0.5 && {start_slow} > 0.5 ? 1m*({ic_en2} - v(xdut.en2)) : 0
-Bstarten3 0 xdut.en3 I = v(start_held) > 0.5 && {start_slow} > 0.5 ? 1m*({ic_en3} - v(xdut.en3)) : 0
+Bstarten2 0 xdut.en2 I = v(start_held) > 0.5 && {start_slow} > 0.5 ? 1m*(v(start_in2)*{ic_gate_in} - v(xdut.en2)) : 0
+Bstarten3 0 xdut.en3 I = v(start_held) > 0.5 && {start_slow} > 0.5 ? 1m*(v(start_in3)*{ic_gate_in} - v(xdut.en3)) : 0
 Bstartportp 0 rfp I = v(start_held) > 0.5 && {start_slow} > 0.5 ? (time < {tclamp} ? 0.1 : 1m)*({ic_port} - 0.5*(v(rfp) + v(rfn))) : 0
 Bstartportn 0 rfn I = v(start_held) > 0.5 && {start_slow} > 0.5 ? (time < {tclamp} ? 0.1 : 1m)*({ic_port} - 0.5*(v(rfp) + v(rfn))) : 0
-Bstartline2p 0 xdut.xcore.b2p I = v(start_held) > 0.5 && {start_slow} > 0.5 && {ic_out2} > 0.5 ? (time < {tclamp} ? 0.1 : 1m)*({ic_port} - v(xdut.xcore.b2p)) : 0
-Bstartline2n 0 xdut.xcore.b2n I = v(start_held) > 0.5 && {start_slow} > 0.5 && {ic_out2} > 0.5 ? (time < {tclamp} ? 0.1 : 1m)*({ic_port} - v(xdut.xcore.b2n)) : 0
-Bstartline3p 0 xdut.xcore.b3p I = v(start_held) > 0.5 && {start_slow} > 0.5 && {ic_out3} > 0.5 ? (time < {tclamp} ? 0.1 : 1m)*({ic_port} - v(xdut.xcore.b3p)) : 0
-Bstartline3n 0 xdut.xcore.b3n I = v(start_held) > 0.5 && {start_slow} > 0.5 && {ic_out3} > 0.5 ? (time < {tclamp} ? 0.1 : 1m)*({ic_port} - v(xdut.xcore.b3n)) : 0
+Bstartline2p 0 xdut.xcore.b2p I = v(start_held) > 0.5 && {start_slow} > 0.5 && v(start_in2) < 0.5 ? (time < {tclamp} ? 0.1 : 1m)*({ic_port} - v(xdut.xcore.b2p)) : 0
+Bstartline2n 0 xdut.xcore.b2n I = v(start_held) > 0.5 && {start_slow} > 0.5 && v(start_in2) < 0.5 ? (time < {tclamp} ? 0.1 : 1m)*({ic_port} - v(xdut.xcore.b2n)) : 0
+Bstartline3p 0 xdut.xcore.b3p I = v(start_held) > 0.5 && {start_slow} > 0.5 && v(start_in3) < 0.5 ? (time < {tclamp} ? 0.1 : 1m)*({ic_port} - v(xdut.xcore.b3p)) : 0
+Bstartline3n 0 xdut.xcore.b3n I = v(start_held) > 0.5 && {start_slow} > 0.5 && v(start_in3) < 0.5 ? (time < {tclamp} ? 0.1 : 1m)*({ic_port} - v(xdut.xcore.b3n)) : 0
 Bstartstage12p 0 xdut.xcore.xb1.s2p I = time > 0 && time < {tclamp} && {start_slow} > 0.5 ? 0.1*(v(rfp) + {(0.5*(ic_tap + ic_v2)) - ic_port} - v(xdut.xcore.xb1.s2p)) : 0
 Bstartstage12n 0 xdut.xcore.xb1.s2n I = time > 0 && time < {tclamp} && {start_slow} > 0.5 ? 0.1*(v(rfn) + {(0.5*(ic_tap + ic_v2)) - ic_port} - v(xdut.xcore.xb1.s2n)) : 0
 Bstartstage13p 0 xdut.xcore.xb1.s3p I = time > 0 && time < {tclamp} && {start_slow} > 0.5 ? 0.1*(v(rfp) + {(0.5*(ic_v2 + ic_vout)) - ic_port} - v(xdut.xcore.xb1.s3p)) : 0
