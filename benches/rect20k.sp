@@ -17,12 +17,13 @@ rect20k: macro in the 20 kOhm class, levelled at {vrf}, rising then falling hist
 * Refit these whenever the core or the control changes, from rect20k windows:
 * the amplitudes at which the rising history enters S_M and S_H (runs from
 * zero, from_zero=1), VOUT and TAP in each state as formulas of vrf (VOUT in
-* S_L bends at low amplitude, so it is a parabola), V2's share of
-* VOUT, and the source gain in each state (from rect20k windows at
-* typical). TAP starts at least 20 mV above the last rising threshold passed, so the triggers come up in the state of
-* the rising history. The constants come from settled core-bench points at
-* typical: 450, 500 and 600 mV (S_L), 500 to 600 mV (S_M) and 600 to 900 mV
-* (S_H), with the state boundaries where TAP meets the rising thresholds.
+* S_L bends at low amplitude, so it is a parabola), V2's share of VOUT, and
+* the source gain in each state. TAP starts at least 20 mV above the last
+* rising threshold passed, so the triggers come up in the state of the rising
+* history. The rail constants come from settled core-bench points at typical:
+* 450, 500 and 600 mV (S_L), 500 to 600 mV (S_M) and 600 to 900 mV (S_H), with
+* the state boundaries where TAP meets the rising thresholds. The gains come
+* from the rect20k windows at typical.
 .param vrf_mid=0.485 vrf_high=0.587
 .param vout_low_a=-4.867 vout_low_b=7.883 vout_low_c=-1.486
 .param vout_mid_slope=3.05 vout_mid_offset=-0.370
@@ -31,15 +32,16 @@ rect20k: macro in the 20 kOhm class, levelled at {vrf}, rising then falling hist
 .param tap_mid_slope=1.01 tap_mid_offset=-0.113
 .param tap_high_slope=0.960 tap_high_offset=-0.1405
 .param share_v2=0.67
+.param gain_low=2.87 gain_mid=2.40 gain_high=2.16
 * The slow nodes come from 4 us runs at typical (rect20k at 450, 550 and
-* 800 mV, rect5k at 700 mV), at their last 1 ns means: the wells and WB at share_well of VOUT,
+* 800 mV, rect5k at 700 mV), at their last 1 ns means, or where still moving
+* extrapolated from their last three: the wells and WB at share_well of VOUT,
 * a gate or enable that is in gate_in_drop below VDD, the port's DC level at
 * share_port of TAP (where the line of a bank that is out also settles, over
 * about 5 us), and the stage nodes of a bank that is out latched latch_low
 * above and latch_high below their rails. Refit them from such runs with
 * start_slow=0 and the nodes saved.
 .param share_well=0.236 gate_in_drop=0.035 share_port=0.52 latch_low=0.01 latch_high=0.015
-.param gain_low=2.87 gain_mid=2.40 gain_high=2.16
 .param tap_mid=0.40 tap_high=0.48
 
 * The stretch row rise_time needs the 600 mV run from zero, so that run alone

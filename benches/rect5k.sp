@@ -18,21 +18,23 @@ rect5k: macro in the 5 kOhm class, levelled at {vrf}, rising then falling histor
 * rect5k runs (see rect20k for the meaning of each constant). The 5 kOhm
 * class is in S_M at 700 mV, the only amplitude of the rows. The constants
 * come from the core bench at 700 mV in each state (typical); the other
-* amplitudes keep rough values.
+* amplitudes keep rough values. gain_mid comes from the rect5k window at
+* 700 mV, typical.
 .param vrf_mid=0.575 vrf_high=0.74
 .param vout_low_slope=2.6 vout_low_offset=-0.159
 .param vout_mid_slope=2.5 vout_mid_offset=-0.183
 .param vout_high_slope=2.5 vout_high_offset=-0.861
 .param share_tap_low=0.338 share_tap_mid=0.338 share_tap_high=0.44 share_v2=0.67
+.param gain_low=4.0 gain_mid=2.52 gain_high=2.9
 * The slow nodes come from 4 us runs at typical (rect20k at 450, 550 and
-* 800 mV, rect5k at 700 mV), at their last 1 ns means: the wells and WB at share_well of VOUT,
+* 800 mV, rect5k at 700 mV), at their last 1 ns means, or where still moving
+* extrapolated from their last three: the wells and WB at share_well of VOUT,
 * a gate or enable that is in gate_in_drop below VDD, the port's DC level at
 * share_port of TAP (where the line of a bank that is out also settles, over
 * about 5 us), and the stage nodes of a bank that is out latched latch_low
 * above and latch_high below their rails. Refit them from such runs with
 * start_slow=0 and the nodes saved.
 .param share_well=0.236 gate_in_drop=0.035 share_port=0.52 latch_low=0.01 latch_high=0.015
-.param gain_low=4.0 gain_mid=2.52 gain_high=2.9
 .param tap_mid=0.46 tap_high=0.56
 
 * Every run starts at the estimate; from_zero=1 starts from zero, which a

@@ -116,19 +116,19 @@ Bstartgate3n 0 xdut.xcore.xs3.gn I = v(start_held) > 0.5 ? 1m*(({start_slow} > 0
 
 * slow nodes at the start
 * A bench that sets start_slow as well holds the nodes that settle over
-* microseconds at its estimates through 1 mS while start_held: the switch wells
-* and WB (180 kOhm into 15 pF each), the enables (the shared pull-up limit,
-* held as the gates), the line of a bank that is out (its 90 kOhm return into 36 to 60 pF of
-* coupling capacitors) and the port's DC level, which otherwise rises over
-* about 1 us and lifts the switch gates that are in above VDD through their
-* channel capacitance. These start through 0.1 S for tclamp. With the rails it
-* also sets the voltage across every coupling capacitor, which otherwise
-* starts at zero and charges through the stages. A stage that is in
-* sits midway between its rails. A stage of a bank that is out latches each
-* node to one of its rails, the P side ic_latch_low above the lower one and
-* the N side ic_latch_high below the upper one. The port and the capacitors
-* are set through their common mode and against their line, so that no
-* clamp loads the RF.
+* microseconds at its estimates through 1 mS while start_held: the switch
+* wells and WB (180 kOhm into 15 pF each), the enables (the shared pull-up
+* limit, held as the gates), the line of a bank that is out (its 90 kOhm
+* return into 36 to 60 pF of coupling capacitors) and the port's DC level,
+* which otherwise rises over about 1 us and lifts the gates that are in above
+* VDD through their channel capacitance. The lines and the port's level start
+* through 0.1 S for tclamp. With the rails it also sets the voltage across
+* every coupling capacitor, which otherwise starts at zero and charges through
+* the stages. A stage that is in sits midway between its rails. A stage of a
+* bank that is out latches each node to one of its rails, the P side
+* ic_latch_low above the lower one and the N side ic_latch_high below the
+* upper one. The port and the capacitors are set through their common mode and
+* against their line, so that no clamp loads the RF.
 .param start_slow=0 ic_well=0 ic_out2=0 ic_out3=0 ic_port=0 ic_latch_low=0 ic_latch_high=0
 Bstartwell2p 0 xdut.xcore.xs2.wp I = v(start_held) > 0.5 && {start_slow} > 0.5 ? 1m*({ic_well} - v(xdut.xcore.xs2.wp)) : 0
 Bstartwell2n 0 xdut.xcore.xs2.wn I = v(start_held) > 0.5 && {start_slow} > 0.5 ? 1m*({ic_well} - v(xdut.xcore.xs2.wn)) : 0

@@ -45,7 +45,7 @@ The enable drivers pull down in 27 to 50 ns, and pull up through one shared curr
 
 Every macro bench drives the port from a floating 50 Ohm differential source through a 2.94 nH coil with R = 2 pi f L / 10, split over both legs. In the efficiency benches a servo levels the port to the target amplitude inside the one transient, so each window is within 1% of it whatever the bank state. The printed amplitude is measured on the waveform, as the mean of the per-cycle differential peaks.
 
-An efficiency run starts near its settled state, from estimates that are formulas of vrf and the starting state at the top of each deck (constants fit at typical). For the first 2 ns, clamps through 0.1 S set VOUT, TAP and V2, the port's DC level (through its common mode) and the voltage across every coupling capacitor (each stage node against its own line, midway between its rails for a bank that is in, latched to its rails for a bank that is out). Gentler clamps of 1 mS then hold the switch gates, the enables, the switch wells and WB, the port's DC level and the line of a bank that is out for 300 ns, and on until the control has left its reset and decided the starting state (at most 1 us). Each of these settles over microseconds on its own (a well through 180 kOhm into 15 pF, the line of a bank that is out through 90 kOhm into up to 60 pF), and the phase 1 window cannot lie under a clamp, since phase 1 counts its quiet time only once every clamp has let go. The servo starts at the source gain of the starting state. The 600 mV run of the 20 kOhm class starts from zero instead, since it also gives the rise time. Phase 1 holds vrf until VOUT, the servo gain and the switch gates have been quiet for 150 ns, phase 2 goes to 900 mV until S_H is decided and its gates have settled, and phase 3 returns to vrf. Phase 3 ends as soon as sel2 and sel3 are back in the rising state, because one state at one amplitude has one settled point, and it then shares the rising window. Only a falling history that stays in another state (inside a hysteresis band) gets a window of its own, so no run waits for a slow bank return.
+An efficiency run starts near its settled state, from estimates that are formulas of vrf and the starting state at the top of each deck (constants fit at typical). For the first 2 ns, clamps through 0.1 S set VOUT, TAP and V2, the port's DC level (through its common mode) and the voltage across every coupling capacitor (each stage node against its own line, midway between its rails for a bank that is in, latched to its rails for a bank that is out). Gentler clamps of 1 mS then hold the switch gates, the enables, the switch wells and WB, the port's DC level and the line of a bank that is out for 700 ns. The control leaves its reset and decides only 0.4 to 0.5 us into the run, so the gates and enables are held at the estimate until 600 ns and then in the state the control has decided. At another corner the estimate's state can be wrong (at slow_cold, 500 mV stays in S_L where typical is in S_M), and the gates are then let go in the control's state rather than returning through the shared pull-up limit. Each of these settles over microseconds on its own (a well through 180 kOhm into 15 pF, the line of a bank that is out through 90 kOhm into up to 60 pF), and the phase 1 window cannot lie under a clamp, since phase 1 counts its quiet time only once every clamp has let go. The servo starts at the source gain of the starting state. The 600 mV run of the 20 kOhm class starts from zero instead, since it also gives the rise time. Phase 1 holds vrf until VOUT, the servo gain and the switch gates have been quiet for 150 ns, phase 2 goes to 900 mV until S_H is decided and its gates have settled, and phase 3 returns to vrf. Phase 3 ends as soon as sel2 and sel3 are back in the rising state, because one state at one amplitude has one settled point, and it then shares the rising window. Only a falling history that stays in another state (inside a hysteresis band) gets a window of its own, so no run waits for a slow bank return.
 
 A window is the last 20 cycles of a phase. It counts only when the 100 cycles ending there have every 20-cycle window under the drift limit (0.05% of VOUT at 20 kOhm, 0.2% at 5 kOhm, on cycle means), the servo has moved less than 0.1%, the decided state has held, and every switch gate has settled in that state (within 5% of VDD). Efficiency is the mean of VOUT^2/RL over the mean port power v(RFP) i(RFP) + v(RFN) i(RFN). The maximum step is 15 ps, the largest that holds efficiency within 0.2 points of a 10 ps run.
 

@@ -57,8 +57,8 @@ Each note gives what went wrong, why, and what was changed. The first part cover
 - Stage nodes clamped to ground through 0.1 S for 2 ns stored current in the coil, which kicked VOUT to 2.0 V at release, and the control left S_M at 550 mV. Mended by setting each stage node against its own line and the port through its common mode, so that no clamp loads the RF.
 - Capacitor voltages held for 300 ns at fixed targets while the rails moved pumped VOUT to 1.22 V at 450 mV and TAP to 0.59 V at 550 mV. Mended by setting them with the rails for 2 ns only.
 - Clamps across each capacitor, drawing on the line as much as on the stage node, dragged the port's DC level to 0.09 V against its own clamp. Mended by clamping the node alone, to its line plus the estimate.
-- With the port's DC level let go after 2 ns it fell to 0.01 V and rose again over 1 us, and lifted the gates that are in to 1.25 V through their channel capacitance, so VOUT read 65 to 80% efficiency while the port gave up its charge. Mended by holding the port's DC level with the gates.
-- Gates let go at 300 ns, before the control had left its reset (it decides 0.4 to 0.5 us into the run), followed their enable back in by up to 0.17 V at 550 mV. Mended by holding the gates and the slow nodes until the control's decisions match the starting state, at most 1 us.
+- With the port's DC level let go after 2 ns it fell to 0.01 V and rose again over 1 us, and lifted the gates that are in to 1.25 V through their channel capacitance, so the run read 65 to 80% efficiency while the port gave up its charge. Mended by holding the port's DC level with the gates.
+- Gates let go at 300 ns, before the control had left its reset (it decides 0.4 to 0.5 us into the run), followed their enable back in by up to 0.17 V at 550 mV. Holding them until the decisions matched the estimate would have held a wrong estimate for 1 us at another corner, the case that left slow_cold at 500 mV without a window in the CI run of ffb4cf2 (bank 3 started out, the control kept it in, and its gates were still returning at 2.5 us). Mended by holding the gates and slow nodes for 700 ns, at the estimate until 600 ns and then in the state the control has decided.
 
 # First cut
 

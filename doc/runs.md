@@ -8,15 +8,37 @@ One ngspice run uses one thread, so the wall time of a run is its CPU time while
 
 | bench | run | CPU of one run | budget | runs |
 |---|---|---|---|---|
-| rect20k | started at the estimate, S_H at the window | 114 to 358 s | 4 min | 16 |
-| rect20k | started at the estimate, S_L or S_M, or a falling history inside a hysteresis band | 592 to 1061 s | 4 min | 14 |
+| rect20k | started at the settled estimate, S_H at the window | 156 s (typ, 800 mV), 165 s (fast_hot, 650 mV), branch commit 8d9fb57; 114 to 358 s in the CI run of ffb4cf2 | 4 min | 16 |
+| rect20k | started at the settled estimate, S_L or S_M, or a falling history inside a hysteresis band | 563 s (typ, 450 mV), 668 s (typ, 550 mV), 682 s (slow_cold, 500 mV), branch commit 8d9fb57; 592 to 1061 s in the CI run of ffb4cf2 | 4 min | 14 |
 | rect20k | from zero at 600 mV (rise time) | 435 s (typ), 552 s (fast_hot), 917 s (slow_cold) | 4 min | 3 |
-| rect5k | 700 mV | 245 to 592 s | 4 min | 3 |
+| rect5k | 700 mV, started at the settled estimate | 459 s (typ), branch commit 8d9fb57; 245 to 592 s in the CI run of ffb4cf2 | 4 min | 3 |
 | ramp | one slow ramp up and down, stopped at 16 us because its hold never ended | 1579 to 1695 s (typ and fast_hot) | 6 min | 6 |
 | stress | 900 mV from zero, both classes | 319 to 346 s | | 2 |
 | control | 93 us at a 20 ns step | 10 to 14 s | | 66 |
 
-Every efficiency run ends each phase on its own event (quiet VOUT, servo and gates for 150 ns) or at the phase limits of 2.5, 2 and 3 us (4 us for phase 1 of a run from zero). Runs that end in S_H take 2 to 6 CPU minutes. Runs in S_L or S_M take 10 to 18 minutes, because a gate that is in returns through the shared pull-up limit and the switch wells settle with a time constant of about 3.4 us, so they run to the phase limits, and at slow_cold some still leave no settled window there. The efficiency runs therefore miss the budget of 4 CPU minutes by a factor of 2 to 4.
+Every efficiency run ends each phase on its own event (quiet VOUT, servo and gates for 150 ns) or at the phase limits of 2.5, 2 and 3 us (4 us for phase 1 of a run from zero). In the CI run of ffb4cf2 the runs in S_H went to the 2.5 us limit as well, because the 2 GHz ripple on VOUT kept the quiet test from holding, and the runs in S_L and S_M read their window while the switch wells, the enables, the port's DC level and the line of a bank that is out were still settling. At slow_cold some runs left no settled window at the limits, 500 mV among them because its start put bank 3 out where the control kept it in.
+
+## Settled start of the efficiency runs
+
+The runs below are single `signoff sim` runs on branch commit 8d9fb57, outside CI, against the same points of the CI run of ffb4cf2 (schematic level), with CPU read as above while the machine ran up to eight runs. The start now sets the coupling capacitors and the port's DC level with the rails, holds the wells, WB, enables, gates and the lines of the banks that are out for 700 ns (in the control's decided state from 600 ns), and refits the source gains. The quiet test filters VOUT through two more 2 ns poles. Every run shares its falling window with the rising one, because each falling history returned to the rising state.
+
+| point | state | efficiency before | efficiency now | VOUT before | VOUT now | CPU before | CPU now |
+|---|---|---|---|---|---|---|---|
+| rect20k, typ, 450 mV | S_L | 62.26% | 63.40% | 1.0829 V | 1.0838 V | 648 s | 563 s |
+| rect20k, typ, 550 mV | S_M | 53.22% | 54.54% | 1.3230 V | 1.3293 V | 612 s | 668 s |
+| rect20k, typ, 800 mV | S_H | 41.78% | 40.87% | 1.7892 V | 1.8039 V | 327 s | 156 s |
+| rect20k, slow_cold, 500 mV | S_L | no settled window | 56.84% | none | 1.1464 V | 789 s | 682 s |
+| rect20k, fast_hot, 650 mV | S_H | 34.55% | 36.35% | 1.3628 V | 1.3855 V | 132 s | 165 s |
+| rect5k, typ, 700 mV | S_M | 64.04% | 63.53% | 1.5792 V | 1.5826 V | 433 s | 459 s |
+
+The figures that moved by more than 0.2 points were checked against longer runs with no phase end (phase 1 held for 3 to 4 us, hand runs of the same decks at the same corner):
+- 450 mV: from the old start the efficiency was still rising at 4 us (62.34% at 1.5 us, 62.74% at 4 us), and from the new start (commit c528c5c, which differs only in letting go at 300 ns) it fell to 62.96% at 3.5 us. The settled point lies between the two (62.74 to 62.96%), so the new figure, read at 1.28 us while the efficiency still falls, is 0.4 to 0.7 points above it, and the old one was 0.5 to 0.7 below.
+- 550 mV: from the new start it holds 54.44 to 54.48% from 1.5 to 2.75 us (VOUT 1.3286 V), and from the old start it was still rising at 4 us (53.76%, VOUT 1.3247 V).
+- 800 mV: from the new start (commit c528c5c) it holds 40.85 to 40.89% from 1 to 3 us (VOUT 1.8031 V, servo gain 2.189). From the old start VOUT and the servo gain were still rising towards these at 4 us (1.7921 V, 2.170) while the bank lines were still decaying with a time constant of about 5 us, but its efficiency stayed at 41.74 to 41.78%. That run was not taken to its end, so the two starts were not shown to meet in efficiency.
+- fast_hot, 650 mV: from the new start it holds 36.29 to 36.35% from 1.5 to 2.75 us (VOUT 1.3848 V). The old start read its window at 0.97 us, and no longer run was made from it.
+- rect5k, 700 mV: from the new start it holds 63.44 to 63.46% from 1.5 to 2.75 us (VOUT 1.5802 V, servo gain 2.528). From the old start VOUT and the servo gain were still rising towards these at 4 us (1.5783 V, 2.517) with the line of bank 3 still decaying, while its efficiency stayed at 63.98 to 64.00%. As at 800 mV, the two starts were not shown to meet in efficiency.
+
+The runs in S_H now cost 2.5 to 3 CPU minutes. The runs in S_L and S_M still cost 7.5 to 11.5 minutes, because the excursion waits for the gates that leave (1.7 to 2 us at typical, from about 1.3 V down to 4% of VDD through their 180 kOhm) and the falling history for the control's return (0.6 to 2.3 us), and the start changes neither. The 550 mV run took 56 s more than before, mostly in a longer return (2.27 us against 1.72 us).
 
 ## Time step
 
@@ -30,4 +52,4 @@ The efficiency benches use a maximum step of 15 ps. On rect20k at 900 mV, typica
 | tests | 109 passed, 0 failed | same |
 | verdict | SIGNOFF FAIL: the control bench's typical 20 kOhm run stopped on a timestep too small, and function_ramp gave no figure without a pending row. Both were mended afterwards (trapezoidal integration on the control bench, rerun on its 66 runs; function_ramp listed as open), and the whole run was not repeated | same |
 
-CI misses the aim of 30 minutes on 8 cores. The 33 rect20k runs and the 6 ramp runs take most of it, and the S_L and S_M runs cost 3 to 4 times the budget for the reasons above. Shorter runs need a start that also places the switch wells and the gates that are in, which the present clamps do not.
+CI misses the aim of 30 minutes on 8 cores. The 33 rect20k runs and the 6 ramp runs take most of it, and the S_L and S_M runs cost 3 to 4 times the budget for the reasons above. The settled start (see above) brings the runs in S_H within the budget, but not those in S_L and S_M.
