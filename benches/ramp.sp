@@ -12,28 +12,45 @@ ramp: macro at a fixed source ramped from about 420 mV to 950 mV at the port and
 .param range_5k=0
 .param levelled=1 range_level={range_5k} rload={range_5k > 0.5 ? 5e3 : 20e3} trst=20n
 
-* control thresholds at TAP, typical (control bench), refitted with the control
-* rising: bank 3 out, bank 2 out; falling: bank 2 in, bank 3 in
-.param tap_b3_off={range_5k > 0.5 ? 0.46 : 0.40} tap_b2_off={range_5k > 0.5 ? 0.56 : 0.48}
-.param tap_b2_on={0.77*tap_b2_off} tap_b3_on={0.77*tap_b3_off}
+* rising and falling thresholds at TAP for each sign-off corner, told apart by
+* VDD (control bench: typical from the design notes, slow_cold and fast_hot
+* from the CI run of ffb4cf2). They move by +9% and -15% over the corners,
+* more than the slow band, so one typical set would let the ramp cross the
+* corners' thresholds at the fast rate.
+.param corner={vdd < 1.14 ? 1 : (vdd > 1.26 ? 2 : 0)}
+.param tap_b3_off={range_5k > 0.5 ? (corner == 1 ? 0.507 : (corner == 2 ? 0.393 : 0.463)) : (corner == 1 ? 0.442 : (corner == 2 ? 0.340 : 0.40))}
+.param tap_b2_off={range_5k > 0.5 ? (corner == 1 ? 0.614 : (corner == 2 ? 0.479 : 0.562)) : (corner == 1 ? 0.530 : (corner == 2 ? 0.412 : 0.48))}
+.param tap_b2_on={range_5k > 0.5 ? (corner == 1 ? 0.506 : (corner == 2 ? 0.331 : 0.438)) : (corner == 1 ? 0.432 : (corner == 2 ? 0.284 : 0.37))}
+.param tap_b3_on={range_5k > 0.5 ? (corner == 1 ? 0.410 : (corner == 2 ? 0.269 : 0.356)) : (corner == 1 ? 0.352 : (corner == 2 ? 0.233 : 0.31))}
+
+* start at the typical S_L estimate for 420 mV (rect20k and rect5k formulas)
+.param start_settled=1
+.param ic_vout={range_5k > 0.5 ? 0.933 : 0.966} ic_tap={range_5k > 0.5 ? 0.315 : 0.328}
+.param ic_v2={0.67*ic_vout} ic_gate2={vdd} ic_gate3={vdd}
+.param gain0={range_5k > 0.5 ? 4.0 : 3.7}
 
 * The servo sets the port to vbottom in S_L and is frozen at tsettle, so the
-* source is fixed from then on and follows the ramp in port volts. The ramp
-* runs at rate_fast, and at rate_slow while TAP, projected tlead ahead along
-* its own slope, lies within band of a threshold. tlead is VOUT's time
-* constant, which TAP follows, so the projection is where TAP would settle at
-* the present source; the change then comes within about rate_slow * tlead of
-* where a static sweep puts it, and a late switch is not taken for a cascade.
+* source is fixed from then on and follows the ramp in port volts. TAP is
+* projected tlead ahead along its own slope; tlead is VOUT's time constant,
+* which TAP follows, so the projection is where TAP would settle at the
+* present source, and the lead it adds is how far TAP lags. The ramp runs at
+* rate_fast, or rate_slow while it nears the threshold of the next change in
+* its direction (projected TAP within band of it, or past it while that change
+* has not come), and it pauses whenever the lead exceeds lead_far, or
+* lead_near in the slow stretch. At slow_cold TAP lags the port by far more
+* than tlead, and a ramp at fixed rates ran about 300 mV past the first
+* threshold before the change came. The lead limit keeps every
+* change within about lead_near and the triggers' own delay of where a static
+* sweep puts it, at every corner, so a late switch is not taken for a cascade.
 * After a change of state the ramp holds until the switch gates have made
 * their transition (each within 30% of VDD of its final level) and then until
-* TAP, projected as above, has stayed within tap_quiet of its present level for
-* thold; the post script checks that each hold lasts five TAP time constants
-* and outlasts the gate transition.
-.param vbottom=0.42 vtop=0.95 rate_fast=1e6 rate_slow=0.1e6 band=25m tlead=200n
+* the lead has stayed within tap_quiet for thold; the post script checks that
+* each hold lasts five TAP time constants and outlasts the gate transition.
+.param vbottom=0.42 vtop=0.95 rate_fast=1e6 rate_slow=0.1e6 band=30m tlead=200n lead_far=50m lead_near=10m
 .param thold=200n tap_quiet=3m tsettle=500n tend=50n gate_tolerance=0.3
 .param tfreeze={tsettle}
 .param tstep=20p
-.param tstop=16u
+.param tstop=24u
 .csparam tstop={tstop}
 .csparam tstep={tstep}
 
@@ -56,17 +73,30 @@ Chold hold 0 1p
 Rhold hold 0 1e15
 
 * TAP projected along its slope
+* The core leaves 1 GHz ripple of up to 100 mV peak to peak on TAP in S_H, so
+* four 2 ns poles take it down by 2.5e4 ahead of the 20 ns lag that gives the
+* slope. The lead is tlead plus the poles' own 8 ns of delay, so the
+* projection is tlead ahead of TAP itself.
 Btapcopy tapcopy 0 V = v(tap)
-Rtap1 tapcopy tap1 1k
+Rtap1 tapcopy tap1 2k
 Ctap1 tap1 0 1p
-Rtap2 tap1 tap2 1k
+Rtap2 tap1 tap2 2k
 Ctap2 tap2 0 1p
-Rtaplag tap2 taplag 10k
+Rtap3 tap2 tap3 2k
+Ctap3 tap3 0 1p
+Rtap4 tap3 tapf 2k
+Ctap4 tapf 0 1p
+Rtaplag tapf taplag 20k
 Ctaplag taplag 0 1p
-Bnear near 0 V = min(min(abs(v(tap2) + {tlead/10n}*(v(tap2) - v(taplag)) - {tap_b3_off}), abs(v(tap2) + {tlead/10n}*(v(tap2) - v(taplag)) - {tap_b2_off})),
-+ min(abs(v(tap2) + {tlead/10n}*(v(tap2) - v(taplag)) - {tap_b2_on}), abs(v(tap2) + {tlead/10n}*(v(tap2) - v(taplag)) - {tap_b3_on}))) < {band} ? 1 : 0
+Btaplead taplead 0 V = {(tlead + 8n)/20n}*(v(tapf) - v(taplag))
+Rtaplead taplead 0 1meg
+Bprojected projected 0 V = v(tapf) + v(taplead)
+Rprojected projected 0 1meg
+Bnear near 0 V = v(turned) < 0.5
++ ? (v(logic3) > 0.5 && v(projected) > {tap_b3_off - band}) || (v(logic3) < 0.5 && v(logic2) > 0.5 && v(projected) > {tap_b2_off - band})
++ : (v(logic2) < 0.5 && v(projected) < {tap_b2_on + band}) || (v(logic2) > 0.5 && v(logic3) < 0.5 && v(projected) < {tap_b3_on + band})
 Rnear near 0 1meg
-Btapquiet tapquiet 0 V = abs({tlead/10n}*(v(tap2) - v(taplag))) < {tap_quiet} ? 1 : 0
+Btapquiet tapquiet 0 V = abs(v(taplead)) < {tap_quiet} ? 1 : 0
 Rtapquiet tapquiet 0 1meg
 
 * turn and end, from the detected port amplitude
@@ -83,7 +113,11 @@ Bdone done 0 V = v(endtime) > 1 ? 1 : 0
 Rdone done 0 1meg
 
 * ramp
-Bramp 0 ramp I = 1p*(time > {tsettle} && v(hold) < 0.2 && v(finished) < 0.5 ? (v(near) > 0.5 ? {rate_slow} : {rate_fast})*(v(turned) > 0.5 ? -1 : 1) : 0)
+* The rate falls from full to zero as the lead goes from 3/4 of its limit to
+* the limit, so the pause has no hard edge for the solver.
+Bfollow follow 0 V = max(0, min(1, 4*(1 - abs(v(taplead))/(v(near) > 0.5 ? {lead_near} : {lead_far}))))
+Rfollow follow 0 1meg
+Bramp 0 ramp I = 1p*(time > {tsettle} && v(hold) < 0.2 && v(finished) < 0.5 ? v(follow)*(v(near) > 0.5 ? {rate_slow} : {rate_fast})*(v(turned) > 0.5 ? -1 : 1) : 0)
 Cramp ramp 0 1p
 Rramp ramp rampstart 1e15
 Vrampstart rampstart 0 {vbottom}

@@ -52,6 +52,10 @@ Each note gives what went wrong, why, and what was changed. The first part cover
 
 **Cascade at a fixed source.** On the first-cut core at typical, bank 3 leaving at 649 mV lifted the port 28% and TAP 106 mV, past bank 2's threshold 100 mV higher, and bank 2 left 0.88 us later. The ramp now counts this as a cascade (ramp.cascades), which its row allows, and chatter only as its row defines it.
 
+**Ramp hold that never ended.** On the three-stage core none of the six ramp runs gave a figure (CI run of ffb4cf2, 1579 to 1695 CPU s each, stopped at 16 us). The hold waited for TAP, projected 200 ns ahead through two 1 ns poles and a 10 ns lag, to stay within 3 mV. In S_H the core leaves 1 GHz ripple of 18 mV peak on TAP at typical, 20 kOhm (100 mV peak to peak in the 5 kOhm class), and the projection's gain of 20 turned what the poles left into 9 mV. TAP now passes four 2 ns poles, the slope is taken over a 20 ns lag, and the lead is corrected for the poles' 8 ns of delay. Replayed on the typical waveforms of both classes from that run, the new filter leaves 0.03 to 0.06 mV on the lead in S_H.
+
+**Ramp past the thresholds at slow_cold.** The slow band sat on the typical thresholds, 40 to 60 mV from those of slow_cold and fast_hot, so the first mend gave the bench each corner's thresholds. With that and the filter mended, a run at slow_cold, 20 kOhm (a run outside CI) still ramped at 1 mV/ns from 420 mV while TAP lagged, and the projection, which assumes one 200 ns pole, left the slow band on its way up. Bank 3 left only at 858 mV at the port, about 300 mV past its threshold, and bank 2 followed 61 ns later. On the way down the ramp ran to a port of 470 mV before bank 2 returned. The ramp now pauses while TAP lags (a lead over 50 mV, or 10 mV near a threshold), and stays slow from 30 mV before the next threshold in its direction until that change comes.
+
 # First cut
 
 The notes below were made while the first cut was built, from single runs outside CI. Core bench figures there come from the first cut's `benches/core.sp`.
