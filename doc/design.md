@@ -49,4 +49,4 @@ An efficiency run starts near its settled state: brief clamps pull VOUT, TAP, V2
 
 A window is the last 20 cycles of a phase. It counts only when the 100 cycles ending there have every 20-cycle window under the drift limit (0.05% of VOUT at 20 kOhm, 0.2% at 5 kOhm, on cycle means), the servo has moved less than 0.1%, the decided state has held, and every switch gate has settled in that state (within 5% of VDD). Efficiency is the mean of VOUT^2/RL over the mean port power v(RFP) i(RFP) + v(RFN) i(RFN). The maximum step is 15 ps, the largest that holds efficiency within 0.2 points of a 10 ps run.
 
-The ramp bench keeps the source fixed after a levelled start at 420 mV and ramps it up to 950 mV and back. We steer the ramp by TAP projected 200 ns ahead along its own slope, which is about where TAP would settle at the present source, and by the lead that the projection adds, which is how far TAP still lags. The ramp runs at up to 1 mV/ns and pauses while the lead exceeds 50 mV. Once the projection comes within 30 mV of the threshold of the next change in the ramp's direction, it runs at up to 0.1 mV/ns and pauses while the lead exceeds 10 mV, until that change comes. The thresholds are the control bench's at each sign-off corner, since they move by more than the band over the corners. TAP is filtered by four 2 ns poles before the slope is taken, because the core leaves up to 100 mV of 1 GHz ripple on it in S_H. After every change of state the ramp holds until the switch gates have made their transition and the lead has stayed under 3 mV for 200 ns. A change against the ramp's direction, or a second change at one threshold, counts as chatter. A second change in the ramp's direction inside one hold is a cascade: at a fixed source bank 3 leaving raises the port, and with it TAP, past bank 2's threshold. It is printed as ramp.cascades and allowed by the loop_stability row. A bank that returns takes its gate charge through the shared pull-up limit, so the holds after the two returns take 3 to 5 us and a whole ramp 16 to 20 us.
+The ramp bench keeps the source fixed after a levelled start at 420 mV and ramps it up to 950 mV and back. We steer the ramp by TAP projected 200 ns ahead along its own slope, which is about where TAP would settle at the present source, and by the lead that the projection adds, which is how far TAP still lags. The ramp runs at up to 1 mV/ns and pauses while the lead exceeds 50 mV. Once the projection comes within 30 mV of the threshold of the next change in the ramp's direction, it runs at up to 0.1 mV/ns and pauses while the lead exceeds 10 mV, until that change comes. The thresholds are the control bench's at each sign-off corner, since they move by more than the band over the corners. TAP is filtered by four 2 ns poles before the slope is taken, because the core leaves up to 100 mV of 1 GHz ripple on it in S_H. After every change of state the ramp holds until the switch gates have made their transition and the lead has stayed under 3 mV for 200 ns. A change against the ramp's direction, or a second change at one threshold, counts as chatter. A second change in the ramp's direction inside one hold is a cascade: at a fixed source bank 3 leaving raises the port, and with it TAP, past bank 2's threshold. It is printed as ramp.cascades and allowed by the loop_stability row. A bank that returns takes its gate charge through the shared pull-up limit, so the holds after the two returns take 3 to 5.4 us and a whole ramp 16 to 19 us. At fast_hot in the 20 kOhm class no bank returns above 420 mV, and that ramp ends at 7 us.
