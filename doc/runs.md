@@ -34,7 +34,7 @@ The runs below are single `signoff sim` runs on branch commit 8d9fb57, outside C
 The figures that moved by more than 0.2 points were checked against longer runs with no phase end (phase 1 held for 3 to 4 us, hand runs of the same decks at the same corner):
 - 450 mV: from the old start the efficiency was still rising at 4 us (62.34% at 1.5 us, 62.74% at 4 us), and from the new start (commit c528c5c, which differs only in letting go at 300 ns) it fell to 62.96% at 3.5 us. The settled point lies between the two (62.74 to 62.96%), so the new figure, read at 1.28 us while the efficiency still falls, is 0.4 to 0.7 points above it, and the old one was 0.5 to 0.7 below.
 - 550 mV: from the new start it holds 54.44 to 54.48% from 1.5 to 2.75 us (VOUT 1.3286 V), and from the old start it was still rising at 4 us (53.76%, VOUT 1.3247 V).
-- 800 mV: from the new start (commit c528c5c) it holds 40.85 to 40.89% from 1 to 3 us (VOUT 1.8031 V, servo gain 2.189). From the old start VOUT and the servo gain were still rising towards these at 4 us (1.7921 V, 2.170) while the bank lines were still decaying with a time constant of about 5 us, but its efficiency stayed at 41.74 to 41.78%. That run was not taken to its end, so the two starts were not shown to meet in efficiency.
+- 800 mV: from the new start (commit c528c5c) it holds 40.85 to 40.89% from 1 to 3 us (VOUT 1.8031 V, servo gain 2.189). From the old start VOUT and the servo gain were still rising towards these at 4 us (1.7921 V, 2.170) while the bank lines were still decaying with a time constant of about 5 us, but its efficiency stayed at 41.74 to 41.78%. Two 10 us runs with no phase end were then made from both starts (signoff sim rect20k, typ, 800 mV, on copies of c52a3dc and of 8d9fb57 with phase 1 held to 10 us, outside CI, efficiency over 20 ns windows). From the new start VOUT holds 1.8033 V from 2 to 10 us and the efficiency 40.5 to 41.0%. From the old start VOUT rises from 1.7850 V at 1 us to 1.7994 V at 10 us, and the efficiency falls from 41.5% to 41.1%, so the old start creeps towards the new one and its window, which passed the drift limit, read about 0.7 points high.
 - fast_hot, 650 mV: from the new start it holds 36.29 to 36.35% from 1.5 to 2.75 us (VOUT 1.3848 V). The old start read its window at 0.97 us, and no longer run was made from it.
 - rect5k, 700 mV: from the new start it holds 63.44 to 63.46% from 1.5 to 2.75 us (VOUT 1.5802 V, servo gain 2.528). From the old start VOUT and the servo gain were still rising towards these at 4 us (1.5783 V, 2.517) with the line of bank 3 still decaying, while its efficiency stayed at 63.98 to 64.00%. As at 800 mV, the two starts were not shown to meet in efficiency.
 
