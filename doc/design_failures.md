@@ -70,6 +70,8 @@ The cut run shows where the charge comes from. The port's DC level rises from 0.
 - With the port's DC level let go after 2 ns it fell to 0.01 V and rose again over 1 us, and lifted the gates that are in to 1.25 V through their channel capacitance, so the run read 65 to 80% efficiency while the port gave up its charge. Mended by holding the port's DC level with the gates.
 - Gates let go at 300 ns, before the control had left its reset (it decides 0.4 to 0.5 us into the run), followed their enable back in by up to 0.17 V at 550 mV. Holding them until the decisions matched the estimate would have held a wrong estimate for 1 us at another corner, the case that left slow_cold at 500 mV without a window in the CI run of ffb4cf2 (bank 3 started out, the control kept it in, and its gates were still returning at 2.5 us). Mended by holding the gates and slow nodes for 700 ns, at the estimate until 600 ns and then in the state the control has decided.
 
+**A slow creep passes the drift rule.** From the old start at 800 mV, typical, VOUT rose from 1.7850 V at 1 us to 1.7994 V at 10 us with a time constant of about 5 us (the lines of the banks that are out), and the efficiency fell from 41.5% to 41.1%, towards the new start's steady 40.5 to 41.0% (two 10 us runs of rect20k at 800 mV, typical, outside CI). That creep is about 0.007% of VOUT per 100 ns, well inside the drift limit, so the window of the CI run of ffb4cf2 counted and read about 0.7 points high. The settled start of the slow nodes is the fix for the runs checked. Not mended: the drift rule itself still cannot see a time constant of several microseconds, so a start whose estimate is off by much would again read a creeping window.
+
 **Ramp hold that never ended.** On the three-stage core none of the six ramp runs gave a figure (CI run of ffb4cf2, 1579 to 1695 CPU s each, stopped at 16 us). The hold waited for TAP, projected 200 ns ahead through two 1 ns poles and a 10 ns lag, to stay within 3 mV. In S_H the core leaves 1 GHz ripple of 18 mV peak on TAP at typical, 20 kOhm (100 mV peak to peak in the 5 kOhm class), and the projection's gain of 20 turned what the poles left into 9 mV. TAP now passes four 2 ns poles, the slope is taken over a 20 ns lag, and the lead is corrected for the poles' 8 ns of delay. Replayed on the typical waveforms of both classes from that run, the new filter leaves 0.03 to 0.06 mV on the lead in S_H.
 
 **Ramp past the thresholds at slow_cold.** The slow band sat on the typical thresholds, 40 to 60 mV from those of slow_cold and fast_hot, so the first mend gave the bench each corner's thresholds. With that and the filter mended, a run at slow_cold, 20 kOhm (a run outside CI) still ramped at 1 mV/ns from 420 mV while TAP lagged, and the projection, which assumes one 200 ns pole, left the slow band on its way up. Bank 3 left only at 858 mV at the port, about 300 mV past its threshold, and bank 2 followed 61 ns later. On the way down the ramp ran to a port of 470 mV before bank 2 returned. The ramp now pauses while TAP lags (a lead over 50 mV, or 10 mV near a threshold), and stays slow from 30 mV before the next threshold in its direction until that change comes.
