@@ -49,7 +49,13 @@ ramp: macro at a fixed source ramped from about 420 mV to 950 mV at the port and
 .param vbottom=0.42 vtop=0.95 rate_fast=1e6 rate_slow=0.1e6 band=30m tlead=200n lead_far=50m lead_near=10m
 .param thold=200n tap_quiet=3m tsettle=500n tend=50n gate_tolerance=0.3
 .param tfreeze={tsettle}
-.param tstep=20p
+* The ramp reads state changes and TAP, not efficiency, so it takes a 40 ps
+* step with trapezoidal integration and reltol 1e-3: against gear at 20 ps
+* and reltol 1e-4 it gave the same changes, chatter and cascades, and
+* thresholds within 1.5 mV at the port, at typical (20 kOhm) and slow_cold
+* (5 kOhm), in 40 to 50% less CPU (run records).
+.param tstep=40p
+.options method=trap reltol=1e-3
 .param tstop=24u
 .csparam tstop={tstop}
 .csparam tstep={tstep}

@@ -44,10 +44,13 @@ rect20k: macro in the 20 kOhm class, levelled at {vrf}, rising then falling hist
 .param share_well=0.236 gate_in_drop=0.035 share_port=0.52 latch_low=0.01 latch_high=0.015
 .param tap_mid=0.40 tap_high=0.48
 
-* The stretch row rise_time needs the 600 mV run from zero, so that run alone
-* starts from zero with every bank in; every other run starts at the estimate.
-* from_zero=1 starts a run at any amplitude from zero, as a refit needs.
-.param from_zero={abs(vrf - 0.6) < 1e-3 ? 1 : 0}
+* The stretch row rise_time needs the 600 mV run from zero at typical, so
+* that run alone starts from zero with every bank in; every other run, 600 mV
+* at slow_cold and fast_hot among them, starts at the estimate. The typical
+* corner is told apart by its VDD of 1.2 V (1.08 V at slow_cold, 1.32 V at
+* fast_hot). from_zero=1 starts a run at any amplitude from zero, as a refit
+* needs.
+.param from_zero={abs(vrf - 0.6) < 1e-3 && abs(vdd - 1.2) < 1e-3 ? 1 : 0}
 .param state0={vrf < vrf_mid ? 1 : (vrf < vrf_high ? 2 : 3)}
 .param vout0={state0 == 1 ? (vout_low_a*vrf + vout_low_b)*vrf + vout_low_c : (state0 == 2 ? vout_mid_slope*vrf + vout_mid_offset : vout_high_slope*vrf + vout_high_offset)}
 .param start_settled={1 - from_zero}
@@ -61,12 +64,16 @@ rect20k: macro in the 20 kOhm class, levelled at {vrf}, rising then falling hist
 .param gain0={from_zero ? 1.1 : (state0 == 1 ? gain_low : (state0 == 2 ? gain_mid : gain_high))}
 
 * time step and run limits
-* 15 ps holds efficiency within 0.2 points of a 10 ps run (rect20k at 900 mV,
-* typical); 20 to 60 ps read 0.5 to 0.7 points low.
-.param tstep=15p
-* Each phase ends on its own event, or at its limit. The limits keep one run
-* near 8 CPU minutes; a window still unsettled at a limit is refused by the
-* post script, not accepted.
+* Trapezoidal integration at a 20 ps step holds efficiency within 0.2 points
+* of 10 ps references: on rect20k at 800 mV, typical, it read 41.20% against
+* 41.25% (trapezoidal, 10 ps) and 41.13% (gear, 10 ps), in 25% less CPU than
+* gear at 15 ps, which read 40.87%. Gear damps the 1 GHz drive and reads low
+* (0.75 points at 20 ps, 2.4 at 30 ps). reltol 1e-3 moved the efficiency by
+* 0.005 points against 1e-4 (gear, 15 ps) and lets the step reach its limit.
+.param tstep=20p
+.options method=trap reltol=1e-3
+* Each phase ends on its own event, or at its limit; a window still unsettled
+* at a limit is refused by the post script, not accepted.
 .param tquiet=150n tphase1max={from_zero > 0.5 ? 4e-6 : 2.5e-6} tphase2max=2u tphase3max=3u tend=5n
 .param tstop={tphase1max+tphase2max+tphase3max+tend}
 .csparam tstop={tstop}

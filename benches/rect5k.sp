@@ -53,12 +53,16 @@ rect5k: macro in the 5 kOhm class, levelled at {vrf}, rising then falling histor
 .param gain0={from_zero ? 1.1 : (state0 == 1 ? gain_low : (state0 == 2 ? gain_mid : gain_high))}
 
 * time step and run limits
-* 15 ps holds efficiency within 0.2 points of a 10 ps run (rect20k at 900 mV,
-* typical); 20 to 60 ps read 0.5 to 0.7 points low.
-.param tstep=15p
-* Each phase ends on its own event, or at its limit. The limits keep one run
-* near 8 CPU minutes; a window still unsettled at a limit is refused by the
-* post script, not accepted.
+* Trapezoidal integration at a 20 ps step holds efficiency within 0.2 points
+* of 10 ps references: on rect20k at 800 mV, typical, it read 41.20% against
+* 41.25% (trapezoidal, 10 ps) and 41.13% (gear, 10 ps), in 25% less CPU than
+* gear at 15 ps, which read 40.87%. Gear damps the 1 GHz drive and reads low
+* (0.75 points at 20 ps, 2.4 at 30 ps). reltol 1e-3 moved the efficiency by
+* 0.005 points against 1e-4 (gear, 15 ps) and lets the step reach its limit.
+.param tstep=20p
+.options method=trap reltol=1e-3
+* Each phase ends on its own event, or at its limit; a window still unsettled
+* at a limit is refused by the post script, not accepted.
 .param tquiet=150n tphase1max={from_zero > 0.5 ? 4e-6 : 2.5e-6} tphase2max=2u tphase3max=3u tend=5n
 .param tstop={tphase1max+tphase2max+tphase3max+tend}
 .csparam tstop={tstop}

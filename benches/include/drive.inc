@@ -10,7 +10,7 @@
 * servo: detector decay, detector gain on a clean sine, integrator rate,
 * starting gain, and the times at which the servo starts and stops
 .param tdecay=20n
-.param kdetect=0.9917
+.param kdetect=0.9839
 .param kservo=2e7
 .param gain0=1.1
 .param tblank=20n
@@ -35,9 +35,15 @@ Vsensen sensen rfn 0
 
 * amplitude detector
 * A peak follower of |v(rfp,rfn)| that decays with tdecay. Its mean sits a
-* fixed fraction (kdetect) below the peak, set on a clean sine with gear
-* integration (0.9933 at a 20 ps step, 0.9902 at 10 ps).
-Bpeak 0 peak I = max(abs(v(rfp,rfn)) - v(peak), 0)
+* fixed fraction (kdetect) below the peak, set on a clean sine. It charges
+* through gdetect into 1 pF, a time constant of 20 ps, so that it averages
+* over about three steps: on a clean sine it reads 0.9833 to 0.9844 of the
+* peak at steps of 10 to 40 ps with gear or trapezoidal integration. Charged
+* through 1 S (1 ps) it read 0.9900 to 0.9982 of the peak with trapezoidal
+* integration, rising with the step, and on the macro it levelled the port
+* 0.5% low (rect20k at 450 mV, slow_cold, and 600 mV, typical, at 20 ps).
+.param gdetect=0.05
+Bpeak 0 peak I = {gdetect}*max(abs(v(rfp,rfn)) - v(peak), 0)
 Cpeak peak 0 1p
 Rpeak peak 0 {tdecay/1p}
 Epeak peakbuf 0 peak 0 1

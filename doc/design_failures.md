@@ -52,7 +52,7 @@ The cut run shows where the charge comes from. The port's DC level rises from 0.
 
 **Gate above VDD.** From zero, a gate that is in rides 0.1 to 0.18 V above VDD while the port rises, so the settled-gate test is one-sided.
 
-**Time step.** At 900 mV, typical, a maximum step of 20, 40 and 60 ps read 0.51, 0.68 and 0.61 points below a 10 ps run and 15 ps read 0.19 below (rect20k). The efficiency benches use 15 ps, and a step above 20 ps saves no CPU because ngspice already steps about 20 ps on the 1 GHz drive.
+**Time step.** At 900 mV, typical, a maximum step of 20, 40 and 60 ps read 0.51, 0.68 and 0.61 points below a 10 ps run and 15 ps read 0.19 below (rect20k, first-cut core). The efficiency benches then used 15 ps, and a step above 20 ps saved no CPU because ngspice, at reltol 1e-4, already stepped about 20 ps on the 1 GHz drive. On the three-stage core gear at 15 ps read 0.26 points below gear at 10 ps, over the 0.2-point limit; see "Gear integration read the efficiency low" below for the fix.
 
 **Ramp hold on settled gates.** Holding until every gate was within 4% of its level made each hold about 3 us. The hold now waits for the gate transition (within 30% of VDD) and then for TAP to be quiet.
 
@@ -75,6 +75,10 @@ The cut run shows where the charge comes from. The port's DC level rises from 0.
 **Ramp hold that never ended.** On the three-stage core none of the six ramp runs gave a figure (CI run of ffb4cf2, 1579 to 1695 CPU s each, stopped at 16 us). The hold waited for TAP, projected 200 ns ahead through two 1 ns poles and a 10 ns lag, to stay within 3 mV. In S_H the core leaves 1 GHz ripple of 18 mV peak on TAP at typical, 20 kOhm (100 mV peak to peak in the 5 kOhm class), and the projection's gain of 20 turned what the poles left into 9 mV. TAP now passes four 2 ns poles, the slope is taken over a 20 ns lag, and the lead is corrected for the poles' 8 ns of delay. Replayed on the typical waveforms of both classes from that run, the new filter leaves 0.03 to 0.06 mV on the lead in S_H.
 
 **Ramp past the thresholds at slow_cold.** The slow band sat on the typical thresholds, 40 to 60 mV from those of slow_cold and fast_hot, so the first mend gave the bench each corner's thresholds. With that and the filter mended, a run at slow_cold, 20 kOhm (a run outside CI) still ramped at 1 mV/ns from 420 mV while TAP lagged, and the projection, which assumes one 200 ns pole, left the slow band on its way up. Bank 3 left only at 858 mV at the port, about 300 mV past its threshold, and bank 2 followed 61 ns later. On the way down the ramp ran to a port of 470 mV before bank 2 returned. The ramp now pauses while TAP lags (a lead over 50 mV, or 10 mV near a threshold), and stays slow from 30 mV before the next threshold in its direction until that change comes.
+
+**Gear integration read the efficiency low.** On rect20k at 800 mV, typical, S_H (commit f3bdce3), gear integration at 15 ps read 40.87% against 41.13% at 10 ps, and 40.38% and 38.75% at 20 and 30 ps with reltol 1e-3, while trapezoidal integration read 41.25% at 10 ps and 41.24% at 20 ps. Cause: gear's numerical damping of the 1 GHz drive, which grows with the step, counts as port power. The CPU of a step is almost all device evaluation (183 compiled kit devices, 123 of them in the control), so only a longer step saves time, and reltol 1e-4 held the step near 20 ps by its truncation error. Fix: the efficiency benches use trapezoidal integration at 20 ps with reltol 1e-3 (41.20% at that point, 25% less CPU than gear at 15 ps), and the ramp trapezoidal integration at 40 ps.
+
+**Stiff level detector under trapezoidal integration.** With trapezoidal integration the port was levelled 0.5% low at 450 mV, slow_cold, and 600 mV, typical, although the port waveform itself was smooth (no step-to-step ringing). Cause: the peak follower charged through 1 S into 1 pF, a 1 ps time constant that a 20 ps step cannot follow, and on a clean sine its reading moved from 0.9901 to 0.9982 of the peak between 10 and 40 ps. Fix: it charges through 0.05 S (20 ps), which reads 0.9833 to 0.9844 of the peak at 10 to 40 ps under either method, with kdetect set to 0.9839; the port then levelled within 0.1% (449.8, 600.0 and 800.6 mV).
 
 # First cut
 

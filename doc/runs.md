@@ -57,7 +57,35 @@ A ramp run costs about 100 CPU s per simulated us, so every run but one misses t
 
 ## Time step
 
-The efficiency benches use a maximum step of 15 ps. On rect20k at 900 mV, typical, S_H, against a 10 ps run (66.47%), 15 ps read 0.19 points low, and 20, 40 and 60 ps read 0.51, 0.68 and 0.61 points low. A step above 20 ps saves no CPU, because ngspice's own step control already takes about 20 ps on the 1 GHz drive. These runs were made once, outside CI, on the first cut's core while the benches were reworked, and were not repeated on the three-stage core.
+The efficiency benches used gear integration at a maximum step of 15 ps until commit f3bdce3. On rect20k at 900 mV, typical, S_H, on the first-cut core, 15 ps read 0.19 points below a 10 ps run (66.47%), and 20, 40 and 60 ps 0.51, 0.68 and 0.61 points below; those runs were not repeated on the three-stage core.
+
+On the three-stage core the step and the method were measured again at one point: the deck that `signoff sim signoff/plural_harvest.toml rect20k --corner typ --samples 0 --at vrf=0.8` wrote on commit f3bdce3, run by hand with only the method, reltol and step changed, and measured by the same post script, outside CI (schematic level). The CPU times were read while up to 14 runs shared the 8 cores, so they compare with each other only.
+
+| method | reltol | step | efficiency | VOUT | port level | CPU |
+|---|---|---|---|---|---|---|
+| gear | 1e-4 | 10 ps | 41.13% | 1.8062 V | 801.5 mV | 290 s |
+| trapezoidal | 1e-4 | 10 ps | 41.25% | 1.8065 V | 801.6 mV | not read |
+| gear | 1e-4 | 15 ps (used until then) | 40.87% | 1.8039 V | 800.6 mV | 193 s |
+| gear | 1e-3 | 15 ps | 40.87% | 1.8039 V | | 190 s |
+| gear | 1e-3 | 20 ps | 40.38% | 1.8002 V | 799.2 mV | 150 s |
+| gear | 1e-3 | 30 ps | 38.75% | 1.7995 V | 798.9 mV | 103 s |
+| trapezoidal | 1e-3 | 20 ps | 41.24% | 1.8077 V | 802.1 mV | 145 s |
+| trapezoidal | 1e-3 | 25 ps | 41.07% | 1.7927 V | 796.4 mV | 125 s |
+| trapezoidal | 1e-3 | 30 ps | 41.01% | 1.7911 V | 795.7 mV | 102 s |
+| trapezoidal | 1e-4 | 30 ps | 40.89% | 1.7887 V | 794.8 mV | 117 s |
+| trapezoidal | 1e-3 | 40 ps | 41.02% | 1.7964 V | 797.8 mV | 79 s |
+| trapezoidal, detector through 0.05 S | 1e-3 | 20 ps | 41.20% | 1.8039 V | 800.6 mV | 141 s |
+
+The last row is a `signoff sim` run of the benches as now committed. A profile of the first 100 ns of the same deck (ngspice `rusage`) gave 86% of the time to device evaluation (183 compiled kit devices: 140 MOS and 39 rhigh, 123 of them in the control), three Newton iterations a step, and at reltol 1e-4 a mean accepted step of 22 ps under a 30 ps limit, with a quarter of the steps rejected. So only a longer step saves CPU, and gear cannot take one, because its damping of the 1 GHz drive counts as port power. The efficiency benches now use trapezoidal integration at 20 ps with reltol 1e-3, within 0.2 points of both 10 ps references. The level detector was made smooth at the same time (see the design failures note), because with trapezoidal integration the stiff one levelled the port up to 0.56% low. Three more points were run with the committed benches against the same points of the CI run of f3bdce3 (gear, 15 ps):
+
+| point | gear, 15 ps (CI run of f3bdce3) | trapezoidal, 20 ps |
+|---|---|---|
+| rect20k, slow_cold, 450 mV, S_L | 40.66%, 0.7258 V at 450.2 mV | 41.23%, 0.7216 V at 449.8 mV |
+| rect20k, typical, 600 mV from zero, S_H | 54.42%, 1.1394 V at 600.4 mV, rise 0.286 us | 55.16%, 1.1376 V at 600.0 mV, rise 0.286 us |
+| rect20k, fast_hot, 900 mV, S_H | 35.51%, 1.9835 V at 900.8 mV | 35.81%, 1.9772 V at 898.0 mV (detector through 1 S) |
+| rect5k, typical, 700 mV, S_M | 63.53%, 1.5826 V at 701.2 mV | 63.83%, 1.5791 V at 699.8 mV (detector through 1 S) |
+
+The ramp reads state changes and TAP, not efficiency. Two of its runs were repeated at a 40 ps step with reltol 1e-3 (`signoff sim ... ramp`, outside CI, with the smooth detector), with gear and with trapezoidal integration: at typical in the 20 kOhm class and at slow_cold in the 5 kOhm class. All four gave 4 changes, no chatter and no cascade. The two methods agree within 1.5 mV on every threshold at the port. At typical, trapezoidal integration at 40 ps and the CI run of f3bdce3 (gear, 20 ps, reltol 1e-4) agree within 0.5 mV on every threshold and within 14 ns on every change. Trapezoidal integration took 989 and 1165 CPU s, gear 1111 and 1310 s, against 1642 and 2285 s at 20 ps (the runs of commit 882e2aa above) and 2069 s for the typical run in the CI run of f3bdce3, which shared the machine with these runs.
 
 ## CI
 
