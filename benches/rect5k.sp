@@ -62,8 +62,16 @@ rect5k: macro in the 5 kOhm class, levelled at {vrf}, rising then falling histor
 .param tstep=20p
 .options method=trap reltol=1e-3
 * Each phase ends on its own event, or at its limit; a window still unsettled
-* at a limit is refused by the post script, not accepted.
-.param tquiet=150n tphase1max={from_zero > 0.5 ? 4e-6 : 2.5e-6} tphase2max=2u tphase3max=3u tend=5n
+* at a limit is refused by the post script, not accepted. Where the control
+* at a corner decides another state than the typical estimate, or changes it
+* after the start clamps let go, a switch gate still falls or rises through
+* its 180 kOhm for 2 to 3 us: with limits of 2.5, 2 and 3 us, eight runs of
+* the CI run of f3bdce3 gave no window (rect20k at 500 mV, typical, at 550
+* to 700 mV, slow_cold, and at 400 mV, slow_cold and fast_hot, and rect5k at
+* 700 mV, slow_cold). A run
+* that settles ends on its own event, so the longer limits cost only the
+* runs that need them.
+.param tquiet=150n tphase1max=6u tphase2max=3u tphase3max=4.5u tend=5n
 .param tstop={tphase1max+tphase2max+tphase3max+tend}
 .csparam tstop={tstop}
 .csparam tstep={tstep}
