@@ -68,9 +68,8 @@ rect5k: macro in the 5 kOhm class, levelled at {vrf}, rising then falling histor
 * its 180 kOhm for 2 to 3 us: with limits of 2.5, 2 and 3 us, eight runs of
 * the CI run of f3bdce3 gave no window (rect20k at 500 mV, typical, at 550
 * to 700 mV, slow_cold, and at 400 mV, slow_cold and fast_hot, and rect5k at
-* 700 mV, slow_cold). A run
-* that settles ends on its own event, so the longer limits cost only the
-* runs that need them.
+* 700 mV, slow_cold). A run that settles ends on its own event, so the
+* longer limits cost only the runs that need them.
 .param tquiet=150n tphase1max=6u tphase2max=3u tphase3max=4.5u tend=5n
 .param tstop={tphase1max+tphase2max+tphase3max+tend}
 .csparam tstop={tstop}

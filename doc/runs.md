@@ -85,9 +85,11 @@ The last row is a `signoff sim` run of the benches as now committed. A profile o
 | rect20k, fast_hot, 900 mV, S_H | 35.51%, 1.9835 V at 900.8 mV | 35.81%, 1.9772 V at 898.0 mV (detector through 1 S) |
 | rect5k, typical, 700 mV, S_M | 63.53%, 1.5826 V at 701.2 mV | 63.83%, 1.5791 V at 699.8 mV (detector through 1 S) |
 
-The ramp reads state changes and TAP, not efficiency. Two of its runs were repeated at a 40 ps step with reltol 1e-3 (`signoff sim ... ramp`, outside CI, with the smooth detector), with gear and with trapezoidal integration: at typical in the 20 kOhm class and at slow_cold in the 5 kOhm class. All four gave 4 changes, no chatter and no cascade. The two methods agree within 1.5 mV on every threshold at the port. At typical, trapezoidal integration at 40 ps and the CI run of f3bdce3 (gear, 20 ps, reltol 1e-4) agree within 0.5 mV on every threshold and within 14 ns on every change. Trapezoidal integration took 989 and 1165 CPU s, gear 1111 and 1310 s, against 1642 and 2285 s at 20 ps (the runs of commit 882e2aa above) and 2069 s for the typical run in the CI run of f3bdce3, which shared the machine with these runs.
+The ramp reads state changes and TAP, not efficiency. Two of its runs were repeated at a 40 ps step with reltol 1e-3 (`signoff sim ... ramp`, outside CI, with the smooth detector), with gear and with trapezoidal integration: at typical in the 20 kOhm class and at slow_cold in the 5 kOhm class. All four gave 4 changes, no chatter and no cascade. The two methods agree within 1.5 mV on every threshold at the port. Trapezoidal integration at 40 ps and the CI run of f3bdce3 (gear, 20 ps, reltol 1e-4) agree within 0.5 mV (typical) and 0.8 mV (slow_cold) on every threshold, and within 14 ns and 156 ns on every change. Trapezoidal integration took 989 and 1165 CPU s, gear 1111 and 1310 s, against 1642 and 2285 s at 20 ps (the runs of commit 882e2aa above) and 2069 and 2968 s in the CI run of f3bdce3, which shared the machine with these runs.
 
 ## CI
+
+The CI run of f3bdce3 (gear integration at 15 ps, phase limits of 2.5, 2 and 3 us) ended in 6321 s with SIGNOFF FAIL, while up to six other runs shared the machine for most of it. 109 tests passed. Eight efficiency runs gave no window, because a switch gate was still falling at the phase limit after the control had changed state once the start clamps let go: rect20k at 500 mV, typical, at 550 to 700 mV, slow_cold, and at 400 mV, slow_cold and fast_hot, and rect5k at 700 mV, slow_cold. efficiency_5k had no pending row, so its missing figure failed the run. Every efficiency run that gave a window met 35% (the lowest 35.18% at 600 mV, fast_hot), output_500 gave 0.918 V at fast_hot (falling history) and 1.146 V at slow_cold, oxide_stress and drain_stress 1.4915 V, and the ramp 4 changes with no chatter at every corner and class but fast_hot in the 20 kOhm class (2 changes). The phase limits were then raised to 6, 3 and 4.5 us.
 
 | figure | value | run |
 |---|---|---|
