@@ -112,55 +112,55 @@ repeat them.
      - serious
      - A window counts only when the switch gates have settled and VOUT holds the drift limit to the end of its phase; rise_us against the settled value
      - test with a trace whose enables settle before the gates (tests/rect_measure.test); rect20k at every corner
-     - The 600 mV run reads 54.4% in S_H with its window after the bank 2 and bank 3 gates have settled, and rise_us 0.286 us against the settled 1.139 V (rect20k, typical, CI run of ffb4cf2). The test case with enables settling before the gate refuses that window (rect-gate cases in tests/rect_measure.test)
+     - The 600 mV run reads 55.2% in S_H with its window after the bank 2 and bank 3 gates have settled, and rise_us 0.286 us against the settled 1.138 V (rect20k, typical, CI run of 2740645). The test case with enables settling before the gate refuses that window (rect-gate cases in tests/rect_measure.test)
    * - C2
      - rect20k, slow_cold: 4.2% and 0.158 V at 450 mV, 20.9 to 27.9% and 0.55 to 0.62 V at 500 mV, because sg13_lv at L = 0.13 um has a threshold of 0.49 V (NMOS) and 0.51 V (PMOS) at ss, 0 C
      - serious
      - Three stages a bank, L = 0.2 um in the weak-input banks, wider bank 3
      - rows efficiency_20k and output_500 at slow_cold
-     - The core alone gives 35.2% at 450 mV (37.9% after 5 us) and 1.143 V at 500 mV in S_L at slow_cold (core bench, runs outside CI). The macro gives 29.95% at 450 mV and no settled window at 500 to 650 mV within the phase limits (rect20k, slow_cold, CI run of ffb4cf2). Open
+     - The core alone gives 35.2% at 450 mV (37.9% after 5 us) and 1.143 V at 500 mV in S_L at slow_cold (core bench, runs outside CI). The macro gives 41.2% at 450 mV, 57.6% and 1.144 V at 500 mV, and at least 41.2% at every amplitude at slow_cold, once its runs start near their settled state and its phases last long enough for a late switch gate (rect20k, slow_cold, CI run of 2740645). Met at slow_cold
    * - C3
      - stress, fast_hot, 900 mV: switch gate to well 1.53 V under reset and 1.41 to 1.46 V in S_M, because the gate follows the channel fully and the well only 51%
      - serious
      - Bootstrap capacitor from each well to its own channel terminal, well resistors returned to WB (about a tenth of VDD)
      - row oxide_stress in both classes, with a fast step and RST_N high
-     - Gate to well 1.205 V at start-up and at most 1.225 V on any switch device (core bench, fast_hot, 900 mV, runs outside CI). The macro's stress bench reads 1.49 V, from the enables pushed above VDD at start-up (CI run of ffb4cf2). Open
+     - Gate to well 1.205 V at start-up and at most 1.225 V on any switch device (core bench, fast_hot, 900 mV, runs outside CI). The macro's stress bench reads 1.4915 V (20 kOhm) and 1.487 V (5 kOhm), from the enables pushed above VDD at start-up (stress, CI run of 2740645). Open
    * - C4
      - stress, fast_hot: 1.43 V drain to source on the o21ai's floating series node and on a starved-off trigger's output
      - serious
      - No floating node in the control, slow logic edges
      - row drain_stress; the stress measurement prints its ten worst devices
-     - Every control device at or under 1.312 V at fast_hot (control bench, both classes, a run outside CI); in the macro 1.49 V on the enable driver's pull-down at start-up, with the ten worst devices printed (stress, CI run of ffb4cf2). Open
+     - Every control device at or under 1.312 V at fast_hot (control bench, both classes, a run outside CI); in the macro 1.4915 V on the enable driver's pull-down at start-up, with the ten worst devices printed (stress, CI run of 2740645). Open
    * - C5
      - control, typical: 4.1 uA in the 1 us window from about 5 pC of switch-gate charge
      - serious
      - One current limit of about 3 uA shared by both enable pull-ups, strong pull-downs; a falling history ends once the control is back in the rising state
      - row control_current; control figures idd_quiet_ua and the charge per return
-     - 2.59 uA at most at typical in both classes, quiet current 0.35 uA, 7.4 and 8.5 pC per return of bank 2 and bank 3 (control, CI run of ffb4cf2). Met
+     - 2.59 uA at most at typical in both classes, quiet current 0.32 to 0.35 uA, 7.3 to 7.4 pC per return of bank 2 and 8.5 to 9.7 pC per return of bank 3 (control, CI run of 2740645). Met
    * - C6
      - ramp, 5 kOhm class, typical: bank 3 leaving raises TAP above the bank-2 threshold, so bank 2 follows in the same hold (a cascade, not an oscillation)
      - minor
      - chatter counted by its row's definition, cascades printed, thresholds spaced by the TAP step, the ramp slowed near each threshold
      - ramp bench, rows loop_stability and function_ramp; figure cascades
-     - No figure on the three-stage core: the ramp's hold waits for a projected TAP to stay within 3 mV, which the 2 GHz ripple left on TAP never allows, so no ramp turns (ramp, CI run of ffb4cf2). On the first cut's core the revised bench counted chatter 0 and one cascade at typical, 20 kOhm (a run outside CI). Open
+     - Chatter 0 in all six runs, with one cascade at fast_hot and one at slow_cold in the 20 kOhm class and none in the 5 kOhm class; 4 changes at typical, 20 kOhm (row function_ramp), and at every other corner and class but fast_hot, 20 kOhm, where no bank returns above 420 mV (ramp, CI run of 2740645). Every run still notes one to four holds shorter than five of the TAP time constants it reads (777 to 3219 ns, the worst of each run). Met
    * - C7
      - control, 30 samples, 5 kOhm class: sample 17 stopped on a timestep too small in a switch well's isolation diode, so the four sigma rows had no figure
      - serious
      - The cause mended, every sample and seed kept
      - the four sigma rows, 60 samples
-     - All 60 samples ran to their figures; threshold sigma 2.9 to 4.1 mV (control, 30 samples a class, CI run of ffb4cf2). Met
+     - All 60 samples ran to their figures; threshold sigma 2.99 to 4.12 mV (control, 30 samples a class, CI run of 2740645). Met
    * - C8
      - tests: the runner exits 0 when a test file crashes outside a test; several measurement paths untested
      - serious
      - The runner fails on an errored file or when no test ran; the missing cases added
      - make test
-     - tests/all.tcl exits 1 when a file stops with an error or no test ran (checked on a copy with a planted error and on an empty folder); 109 tests pass, with the listed cases added (CI run of ffb4cf2)
+     - tests/all.tcl exits 1 when a file stops with an error or no test ran (checked on a copy with a planted error and on an empty folder); 109 tests pass, with the listed cases added (CI run of 2740645)
    * - C9
      - run cost: 8 to 15 CPU minutes an efficiency run, 64 minutes of CI
      - serious
      - Larger time step where it holds, runs that start near settled, early end of the falling history
      - the run records: CPU of each bench and CI wall time
-     - Efficiency runs of 114 to 358 CPU s in S_H and 592 to 1061 s in S_L and S_M, ramp runs of about 27 minutes, CI 4225 s (run records, CI run of ffb4cf2). Open
+     - Efficiency runs of 136 to 205 CPU s in S_H and 365 to 1106 s where a gate leaves or returns late, ramp runs of 546 to 1398 s, CI 3511 s against the aim of 1800 s (run records, CI run of 2740645). The step and method were measured again: trapezoidal integration at 20 ps (efficiency) and 40 ps (ramp) replaced gear at 15 and 20 ps. Open
    * - C10
      - VDD absent, 500 mV, slow_cold: every switch is off and bank 1 alone gives well under 0.4 V
      - minor
@@ -178,6 +178,6 @@ repeat them.
      - serious
      - Switch width, gate charge, return time and bank capacitance chosen together
      - row efficiency_20k at 450 mV, slow_cold
-     - The switches take about a quarter of the port power at 450 mV, slow_cold, S_L (a probe copy of the core with current senses, outside the project); with 2000 and 3000 um switches the macro gives 29.95% there (rect20k, CI run of ffb4cf2). Open
+     - The switches take about a quarter of the port power at 450 mV, slow_cold, S_L (a probe copy of the core with current senses, outside the project); with 2000 and 3000 um switches the macro gives 41.2% there (rect20k, CI run of 2740645). Met
 
 Cases R1 to R12 come from the review of the plan. S1 and S2 come from a second reading of the plan and the specification, in which nothing was simulated; both held for the plan, and the runs above show what the first cut does there. Cases C1 to C12 come from the review of the first cut, which reran its benches, probed one rectifier chain outside the project and ran the tests against copies with planted slips. Their last column gives what the corners revision measured, with the run that made it.

@@ -19,34 +19,32 @@ plural_harvest is an adjustable differential-drive RF-to-DC rectifier macro for 
 
 ## Results
 
-Figures are schematic-level (transistors with the kit's junction areas, kit resistors and capacitors, estimated wire loads) from one whole `.ci/run` on a clean clone of commit ffb4cf2 (the CI run of ffb4cf2). The core is not drawn yet, so nothing here is extracted, and there is no model yet. Rows that are not met stand in `signoff/pending` with their reasons and attempts.
+Figures are schematic-level (transistors with the kit's junction areas, kit resistors and capacitors, estimated wire loads) from one whole `.ci/run` on a clean clone of commit 2740645 (the CI run of 2740645), which ended in SIGNOFF OPEN in 3511 s. The core is not drawn yet, so nothing here is extracted, and there is no model yet. Rows that are not met stand in `signoff/pending` with their reasons and attempts.
 
 | specification row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| efficiency, 600 mV, 20 kOhm | at least 45% | 54.4% | typ | met |
-| efficiency, 450 to 900 mV, 20 kOhm | at least 35% | 39.5% typ (700 mV), 34.5% fast_hot (650 mV), 29.95% slow_cold (450 mV) | every corner | met at typ; open at fast_hot and slow_cold, where some runs also leave no settled window |
-| efficiency, 700 mV, 5 kOhm | at least 35% | 45.8% | fast_hot | met |
-| output at 500 mV, 20 kOhm | at least 1.0 V | 1.155 V typ, 0.907 V fast_hot (falling history) | every corner | met at typ; open at fast_hot and slow_cold |
-| oxide and drain-source voltage at 900 mV | at most 1.32 V | 1.49 V (enables pushed above VDD at start-up) | fast_hot | open |
+| efficiency, 600 mV, 20 kOhm | at least 45% | 55.2% | typ | met |
+| efficiency, 450 to 900 mV, 20 kOhm | at least 35% | 39.96% typ (750 mV), 35.76% fast_hot (900 mV), 41.19% slow_cold (800 mV) | every corner | met |
+| efficiency, 700 mV, 5 kOhm | at least 35% | 47.6% | fast_hot | met |
+| output at 500 mV, 20 kOhm | at least 1.0 V | 1.159 V typ, 1.144 V slow_cold, 0.918 V fast_hot (falling history) | every corner | met at typ and slow_cold; open at fast_hot |
+| oxide and drain-source voltage at 900 mV | at most 1.32 V | 1.4915 V (enables pushed above VDD at start-up) | fast_hot | open |
 | hysteresis at the sensed node | at least 20 mV | 89.9 mV | slow_cold | met |
 | bank-enable edges over one slow ramp | exactly 4 | 4 | every corner | met |
-| threshold sigma under mismatch | at most 15 mV | 2.9 to 4.1 mV, every one of the 60 samples ran | typ, 60 samples | met |
+| threshold sigma under mismatch | at most 15 mV | 2.99 to 4.12 mV, every one of the 60 samples ran | typ, 60 samples | met |
 | control-supply current | at most 4 uA | 2.59 uA | typ | met |
-| state changes over the ramp, 20 kOhm | exactly 4 | no figure: the ramp's hold never ends on the new core | typ | open (met by the first cut) |
-| chatter at a fixed source | 0 | no figure, as above | every corner | open |
+| state changes over the ramp, 20 kOhm | exactly 4 | 4 | typ | met |
+| chatter at a fixed source | 0 | 0 in every run (one cascade, an allowed second change in the ramp's direction, at fast_hot and at slow_cold in the 20 kOhm class; at fast_hot in that class no bank returns above 420 mV, so that ramp has two changes) | every corner | met |
 | model agreement, logic bench, flow | | | | not built yet |
-
-In that run the control bench's typical run in the 20 kOhm class stopped on a timestep too small, so its hysteresis, edge count and supply current there come from the rerun of the 66 control runs with trapezoidal integration (2.52 uA, 95.1 mV, 4 edges at typical), made after it on the present commit by `signoff sim` and not yet repeated in a whole CI run. The function_ramp and loop_stability rows gave no figure, because the ramp's hold never ends on the three-stage core; both stand in `signoff/pending`.
 
 The macro's efficiency at each corner against the port amplitude, 20 kOhm class, lower of the rising and falling histories (rect20k, same run):
 
 | amplitude (mV) | 450 | 500 | 550 | 600 | 650 | 700 | 750 | 800 | 850 | 900 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typ (%) | 62.3 | 61.0 | 53.2 | 54.4 | 45.9 | 39.5 | 39.6 | 41.8 | 42.5 | 42.3 |
-| fast_hot (%) | | 39.1 | 37.6 | 35.3 | 34.5 | 36.5 | 36.4 | 36.5 | 36.4 | 35.5 |
-| slow_cold (%) | 29.95 | | | | | 55.5 | 47.6 | 42.1 | 43.4 | 44.9 |
+| typ (%) | 64.3 | 63.9 | 55.2 | 55.2 | 47.3 | 40.7 | 40.0 | 41.2 | 41.8 | 41.6 |
+| fast_hot (%) | 45.7 | 39.9 | 38.4 | 36.5 | 36.6 | 37.4 | 37.8 | 37.5 | 36.8 | 35.8 |
+| slow_cold (%) | 41.2 | 57.6 | 66.9 | 64.0 | 58.6 | 59.5 | 49.2 | 41.2 | 41.6 | 43.1 |
 
-Empty cells gave no figure in that run, because VOUT or the switch gates were still moving at the phase limit (see `signoff/pending`). The efficiency falls from about 62% at 450 mV to about 40% above 700 mV at typical, because the switched-out banks still take RF through the off switches' capacitance. Further figures and run times are in the run records, the review cases in the design review table, the corner crossings in their own note, and the design in the design notes, all in `doc/`.
+The stretch rows print 0.286 us of rise time at 600 mV, typical (met), and at 400 mV 58.4% (typical), 46.9% (fast_hot) and 16.4% (slow_cold, under the stretch aim of 30%, where VOUT is 0.30 V). The efficiency falls from about 64% at 450 mV to about 40% above 700 mV at typical, because the switched-out banks still take RF through the off switches' capacitance. These figures come from trapezoidal integration at 20 ps, which reads 0.3 to 0.7 points above the gear integration at 15 ps used until commit f3bdce3 (see the run records). Further figures and run times are in the run records, the review cases in the design review table, the corner crossings in their own note, and the design in the design notes, all in `doc/`.
 
 ## Using it
 
@@ -54,9 +52,9 @@ The tools come with the machine: ngspice 45, xschem, tclsh 8.6 and the IHP SG13G
 
 | command | what it does |
 |---|---|
-| `make typ` | the macro at typical: runs the 20 kOhm efficiency bench at every amplitude and prints its figures (11 runs of 8 to 15 CPU minutes each, see the Run records) |
+| `make typ` | the macro at typical: runs the 20 kOhm efficiency bench at every amplitude and prints its figures when all its runs have ended (11 runs of 3 to 15 CPU minutes each, see the Run records) |
 | `make test` | builds the netlists from the schematics and runs the measurement tests |
-| `make signoff` | the whole sign-off, as CI runs it (about 65 minutes on 8 cores) |
+| `make signoff` | the whole sign-off, as CI runs it (about 59 minutes on 8 cores) |
 | `make pending` | prints the open items |
 | `make core` | the core alone on its bench at one corner and amplitude (see below) |
 | `make crossings` | each block's shortest bench at the corner crossings, outside CI (results in `doc/crossings.md`) |

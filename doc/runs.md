@@ -1,22 +1,23 @@
 # Run records
 
-The figures here come from one whole run of `.ci/run` on a clean clone of commit ffb4cf2 (the CI run of ffb4cf2) with an empty HOME, on this project's 8-core machine with `signoff run` using all 8 cores. Every figure is schematic-level: transistors with the kit's junction areas, kit resistors and capacitors, and the estimated wire loads.
+Unless a section names another run, the figures here come from one whole run of `.ci/run` on a clean clone of commit 2740645 (the CI run of 2740645) with an empty HOME, on this project's 8-core machine with `signoff run` using all 8 cores and nothing else running. Every figure is schematic-level: transistors with the kit's junction areas, kit resistors and capacitors, and the estimated wire loads. Earlier sections keep the figures of earlier runs, each named by its run.
 
 ## CPU time of one run of each bench
 
-One ngspice run uses one thread, so the wall time of a run is its CPU time while the machine is not oversubscribed. Times were read from the run folders (deck written to post script done) and include the Tcl post script. Eight runs shared the eight cores throughout.
+One ngspice run uses one thread. The CPU of each run below is that of its ngspice process, read every 10 s while the CI run of 2740645 ran (so a run's figure is up to 10 s low, and the Tcl post script, 5 to 40 s, is not included). Eight runs shared the eight cores until the last runs ended.
 
 | bench | run | CPU of one run | budget | runs |
 |---|---|---|---|---|
-| rect20k | started at the settled estimate, S_H at the window | 156 s (typ, 800 mV), 165 s (fast_hot, 650 mV), branch commit 8d9fb57; 114 to 358 s in the CI run of ffb4cf2 | 4 min | 16 |
-| rect20k | started at the settled estimate, S_L or S_M, or a falling history inside a hysteresis band | 563 s (typ, 450 mV), 668 s (typ, 550 mV), 682 s (slow_cold, 500 mV), branch commit 8d9fb57; 592 to 1061 s in the CI run of ffb4cf2 | 4 min | 14 |
-| rect20k | from zero at 600 mV (rise time) | 435 s (typ), 552 s (fast_hot), 917 s (slow_cold) | 4 min | 3 |
-| rect5k | 700 mV, started at the settled estimate | 459 s (typ), branch commit 8d9fb57; 245 to 592 s in the CI run of ffb4cf2 | 4 min | 3 |
-| ramp | one slow ramp up and down, stopped at 16 us because its hold never ended | 1579 to 1695 s (typ and fast_hot) | 6 min | 6 |
-| stress | 900 mV from zero, both classes | 319 to 346 s | | 2 |
-| control | 93 us at a 20 ns step | 10 to 14 s | | 66 |
+| rect20k | started at the settled estimate, S_H at the window | 136 to 205 s | 4 min | 17 |
+| rect20k | started at the settled estimate, where a bank returns or leaves late, or a falling history inside a hysteresis band | 365 to 927 s (typical 500 mV 865 s, slow_cold 550 mV 927 s) | 4 min | 12 |
+| rect20k | 400 mV (stretch row), slow_cold and fast_hot | 1106 and 964 s | 4 min | 2 |
+| rect20k | from zero at 600 mV, typical (rise time) | 465 s | 4 min | 1 |
+| rect5k | 700 mV, started at the settled estimate | 181 s (fast_hot), 430 s (typical), 900 s (slow_cold) | 4 min | 3 |
+| ramp | one slow ramp up and down | 546 s (fast_hot, 20 kOhm, two changes), 965 to 1398 s (the other five) | 6 min | 6 |
+| stress | 900 mV from zero, both classes | 454 and 466 s | | 2 |
+| control | 93 us at a 20 ns step | 2 to 16 s | | 66 |
 
-Every efficiency run ends each phase on its own event (quiet VOUT, servo and gates for 150 ns) or at the phase limits of 2.5, 2 and 3 us (4 us for phase 1 of a run from zero). In the CI run of ffb4cf2 the runs in S_H went to the 2.5 us limit as well, because the 2 GHz ripple on VOUT kept the quiet test from holding, and the runs in S_L and S_M read their window while the switch wells, the enables, the port's DC level and the line of a bank that is out were still settling. At slow_cold some runs left no settled window at the limits, 500 mV among them because its start put bank 3 out where the control kept it in.
+The ngspice runs took 24167 CPU s in all (rect20k 14300 s, ramp 6843 s, rect5k 1511 s, stress 920 s, control 593 s), 3021 s on 8 cores if they had packed perfectly. Every efficiency run ends each phase on its own event (quiet VOUT, servo and gates for 150 ns) or at the phase limits of 6, 3 and 4.5 us. The runs in S_H end on their own event near 1.2 us and meet the budget. The runs that miss it are those in which a switch gate has to leave or return after the start, through its 180 kOhm (about 2 to 3 us), or whose falling history waits for a bank to return through the shared pull-up limit.
 
 ## Settled start of the efficiency runs
 
@@ -89,7 +90,17 @@ The ramp reads state changes and TAP, not efficiency. Two of its runs were repea
 
 ## CI
 
+| figure | value | run |
+|---|---|---|
+| CI wall time | 3511 s (58.5 minutes) | CI run of 2740645 |
+| tests | 109 passed, 0 failed | same |
+| verdict | SIGNOFF OPEN (exit 0): output_500 at fast_hot (0.918 V, falling history), oxide_stress and drain_stress (1.4915 V) and the six rows of the model, logic and flow stand in signoff/pending; every other row is met | same |
+
+CI misses the aim of 30 minutes on 8 cores. The ramp runs started about 33 minutes into the run and took 9 to 23 minutes each, so the last 25 minutes were mostly the ramps; the 33 rect20k runs took 14300 CPU s, 16 of them 6 to 18 minutes each. A ramp's holds after the two bank returns (3 to 5.4 us each, the gate charge through the shared pull-up limit) and an efficiency run's late gate transitions (through the 180 kOhm gate resistors) are set by the switch gates' charge, their resistors and the control-current limit, not by the bench's step.
+
 The CI run of f3bdce3 (gear integration at 15 ps, phase limits of 2.5, 2 and 3 us) ended in 6321 s with SIGNOFF FAIL, while up to six other runs shared the machine for most of it. 109 tests passed. Eight efficiency runs gave no window, because a switch gate was still falling at the phase limit after the control had changed state once the start clamps let go: rect20k at 500 mV, typical, at 550 to 700 mV, slow_cold, and at 400 mV, slow_cold and fast_hot, and rect5k at 700 mV, slow_cold. efficiency_5k had no pending row, so its missing figure failed the run. Every efficiency run that gave a window met 35% (the lowest 35.18% at 600 mV, fast_hot), output_500 gave 0.918 V at fast_hot (falling history) and 1.146 V at slow_cold, oxide_stress and drain_stress 1.4915 V, and the ramp 4 changes with no chatter at every corner and class but fast_hot in the 20 kOhm class (2 changes). The phase limits were then raised to 6, 3 and 4.5 us.
+
+The CI run of ffb4cf2 before it:
 
 | figure | value | run |
 |---|---|---|
