@@ -45,7 +45,7 @@ The enable drivers pull down in 27 to 50 ns, and pull up through one shared curr
 
 Every macro bench drives the port from a floating 50 Ohm differential source through a 2.94 nH coil with R = 2 pi f L / 10, split over both legs. In the efficiency benches a servo levels the port to the target amplitude inside the one transient, so each window is within 1% of it whatever the bank state. The printed amplitude is measured on the waveform, as the mean of the per-cycle differential peaks.
 
-An efficiency run starts near its settled state, from estimates that are formulas of vrf and the starting state at the top of each deck (constants fit at typical). For the first 2 ns, clamps through 0.1 S set VOUT, TAP and V2, the port's DC level (through its common mode) and the voltage across every coupling capacitor (each stage node against its own line, midway between its rails for a bank that is in, latched to its rails for a bank that is out). Gentler clamps of 1 mS then hold the switch gates, the enables, the switch wells and WB, the port's DC level and the line of a bank that is out for 700 ns. The control leaves its reset and decides only 0.4 to 0.5 us into the run, so the gates and enables are held at the estimate until 600 ns and then in the state the control has decided. At another corner the estimate's state can be wrong (at slow_cold, 500 mV stays in S_L where typical is in S_M), and the gates are then let go in the control's state rather than returning through the shared pull-up limit. Each of these settles over microseconds on its own (a well through 180 kOhm into 15 pF, the line of a bank that is out through 90 kOhm into up to 60 pF), and the phase 1 window cannot lie under a clamp, since phase 1 counts its quiet time only once every clamp has let go. The servo starts at the source gain of the starting state. The 600 mV run of the 20 kOhm class starts from zero instead, since it also gives the rise time. Phase 1 holds vrf until VOUT, the servo gain and the switch gates have been quiet for 150 ns, phase 2 goes to 900 mV until S_H is decided and its gates have settled, and phase 3 returns to vrf. Phase 3 ends as soon as sel2 and sel3 are back in the rising state, because one state at one amplitude has one settled point, and it then shares the rising window. Only a falling history that stays in another state (inside a hysteresis band) gets a window of its own, so no run waits for a slow bank return.
+An efficiency run starts near its settled state, from estimates that are formulas of vrf and the starting state at the top of each deck (constants fit at typical). For the first 2 ns, clamps through 0.1 S set VOUT, TAP and V2, the port's DC level (through its common mode) and the voltage across every coupling capacitor (each stage node against its own line, midway between its rails for a bank that is in, latched to its rails for a bank that is out). Gentler clamps of 1 mS then hold the switch gates, the enables, the switch wells and WB, the port's DC level and the line of a bank that is out for 700 ns. The control leaves its reset and decides only 0.4 to 0.5 us into the run, so the gates and enables are held at the estimate until 600 ns and then in the state the control has decided. At another corner the estimate's state can be wrong (at slow_cold, 500 mV stays in S_L where typical is in S_M), and the gates are then let go in the control's state rather than returning through the shared pull-up limit. Each of these settles over microseconds on its own (a well through 180 kOhm into 15 pF, the line of a bank that is out through 90 kOhm into up to 60 pF), and the phase 1 window cannot lie under a clamp, since phase 1 counts its quiet time only once every clamp has let go. The servo starts at the source gain of the starting state. The 600 mV run of the 20 kOhm class at typical starts from zero instead, since it also gives the rise time, a row stated at typical; at slow_cold and fast_hot the 600 mV run starts at the estimate like the others. Phase 1 holds vrf until VOUT, the servo gain and the switch gates have been quiet for 150 ns, phase 2 goes to 900 mV until S_H is decided and its gates have settled, and phase 3 returns to vrf. Phase 3 ends as soon as sel2 and sel3 are back in the rising state, because one state at one amplitude has one settled point, and it then shares the rising window. Only a falling history that stays in another state (inside a hysteresis band) gets a window of its own, so no run waits for a slow bank return.
 
 A window is the last 20 cycles of a phase. It counts only when the 100 cycles ending there have every 20-cycle window under the drift limit (0.05% of VOUT at 20 kOhm, 0.2% at 5 kOhm, on cycle means), the servo has moved less than 0.1%, the decided state has held, and every switch gate has settled in that state: within 5% of VDD of ground for a bank that is out, and above 75% of VDD for a bank that is in. The looser side is there because a gate that is in returns through the shared pull-up limit over microseconds, and the drift rule on VOUT then decides whether the window is settled. Efficiency is the mean of VOUT^2/RL over the mean port power v(RFP) i(RFP) + v(RFN) i(RFN). The efficiency benches integrate with the trapezoidal rule at a maximum step of 20 ps and reltol 1e-3, which holds efficiency within 0.2 points of 10 ps runs under either method; gear integration damps the 1 GHz drive, and its damping counts as port power (0.26 points at 15 ps, 0.75 at 20 ps). The phase limits are 6, 3 and 4.5 us: a run whose control changes state after the clamps let go waits for a gate to fall or rise through its 180 kOhm, and the limits only end a run that has not settled by then, whose window the measurement refuses. The servo's detector is a peak follower that charges through 0.05 S into 1 pF, a 20 ps time constant, so that it reads the same fraction of the peak (0.9839) at every step from 10 to 40 ps.
 
