@@ -92,7 +92,7 @@ The ramp reads state changes and TAP, not efficiency. Two of its runs were repea
 
 | figure | value | run |
 |---|---|---|
-| CI wall time | 3511 s (58.5 minutes) | CI run of 2740645 |
+| CI wall time | 3511 s (58.5 minutes); 3078 s (51 minutes) in the CI run of 039b2c4, which differs only in documents and pending reasons and gave the same verdict | CI run of 2740645 |
 | tests | 109 passed, 0 failed | same |
 | verdict | SIGNOFF OPEN (exit 0): output_500 at fast_hot (0.918 V, falling history), oxide_stress and drain_stress (1.4915 V) and the six rows of the model, logic and flow stand in signoff/pending; every other row is met | same |
 
