@@ -12,12 +12,11 @@ ramp: macro at a fixed source ramped from about 420 mV to 950 mV at the port and
 .param range_5k=0
 .param levelled=1 range_level={range_5k} rload={range_5k > 0.5 ? 5e3 : 20e3} trst=20n
 
-* rising and falling thresholds at TAP for each sign-off corner, told apart by
-* VDD (control bench: typical from the design notes, slow_cold and fast_hot
-* from the CI run of ffb4cf2). They move by +9% and -15% over the corners,
-* more than the slow band, so one typical set would let the ramp cross the
-* corners' thresholds at the fast rate.
-.param corner={vdd < 1.14 ? 1 : (vdd > 1.26 ? 2 : 0)}
+* rising and falling thresholds at TAP for each sign-off corner (control
+* bench: typical from the design notes, slow_cold and fast_hot from the CI run
+* of ffb4cf2). They move by +9% and -15% over the corners, more than the slow
+* band, so one typical set would let the ramp cross the corners' thresholds at
+* the fast rate.
 .param tap_b3_off={range_5k > 0.5 ? (corner == 1 ? 0.507 : (corner == 2 ? 0.393 : 0.463)) : (corner == 1 ? 0.442 : (corner == 2 ? 0.340 : 0.40))}
 .param tap_b2_off={range_5k > 0.5 ? (corner == 1 ? 0.614 : (corner == 2 ? 0.479 : 0.562)) : (corner == 1 ? 0.530 : (corner == 2 ? 0.412 : 0.48))}
 .param tap_b2_on={range_5k > 0.5 ? (corner == 1 ? 0.506 : (corner == 2 ? 0.331 : 0.438)) : (corner == 1 ? 0.432 : (corner == 2 ? 0.284 : 0.37))}
@@ -52,8 +51,8 @@ ramp: macro at a fixed source ramped from about 420 mV to 950 mV at the port and
 * The ramp reads state changes and TAP, not efficiency, so it takes a 40 ps
 * step with trapezoidal integration and reltol 1e-3: against gear at 20 ps
 * and reltol 1e-4 it gave the same changes, chatter and cascades, and
-* thresholds within 1.5 mV at the port, at typical (20 kOhm) and slow_cold
-* (5 kOhm), in 40 to 50% less CPU (run records).
+* thresholds within 0.5 mV (typical, 20 kOhm) and 0.8 mV (slow_cold, 5 kOhm)
+* at the port, in 40 to 50% less CPU (run records).
 .param tstep=40p
 .options method=trap reltol=1e-3
 .param tstop=24u

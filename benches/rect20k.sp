@@ -8,6 +8,7 @@ rect20k: macro in the 20 kOhm class, levelled at {vrf}, rising then falling hist
 .include $ROOT/spice/control.spice
 .include $ROOT/spice/plural_harvest.spice
 .include $ROOT/benches/include/drive.inc
+.include $ROOT/benches/include/efficiency.inc
 
 .param vrf=0.6
 .param levelled=1 rload=20k range_level=0 trst=5n
@@ -46,11 +47,9 @@ rect20k: macro in the 20 kOhm class, levelled at {vrf}, rising then falling hist
 
 * The stretch row rise_time needs the 600 mV run from zero at typical, so
 * that run alone starts from zero with every bank in; every other run, 600 mV
-* at slow_cold and fast_hot among them, starts at the estimate. The typical
-* corner is told apart by its VDD of 1.2 V (1.08 V at slow_cold, 1.32 V at
-* fast_hot). from_zero=1 starts a run at any amplitude from zero, as a refit
-* needs.
-.param from_zero={abs(vrf - 0.6) < 1e-3 && abs(vdd - 1.2) < 1e-3 ? 1 : 0}
+* at slow_cold and fast_hot among them, starts at the estimate. from_zero=1
+* starts a run at any amplitude from zero, as a refit needs.
+.param from_zero={abs(vrf - 0.6) < 1e-3 && corner == 0 ? 1 : 0}
 .param state0={vrf < vrf_mid ? 1 : (vrf < vrf_high ? 2 : 3)}
 .param vout0={state0 == 1 ? (vout_low_a*vrf + vout_low_b)*vrf + vout_low_c : (state0 == 2 ? vout_mid_slope*vrf + vout_mid_offset : vout_high_slope*vrf + vout_high_offset)}
 .param start_settled={1 - from_zero}
@@ -63,28 +62,6 @@ rect20k: macro in the 20 kOhm class, levelled at {vrf}, rising then falling hist
 .param ic_well={share_well*vout0} ic_port={share_port*ic_tap} ic_latch_low={latch_low} ic_latch_high={latch_high}
 .param gain0={from_zero ? 1.1 : (state0 == 1 ? gain_low : (state0 == 2 ? gain_mid : gain_high))}
 
-* time step and run limits
-* Trapezoidal integration at a 20 ps step holds efficiency within 0.2 points
-* of 10 ps references: on rect20k at 800 mV, typical, it read 41.20% against
-* 41.25% (trapezoidal, 10 ps) and 41.13% (gear, 10 ps), in 25% less CPU than
-* gear at 15 ps, which read 40.87%. Gear damps the 1 GHz drive and reads low
-* (0.75 points at 20 ps, 2.4 at 30 ps). reltol 1e-3 moved the efficiency by
-* 0.005 points against 1e-4 (gear, 15 ps) and lets the step reach its limit.
-.param tstep=20p
-.options method=trap reltol=1e-3
-* Each phase ends on its own event, or at its limit; a window still unsettled
-* at a limit is refused by the post script, not accepted. Where the control
-* at a corner decides another state than the typical estimate, or changes it
-* after the start clamps let go, a switch gate still falls or rises through
-* its 180 kOhm for 2 to 3 us: with limits of 2.5, 2 and 3 us, eight runs of
-* the CI run of f3bdce3 gave no window (rect20k at 500 mV, typical, at 550
-* to 700 mV, slow_cold, and at 400 mV, slow_cold and fast_hot, and rect5k at
-* 700 mV, slow_cold). A run that settles ends on its own event, so the
-* longer limits cost only the runs that need them.
-.param tquiet=150n tphase1max=6u tphase2max=3u tphase3max=4.5u tend=5n
-.param tstop={tphase1max+tphase2max+tphase3max+tend}
-.csparam tstop={tstop}
-.csparam tstep={tstep}
 
 xdut rfp rfn vout vdd 0 range rst_n state1 state0 plural_harvest
 

@@ -226,6 +226,7 @@ proc control::measure {path} {
     return [dict create \
         b3_off_mv $off3 b2_off_mv $off2 b3_on_mv $on3 b2_on_mv $on2 \
         hyst_min_mv [expr {min($off2 - $on2, $off3 - $on3)}] \
+        spacing_mv [expr {min($off2 - $off3, $on2 - $on3)}] \
         changes $changes idd_ua [expr {1e6 * $peak}] \
         idd_quiet_ua [expr {1e6 * max($rest, $held)}] \
         q_return2_pc [expr {1e12 * $charge2}] q_return3_pc [expr {1e12 * $charge3}] \
@@ -242,7 +243,7 @@ proc control::main {arguments} {
         error "usage: control_measure.tcl ?table? (or set SIGNOFF_DIR)"
     }
     set figures [measure $path]
-    foreach name {b3_off_mv b2_off_mv b3_on_mv b2_on_mv hyst_min_mv idd_ua idd_quiet_ua q_return2_pc q_return3_pc wb_mv} {
+    foreach name {b3_off_mv b2_off_mv b3_on_mv b2_on_mv hyst_min_mv spacing_mv idd_ua idd_quiet_ua q_return2_pc q_return3_pc wb_mv} {
         puts [format "%s = %.2f" $name [dict get $figures $name]]
     }
     puts "changes = [dict get $figures changes]"

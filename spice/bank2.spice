@@ -5,16 +5,16 @@
 * Stage 1 is capacitor-coupled too. With a DC-coupled first stage an off bank
 * latches one RF node to GND, and the switch leg on that side then turns on
 * through its bootstrapped well (fast_hot, 900 mV, S_H: 20% instead of 38%).
-XC1P S1P RFP cap_cmim w=89e-6 l=89e-6 m=1 ; 11.9 pF, 20x the 0.6 pF stage node: divider 0.95
-XC1N S1N RFN cap_cmim w=89e-6 l=89e-6 m=1 ; 11.9 pF, 20x the 0.6 pF stage node: divider 0.95
+XC1P S1P RFP cap_cmim w=89e-6 l=44.5e-6 m=2 ; 11.9 pF in two halves (MIM.g), 20x the 0.6 pF stage node: divider 0.95
+XC1N S1N RFN cap_cmim w=89e-6 l=44.5e-6 m=2 ; 11.9 pF in two halves (MIM.g), 20x the 0.6 pF stage node: divider 0.95
 X1 S1P S1N GND V1 GND dd_stage_b2
 
-XC2P S2P RFP cap_cmim w=89e-6 l=89e-6 m=1 ; 11.9 pF, 20x the 0.6 pF stage node: divider 0.95
-XC2N S2N RFN cap_cmim w=89e-6 l=89e-6 m=1 ; 11.9 pF, 20x the 0.6 pF stage node: divider 0.95
+XC2P S2P RFP cap_cmim w=89e-6 l=44.5e-6 m=2 ; 11.9 pF in two halves (MIM.g), 20x the 0.6 pF stage node: divider 0.95
+XC2N S2N RFN cap_cmim w=89e-6 l=44.5e-6 m=2 ; 11.9 pF in two halves (MIM.g), 20x the 0.6 pF stage node: divider 0.95
 X2 S2P S2N V1 V2 GND dd_stage_b2
 
-XC3P S3P RFP cap_cmim w=89e-6 l=89e-6 m=1 ; 11.9 pF, 20x the 0.6 pF stage node: divider 0.95
-XC3N S3N RFN cap_cmim w=89e-6 l=89e-6 m=1 ; 11.9 pF, 20x the 0.6 pF stage node: divider 0.95
+XC3P S3P RFP cap_cmim w=89e-6 l=44.5e-6 m=2 ; 11.9 pF in two halves (MIM.g), 20x the 0.6 pF stage node: divider 0.95
+XC3N S3N RFN cap_cmim w=89e-6 l=44.5e-6 m=2 ; 11.9 pF in two halves (MIM.g), 20x the 0.6 pF stage node: divider 0.95
 X3 S3P S3N V2 VOUT GND dd_stage_b2
 
 * estimated wire loads

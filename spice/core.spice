@@ -18,7 +18,7 @@ XCPP RFP RFN cap_cmim w=36.44e-6 l=36.44e-6 m=1 ; 4 pF in all, a fixed share of 
 XCPN RFN RFP cap_cmim w=36.44e-6 l=36.44e-6 m=1 ; second half of the 4 pF
 
 * output capacitor
-XCOUT VOUT GND cap_cmim w=81.6e-6 l=81.6e-6 m=1 ; 10 pF, 2 GHz ripple under 1% at 5 kOhm
+XCOUT VOUT GND cap_cmim w=81.6e-6 l=40.8e-6 m=2 ; 10 pF, 2 GHz ripple under 1% at 5 kOhm; two halves, as MIM.g allows 5625 um^2 a device
 
 * estimated wire loads
 * 50 fF: port line from the pads to bank 1 and both switch pairs, about 250 um of Metal5

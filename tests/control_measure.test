@@ -11,7 +11,7 @@ proc controlCase {name} {
 proc controlFigures {name} {
     set figures [control::measure [controlCase $name]]
     set shown {}
-    foreach key {b3_off_mv b2_off_mv b3_on_mv b2_on_mv hyst_min_mv idd_ua idd_quiet_ua q_return2_pc q_return3_pc wb_mv} {
+    foreach key {b3_off_mv b2_off_mv b3_on_mv b2_on_mv hyst_min_mv spacing_mv idd_ua idd_quiet_ua q_return2_pc q_return3_pc wb_mv} {
         lappend shown $key [format %.2f [dict get $figures $key]]
     }
     lappend shown changes [dict get $figures changes]
@@ -26,7 +26,7 @@ proc controlFigures {name} {
 # 43.2 us, all with 0.1 us edges. WB sits at 0.12 V.
 test control-measure-1 {known thresholds, hysteresis, edges, currents and return charges} -body {
     controlFigures good
-} -result {b3_off_mv 350.12 b2_off_mv 490.12 b3_on_mv 319.87 b2_on_mv 449.88 hyst_min_mv 30.25 idd_ua 3.30 idd_quiet_ua 0.50 q_return2_pc 4.00 q_return3_pc 12.00 wb_mv 120.00 changes 4}
+} -result {b3_off_mv 350.12 b2_off_mv 490.12 b3_on_mv 319.87 b2_on_mv 449.88 hyst_min_mv 30.25 spacing_mv 130.00 idd_ua 3.30 idd_quiet_ua 0.50 q_return2_pc 4.00 q_return3_pc 12.00 wb_mv 120.00 changes 4}
 
 test control-measure-2 {hysteresis minimum when bank 2 has the smaller one} -body {
     # sel2 rises at 37.205 us instead, so bank 2 keeps 20 mV against bank 3's 30 mV
@@ -36,6 +36,15 @@ test control-measure-2 {hysteresis minimum when bank 2 has the smaller one} -bod
 test control-measure-3 {hysteresis minimum when bank 3 has the smaller one} -body {
     dict get [controlFigures good] hyst_min_mv
 } -result 30.25
+
+test control-measure-2a {spacing is bank 2's threshold less bank 3's, the smaller of the two, on the returns here} -body {
+    dict get [controlFigures good] spacing_mv
+} -result 130.00
+
+test control-measure-2b {spacing is the smaller of the two, on the leaves when bank 2 returns higher} -body {
+    # b2_on is 469.87 mV here, so the returns stand 150 mV apart and the leaves 140 mV
+    dict get [controlFigures b2_smaller] spacing_mv
+} -result 140.00
 
 test control-measure-4 {chatter of a decision is counted, and the first edges still give the thresholds} -body {
     # sel3 also rises at 10.6 us and falls again at 11.2 us, the enables do not
@@ -79,7 +88,7 @@ test control-measure-12 {a table without the decisions fails} -body {
 
 test control-measure-13 {the script prints the figures and exits 0} -body {
     exec tclsh $controlScript [controlCase good]
-} -result "b3_off_mv = 350.12\nb2_off_mv = 490.12\nb3_on_mv = 319.87\nb2_on_mv = 449.88\nhyst_min_mv = 30.25\nidd_ua = 3.30\nidd_quiet_ua = 0.50\nq_return2_pc = 4.00\nq_return3_pc = 12.00\nwb_mv = 120.00\nchanges = 4"
+} -result "b3_off_mv = 350.12\nb2_off_mv = 490.12\nb3_on_mv = 319.87\nb2_on_mv = 449.88\nhyst_min_mv = 30.25\nspacing_mv = 130.00\nidd_ua = 3.30\nidd_quiet_ua = 0.50\nq_return2_pc = 4.00\nq_return3_pc = 12.00\nwb_mv = 120.00\nchanges = 4"
 
 test control-measure-14 {the script exits non-zero on a garbled table and prints no figure} -body {
     list [catch {exec tclsh $controlScript [controlCase garbled]} message] [regexp {=} $message]

@@ -50,13 +50,13 @@ T {rhigh 70 x 0.5 um, about 220 kOhm. Large against the gate and well
 reactance at 1 GHz, so both follow the channel and the resistors carry little RF} -50 0 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 400 -80 0 0 {name=CBP
 model=cap_cmim
-w=82e-6
+w=41e-6
 l=82e-6
-m=1
+m=2
 spiceprefix=X}
 C {lab_pin.sym} 400 -110 0 0 {name=l16 sig_type=std_logic lab=WP}
 C {lab_pin.sym} 400 -50 0 0 {name=l17 sig_type=std_logic lab=PP}
-T {10 pF well bootstrap, bottom plate on the port side.
+T {10 pF well bootstrap in two halves, as MIM.g allows 5625 um^2 a device, bottom plate on the port side.
 About 8 times the 1.2 pF well load, so the well
 follows the channel and gate to well stays near its DC} 430 -60 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 150 300 0 0 {name=RDP
@@ -130,13 +130,13 @@ T {rhigh 70 x 0.5 um, about 220 kOhm. Large against the gate and well
 reactance at 1 GHz, so both follow the channel and the resistors carry little RF} 750 0 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 -80 0 0 {name=CBN
 model=cap_cmim
-w=82e-6
+w=41e-6
 l=82e-6
-m=1
+m=2
 spiceprefix=X}
 C {lab_pin.sym} 1200 -110 0 0 {name=l33 sig_type=std_logic lab=WN}
 C {lab_pin.sym} 1200 -50 0 0 {name=l34 sig_type=std_logic lab=PN}
-T {10 pF well bootstrap, bottom plate on the port side.
+T {10 pF well bootstrap in two halves, as MIM.g allows 5625 um^2 a device, bottom plate on the port side.
 About 8 times the 1.2 pF well load, so the well
 follows the channel and gate to well stays near its DC} 1230 -60 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 950 300 0 0 {name=RDN

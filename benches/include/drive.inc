@@ -1,5 +1,8 @@
 * Port drive shared by the macro benches: source, coil, levelling servo, pins and load
 
+* sign-off corner, told apart by VDD: 0 typ (1.2 V), 1 slow_cold (1.08 V), 2 fast_hot (1.32 V)
+.param corner={vdd < 1.14 ? 1 : (vdd > 1.26 ? 2 : 0)}
+
 * The bench sets the node target (port amplitude), levelled (1: the servo
 * holds the port at the target, 0: the source is the target times gain0),
 * rload, range_level and trst (RST_N release). lcoil resonates with the
