@@ -1,0 +1,4 @@
+* a finger whose drain area is not a number
+.subckt cell D S G B
+X0 D G S B sg13_lv_nmos ad=1.7q pd=10.68u as=0.95p ps=5.38u w=5u l=0.13u
+.ends cell
