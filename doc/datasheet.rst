@@ -1,0 +1,176 @@
+plural_harvest datasheet
+========================
+
+plural_harvest is an RF-to-DC rectifier macro for IHP SG13G2 that powers the wake-up receiver of a wirelessly powered tag from a 1 GHz differential input. Three banks of cross-coupled differential-drive stages share the RF port and the output. Bank 1 is always in. Banks 2 and 3 are wider, for weak inputs, and reach the port through series NMOS switches. A control of current-starved Schmitt triggers watches the first-stage output (TAP) and takes bank 3 out, then bank 2, as the input grows, so the efficiency holds over a 2:1 range of amplitude. A static RANGE pin picks the threshold set of a 20 kOhm or a 5 kOhm load.
+
+Every macro figure below is schematic level (transistors with the kit's junction areas, kit resistors and capacitors, estimated wire loads) and comes from the CI run of 039b2c4 (one ``signoff run`` on a clean clone of that commit), unless its line says otherwise. The CI run of f269e16, after bank 3's coupling capacitors were shortened to their drawn size, moved the efficiency figures by at most 0.4 points and the stress figure from 1.4915 to 1.4901 V, and changed no verdict. The core's own figures in the section Layout come from its extracted layout, and the section Real-number model gives the model's. The rows of the specification that the macro still misses are marked in the tables and listed in ``signoff/pending``.
+
+Pins
+----
+
+=========  =========  ==========================================================================
+pin        direction  function
+=========  =========  ==========================================================================
+RFP, RFN   in         differential RF port, 1 GHz, tuned by an external series coil
+VOUT       out        rectified output, to the load and the tag's regulator
+VDD        supply     control supply, 1.08 to 1.32 V
+GND        supply     ground of the core and the control
+RANGE      in         load class: low for 20 kOhm, high for 5 kOhm; static
+RST_N      in         low holds both switched banks in (S_L) and resets the triggers
+STATE1     out        high while bank 3 is in (buffered EN3)
+STATE0     out        high while bank 2 is in (buffered EN2)
+=========  =========  ==========================================================================
+
+==========  ===============  =============  ==================
+state       banks in         STATE1 STATE0  used for
+==========  ===============  =============  ==================
+S_L         1, 2 and 3       1 1            weak inputs, and under reset
+S_M         1 and 2          0 1            middle inputs
+S_H         1                0 0            strong inputs
+==========  ===============  =============  ==================
+
+Operating conditions
+--------------------
+
+=================================  =========================================================
+control supply VDD                 1.08 to 1.32 V
+junction temperature               0 to 85 C
+RF frequency                       1 GHz
+port amplitude                     450 to 900 mV differential peak (400 mV as a stretch aim)
+load                               20 kOhm with RANGE low, 5 kOhm with RANGE high
+source                             50 Ohm differential, through a coil of Q = 10
+=================================  =========================================================
+
+The sign-off corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, worst-case passives) and fast_hot (ff, 1.32 V, 85 C, best-case passives).
+
+Electrical characteristics
+--------------------------
+
+Efficiency is the DC output power over the RF power delivered into the port, with the control current and the coil loss left out. Each figure is the lower of the rising history (amplitude from zero) and the falling history (after a visit to 900 mV).
+
+.. figure:: datasheet_efficiency.png
+
+   Efficiency against port amplitude at each corner, 20 kOhm class (drawn by ``make plots`` from the run's values table). The dashed line is the specification's 35% from 450 to 900 mV.
+
+Efficiency in the 20 kOhm class (%):
+
+=========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+corner     400    450    500    550    600    650    700    750    800    850    900
+=========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+typ        58.4   64.3   63.9   55.2   55.2   47.3   40.7   40.0   41.2   41.8   41.6
+slow_cold  16.4   41.2   57.6   66.9   64.0   58.6   59.5   49.2   41.2   41.6   43.1
+fast_hot   46.9   45.7   39.9   38.4   36.4   36.6   37.4   37.8   37.5   36.8   35.8
+=========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+DC output into 20 kOhm (V), lower of the two histories, from the post-script logs of the same runs:
+
+=========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+corner     400    450    500    550    600    650    700    750    800    850    900
+=========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+typ        0.83   1.08   1.16   1.33   1.14   1.35   1.52   1.67   1.80   1.93   2.05
+slow_cold  0.30   0.72   1.14   1.23   1.46   1.16   1.42   1.63   1.80   1.94   2.08
+fast_hot   0.89   1.04   0.92   1.10   1.24   1.39   1.52   1.64   1.76   1.87   1.98
+=========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+The output steps down where a bank leaves (for example 1.33 V at 550 mV and 1.14 V at 600 mV at typical, where bank 2 leaves), because the remaining banks draw less of the port's power. The specification asks for 1.0 V at 500 mV. It is met at typical (1.159 V) and slow_cold (1.144 V) and missed at fast_hot (0.918 V), where the falling history stays in S_H at 500 mV.
+
+================================================  ==========  ===========  ===========  =========================
+characteristic                                    typ         slow_cold    fast_hot     specification
+================================================  ==========  ===========  ===========  =========================
+efficiency, 700 mV, 5 kOhm class                  63.8%       70.6%        47.6%        at least 35%
+efficiency, 600 mV, 20 kOhm class                 55.2%                                 at least 45% (typ)
+output rise to 90%, from zero, 600 mV, 20 kOhm    0.286 us                              at most 1 us (stretch)
+largest oxide or drain-source voltage, 900 mV                              1.4915 V     at most 1.32 V, not met
+================================================  ==========  ===========  ===========  =========================
+
+The largest oxide and drain-source voltage occurs 35 ns into a start from zero at 900 mV, where the switch gates that are in follow the port's rising DC level and push the enables above VDD. It is not met yet.
+
+Switching thresholds
+--------------------
+
+Thresholds at TAP (mV) from the control bench, which ramps TAP slowly up and down with the switch gates as load (nominal runs of the same CI run):
+
+=========  =======  ===========  ==========  ===========  ==========  ==============
+corner     class    bank 3 out   bank 2 out  bank 2 in    bank 3 in   hysteresis min
+=========  =======  ===========  ==========  ===========  ==========  ==============
+typ        20 kOhm  401.7        483.4       373.2        306.6       95.1
+typ        5 kOhm   462.7        562.2       437.6        355.5       107.2
+slow_cold  20 kOhm  442.2        530.0       431.8        352.4       89.9
+slow_cold  5 kOhm   506.9        614.4       505.9        410.0       96.9
+fast_hot   20 kOhm  340.4        411.9       283.7        232.8       107.6
+fast_hot   5 kOhm   393.3        478.8       330.9        268.5       124.8
+=========  =======  ===========  ==========  ===========  ==========  ==============
+
+Under mismatch (30 seeded samples a class, typical) the threshold sigma is 2.9 to 4.1 mV against the specification's 15 mV, untrimmed. Over one slow ramp every enable switches exactly once at each threshold, at every corner and in both classes. At a fixed source, bank 3 leaving raises the port and TAP, and at fast_hot and slow_cold in the 20 kOhm class that takes bank 2 out in the same hold (a cascade in the ramp's direction, which the loop_stability row allows). The ramp bench shows no state change against the ramp's direction at any corner.
+
+Control supply
+--------------
+
+=================================================  ========  ========  =========  ===============
+characteristic                                     typ       slow_cold fast_hot   specification
+=================================================  ========  ========  =========  ===============
+largest 1 us mean of the supply current, 20 kOhm   2.52 uA   1.69 uA   4.39 uA    at most 4 uA (typ)
+largest 1 us mean of the supply current, 5 kOhm    2.59 uA   1.74 uA   4.53 uA    at most 4 uA (typ)
+quiet current, larger of S_L and S_H               0.35 uA   0.20 uA   0.94 uA
+charge of one bank 2 return, 20 kOhm               7.3 pC    5.6 pC    7.8 pC
+charge of one bank 3 return, 20 kOhm               9.7 pC    7.9 pC    9.1 pC
+=================================================  ========  ========  =========  ===============
+
+The current peaks while a bank returns, because its switch gates charge through the shared pull-up limit. Note that the fast_hot figures exceed 4 uA, which the specification states at typical only.
+
+Output with the control supply absent
+-------------------------------------
+
+With VDD absent every switch is off, so bank 1 rectifies alone. A tag whose regulator runs from VOUT starts from this output. The figures below come from the core bench (``make core CORNER=C VRF=A EN2=0 EN3=0 VDD=0 TSTOP=3u``, 3 us from zero, 20 kOhm, the port driven by an ideal differential sine, schematic, commit 21c164c), with VOUT drifting less than 0.03% over the last 20 ns.
+
+=========  ===========  ===========  ==========  ==========
+corner     VOUT 500 mV  VOUT 900 mV  eff 500 mV  eff 900 mV
+=========  ===========  ===========  ==========  ==========
+typ        0.571 V      2.039 V      33.7%       41.5%
+slow_cold  0.275 V      2.064 V      14.1%       43.8%
+fast_hot   0.881 V      1.975 V      40.3%       35.5%
+=========  ===========  ===========  ==========  ==========
+
+At 500 mV bank 1 alone is too small for the port, so the output at slow_cold is low until the control supply comes up and takes banks 2 and 3 in. No amplitude between 500 and 900 mV was run with VDD absent. With VDD absent at 900 mV the bank 2 switch sees more than its rated voltage, which stays open (switch_unpowered in ``signoff/pending``).
+
+Real-number model
+-----------------
+
+``model/plural_harvest.sv`` models the macro for chip simulation (per-state Thevenin sources fitted on the core bench, TAP as a function of amplitude and state, the four thresholds with their hysteresis, the output time constant and ``rtl/ctrl_logic.sv`` itself). At 600 mV into 20 kOhm at typical the model gives 52.95% against the macro's 55.28%, an error of 2.32 points against the specification's 5 points (``signoff sim signoff/plural_harvest.toml model --corner typ``, schematic, commit 21c164c). The model has no ripple, no harmonics and no port reactance.
+
+The model also gives the 5 kOhm class away from the one amplitude that the macro benches run there. The table below is the model alone at its committed typical parameters (``model/tb/agreement_tb.sv`` in Icarus with ``+rload=5000 +range=1`` at each amplitude, commit fdadc6c), the lower of its rising and falling histories, with the state of that history:
+
+=========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+           400    450    500    550    600    650    700    750    800    850    900
+=========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+eff (%)    70.7   69.2   67.5   65.6   63.7   59.5   54.1   41.8   40.3   38.8   37.3
+VOUT (V)   0.77   0.91   1.05   1.19   1.33   1.42   1.55   1.08   1.19   1.30   1.41
+state      S_L    S_L    S_L    S_L    S_L    S_M    S_M    S_H    S_H    S_H    S_H
+=========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+At 700 mV the macro gave 63.8% at typical (rect5k, CI run of 039b2c4, schematic), 9.7 points above the model. The model is fitted on three points a state, and its S_M curve in this class rests on one 5 kOhm point at 650 mV, so read it as a coarse curve for this class.
+
+Layout
+------
+
+The rectifier core (three banks, both switch pairs, Cport and Cout) is drawn and measures 504.9 x 925.9 um (467400 um^2), most of it MIM capacitance (174548 um^2, just under the kit's recommended 174800 um^2 a chip). The control is not drawn yet, and its logic block alone routes in a 30 x 30 um die (``make flow``). Both results come from ``signoff run signoff/core.toml`` on commit 249ea5c (DRC clean with the kit's KLayout decks, density and antenna rules aside, and an LVS match of the whole core).
+
+.. image:: core_layout.png
+   :width: 300px
+
+On its extracted netlist (wire capacitance, no wire resistance), the core alone in S_L at 450 mV into 20 kOhm, driven by an ideal port sine, gives 61.99% at typical, 35.99% at slow_cold and 39.20% at fast_hot (same run, extracted layout). The same bench on the schematic core gave 38.07% at slow_cold, so the drawn wiring costs about 2 points there. The macro's tables above are still schematic-level.
+
+Not characterised yet
+---------------------
+
+- The efficiency of the 5 kOhm class away from 700 mV on transistors, and at slow_cold and fast_hot on the model.
+- The macro on the extracted core: every efficiency, output and stress figure above is schematic-level.
+
+Application note
+----------------
+
+**Tuning the coil.** The port looks capacitive and its capacitance falls as banks leave: 8.6 to 9.0 pF in S_L, 6.9 to 7.6 pF in S_M and 6.1 to 6.9 pF in S_H (core bench, single runs outside CI, schematic). Tune the series coil to S_L at the weakest amplitude that must be served, since that is where every millivolt of gain counts. Our benches use 2.94 nH, which resonates with 8.63 pF at 1 GHz (S_L at 450 mV, typical). In S_M and S_H the port is then detuned, which costs efficiency at strong inputs but leaves more than enough amplitude there. With a coil of Q = 10 and a 50 Ohm source, the benches need an open-circuit source amplitude of 2.2 (S_H) to 2.9 (S_L) times the port amplitude (the levelling servo's gain at typical).
+
+**Choosing RANGE.** Tie RANGE low when the tag's load on VOUT is near 20 kOhm (for example a regulator drawing 50 to 100 uA at 1 to 2 V) and high when it is near 5 kOhm. A heavier load pulls TAP down at a given amplitude, so the 5 kOhm class switches banks at higher TAP thresholds. A load well between the two classes shifts each bank change to another amplitude, and the efficiency between changes follows the nearer class.
+
+**Reset and start-up.** Hold RST_N low while VDD comes up. The triggers are then reset and both switched banks are in, which is the right state for a weak input. Release RST_N once VDD is within its range; the control decides within about 0.5 us. STATE1 and STATE0 follow the enables and may be read by the tag's logic as a coarse measure of the received amplitude.

@@ -19,44 +19,58 @@ plural_harvest is an adjustable differential-drive RF-to-DC rectifier macro for 
 
 ## Results
 
-Figures are schematic-level (transistors with the kit's junction areas, kit resistors and capacitors, estimated wire loads) from one whole `.ci/run` on a clean clone of commit 2740645 (the CI run of 2740645), which ended in SIGNOFF OPEN in 3511 s. The core is not drawn yet, so nothing here is extracted, and there is no model yet. Rows that are not met stand in `signoff/pending` with their reasons and attempts.
+Figures come from one whole `.ci/run` on a clean clone of commit f269e16 with an empty HOME (the CI run of f269e16), which ended with exit 0 in 4172 s: SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/plural_harvest.toml, where only rows listed in `signoff/pending` fail. The macro's figures are schematic-level (transistors with the kit's junction areas, kit resistors and capacitors, estimated wire loads), because the macro benches do not run on the drawn core yet. The core's own row is from its extracted layout, and the model's figure from the real-number model against the schematic macro.
 
 | specification row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| efficiency, 600 mV, 20 kOhm | at least 45% | 55.2% | typ | met |
-| efficiency, 450 to 900 mV, 20 kOhm | at least 35% | 39.96% typ (750 mV), 35.76% fast_hot (900 mV), 41.19% slow_cold (800 mV) | every corner | met |
-| efficiency, 700 mV, 5 kOhm | at least 35% | 47.6% | fast_hot | met |
-| output at 500 mV, 20 kOhm | at least 1.0 V | 1.159 V typ, 1.144 V slow_cold, 0.918 V fast_hot (falling history) | every corner | met at typ and slow_cold; open at fast_hot |
-| oxide and drain-source voltage at 900 mV | at most 1.32 V | 1.4915 V (enables pushed above VDD at start-up) | fast_hot | open |
+| efficiency, 600 mV, 20 kOhm | at least 45% | 55.5% | typ | met |
+| efficiency, 450 to 900 mV, 20 kOhm | at least 35% | 40.08% typ (750 mV), 35.87% fast_hot (900 mV), 41.32% slow_cold (800 mV) | every corner | met |
+| efficiency, 700 mV, 5 kOhm | at least 35% | 47.7% | fast_hot | met |
+| output at 500 mV, 20 kOhm | at least 1.0 V | 1.159 V typ, 1.141 V slow_cold, 0.918 V fast_hot (falling history) | every corner | met at typ and slow_cold; open at fast_hot |
+| oxide and drain-source voltage at 900 mV | at most 1.32 V | 1.4901 V (enables pushed above VDD at start-up) | fast_hot | open |
 | hysteresis at the sensed node | at least 20 mV | 89.9 mV | slow_cold | met |
 | bank-enable edges over one slow ramp | exactly 4 | 4 | every corner | met |
-| threshold sigma under mismatch | at most 15 mV | 2.99 to 4.12 mV, every one of the 60 samples ran | typ, 60 samples | met |
+| threshold sigma under mismatch | at most 15 mV | 2.94 to 4.12 mV, every one of the 60 samples ran | typ, 60 samples | met |
 | control-supply current | at most 4 uA | 2.59 uA | typ | met |
 | state changes over the ramp, 20 kOhm | exactly 4 | 4 | typ | met |
-| chatter at a fixed source | 0 | 0 in every run (one cascade, an allowed second change in the ramp's direction, at fast_hot and at slow_cold in the 20 kOhm class; at fast_hot in that class no bank returns above 420 mV, so that ramp has two changes) | every corner | met |
-| model agreement, logic bench, flow | | | | not built yet |
+| chatter at a fixed source | 0 | 0 in every run | every corner | met |
+| model agreement, 600 mV, 20 kOhm | at most 5 points | 2.38 points (model, schematic macro) | typ | met |
+| logic bench and reset test | 0 failures, 0 unknowns | 0 and 0 | RTL | met |
+| flow: setup and hold slack, 5% derate | at least 0 ns | 19.17 ns setup, 80.13 ns hold | slow and fast Liberty | met |
+| flow: routing and DRC violations | 0 | 0 | routed logic | met |
+| threshold spacing, bank 2 less bank 3 (own row) | at least 20 mV | 50.9 mV | fast_hot, 20 kOhm | met |
+| core layout: DRC and LVS | no error, match | clean, match; 504.9 x 925.9 um | core | met |
+| core alone, S_L, 450 mV, 20 kOhm (own row) | at least 35% | 61.99% typ, 35.99% slow_cold, 39.20% fast_hot (extracted layout) | every corner | met |
+| planted faults | each caught | 4 of 4 (class select swapped, sense-filter pins swapped, Schmitt feedback grounded, full-contact vias) | | met |
 
-The macro's efficiency at each corner against the port amplitude, 20 kOhm class, lower of the rising and falling histories (rect20k, same run):
+The macro's efficiency at each corner against the port amplitude, 20 kOhm class, lower of the rising and falling histories (rect20k, same run, schematic):
 
 | amplitude (mV) | 450 | 500 | 550 | 600 | 650 | 700 | 750 | 800 | 850 | 900 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typ (%) | 64.3 | 63.9 | 55.2 | 55.2 | 47.3 | 40.7 | 40.0 | 41.2 | 41.8 | 41.6 |
-| fast_hot (%) | 45.7 | 39.9 | 38.4 | 36.5 | 36.6 | 37.4 | 37.8 | 37.5 | 36.8 | 35.8 |
-| slow_cold (%) | 41.2 | 57.6 | 66.9 | 64.0 | 58.6 | 59.5 | 49.2 | 41.2 | 41.6 | 43.1 |
+| typ (%) | 64.7 | 64.1 | 55.4 | 55.5 | 47.4 | 40.8 | 40.1 | 41.3 | 41.9 | 41.7 |
+| fast_hot (%) | 45.8 | 40.0 | 38.5 | 36.6 | 36.7 | 37.5 | 37.9 | 37.6 | 36.9 | 35.9 |
+| slow_cold (%) | 41.4 | 57.9 | 67.2 | 64.2 | 59.0 | 59.8 | 49.4 | 41.3 | 41.8 | 43.2 |
 
-The stretch rows print 0.286 us of rise time at 600 mV, typical (met), and at 400 mV 58.4% (typical), 46.9% (fast_hot) and 16.4% (slow_cold, under the stretch aim of 30%, where VOUT is 0.30 V). The efficiency falls from about 64% at 450 mV to about 40% above 700 mV at typical, because the switched-out banks still take RF through the off switches' capacitance. These figures come from trapezoidal integration at 20 ps, which reads 0.3 to 0.7 points above the gear integration at 15 ps used until commit f3bdce3 (see the run records). Further figures and run times are in the run records, the review cases in the design review table, the corner crossings in their own note, and the design in the design notes, all in `doc/`.
+The stretch rows print 0.285 us of rise time at 600 mV, typical (met), and at 400 mV 58.8% (typical), 47.2% (fast_hot) and 16.6% (slow_cold, under the stretch aim of 30%). The efficiency falls from about 64% at 450 mV to about 40% above 700 mV at typical, because the switched-out banks still take RF through the off switches' capacitance. CI misses its aim of 30 minutes (see the run records). The datasheet is `doc/datasheet.rst`; further figures and run times are in the run records, the review cases in the design review table, the layout in its own note, the corner crossings in their own note, and the design in the design notes, all in `doc/`.
 
 ## Using it
 
-The tools come with the machine: ngspice 45, xschem, tclsh 8.6 and the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`). The project also needs `signoff`, the sign-off tool that runs the benches at every corner and judges each figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, the verdict is `SIGNOFF OPEN`.
+The tools come with the machine: ngspice 45, xschem, tclsh 8.6 with tcllib, and the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`). The project also needs `signoff`, the sign-off tool that runs the benches at every corner and judges each figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, the verdict is `SIGNOFF OPEN`.
 
 | command | what it does |
 |---|---|
 | `make typ` | the macro at typical: runs the 20 kOhm efficiency bench at every amplitude and prints its figures when all its runs have ended (11 runs of 3 to 15 CPU minutes each, see the Run records) |
 | `make test` | builds the netlists from the schematics and runs the measurement tests |
-| `make signoff` | the whole sign-off, as CI runs it (about 59 minutes on 8 cores) |
+| `make signoff` | the macro's sign-off, as CI runs it (about 66 minutes on 8 cores); CI also runs `signoff run signoff/core.toml` after `make layout` |
 | `make pending` | prints the open items |
-| `make core` | the core alone on its bench at one corner and amplitude (see below) |
+| `make core` | the core alone on its bench at one corner and amplitude (see below); `VDD=0` runs it with the control supply absent |
+| `make model` | the model bench at typical: fits the real-number model on the control and core and compares it with the macro at 600 mV (about 10 CPU minutes, two ngspice runs at a time) |
+| `make model-params` | the same run, and writes its parameters into `model/plural_harvest_params.svh` |
+| `make logic` | the self-checking bench around the model and the reset test, in Icarus (about 20 s) |
+| `make plots` | draws the datasheet's curves into `doc/` from a run's `spec/values.csv` (`VALUES=...`, default the copy kept in `doc/datasheet/`) |
+| `make layout` | draws the core in Magic into `build/layout/`, writes the netlists that LVS matches and the extracted core (`make pex`) that signoff/core.toml reads (about 20 s); `make doc/core_layout.png` redraws the picture |
+| `make flow` | the control logic through the stock OpenROAD flow to a routed layout, timed by OpenSTA at the slow and fast Liberty corners and checked with the kit's DRC (about a minute on one core, see the design notes) |
+| `make gates` | writes the control gates `spice/ctrl_gates.spice` from `rtl/ctrl_logic.sv` with Yosys (its slang frontend) and Icarus Verilog, and checks them (see the design notes) |
 | `make crossings` | each block's shortest bench at the corner crossings, outside CI (results in `doc/crossings.md`) |
 
 One amplitude of one bench runs with `signoff sim signoff/plural_harvest.toml rect20k --corner typ --samples 0 --at vrf=0.6` (repeat `--at` for a second parameter, for example `--at range_5k=1`). The figures are printed at the end, and each run's deck, ngspice log and post-script log land in `build/signoff/plural_harvest.sim.BENCH/spec/BENCH/CORNER_PARAMETERS/` (`run.sp`, `run.log`, `post.log`), with the table of the call in `build/signoff/plural_harvest.sim.BENCH/spec/table.md` and `values.csv` beside it. Note that `make typ` and `signoff sim` print nothing while their runs go on and give every figure only when the last run ends; follow a long run in its `run.log`.
@@ -68,9 +82,14 @@ CI (`.ci/run`) installs its Debian packages, builds everything from source, runs
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells: DD stages, RF switches, Schmitt trigger, sense filter |
+| `rtl/` | the control logic in SystemVerilog |
 | `spice/` | hand-written levels above them: banks, core, control logic, control, macro |
 | `benches/` | ngspice testbenches and the shared drive (source, coil, levelling servo, load) |
-| `scripts/` | Tcl measurements run after each bench |
+| `layout/` | the core's layout, drawn by Magic Tcl scripts from the kit's device generators, and its extraction script |
+| `flow/` | the OpenROAD flow set-up of the control logic |
+| `model/` | the real-number SystemVerilog model, its parameters and its Icarus benches |
+| `rtl/` | the control logic in SystemVerilog |
+| `scripts/` | Tcl measurements run after each bench, and the model and logic benches |
 | `tests/` | tcltest tests of the measurements, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | design notes, the review table, run records and design failures |
+| `doc/` | the datasheet, design notes, the review table, run records and design failures |

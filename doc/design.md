@@ -8,7 +8,7 @@ Every bank is a chain of three differential-drive stages. A stage holds two cros
 |---|---|---|---|---|---|
 | 1 | 30 um | 15 um | 0.2 um | stage 1 DC-coupled, 2.5 pF | none, always in |
 | 2 | 160 um | 80 um | 0.2 um | every stage, 11.9 pF | 2000 um |
-| 3 | 300 um | 150 um | 0.2 um | every stage, 19.8 pF | 3000 um |
+| 3 | 300 um | 150 um | 0.2 um | every stage, 19.3 pF | 3000 um |
 
 We use L = 0.2 um because the kit's reverse short-channel effect gives the longer device the lower threshold: at ss and 0 C the NMOS falls from 0.49 to 0.43 V and the PMOS from 0.51 to 0.46 V, which is what lets the slow corner rectify 450 mV at all. Three stages beat four there, because a capacitor-coupled stage adds only about 50 mV at 450 mV. The coupling capacitors are about 18 to 20 times the stage's node capacitance, so the divider keeps about 95% of the amplitude.
 
@@ -39,7 +39,70 @@ The trigger's input pair is an NMOS of 1/4 um and a PMOS of 1/1 um. Two long PMO
 
 The logic is kit inverters and NOR2 gates. A disabled or reset trigger holds its output low, so each NOR2 always has one input low and no series node floats, and the one gate that would float in S_H (sel3) is a NOR2 with a held series node. sel2 and sel3 are the decisions (high = bank in), and sel3 = 1 needs sel2 = 1, so S_L, S_M and S_H are the only states. Every kit gate drives the next through 207 kOhm and 150 fF (about 30 ns), which keeps each edge's kick on a held node well under a millivolt.
 
+The logic also exists as RTL (rtl/ctrl_logic.sv), and `make gates` writes it as kit cells into spice/ctrl_gates.spice: Yosys maps it onto inverters, buffers, NAND2 and MUX2 (ten cells, with above2 and above3 kept as nets), and every net between two gates passes 207 kOhm and 150 fF, or 50 fF on the two mux outputs. scripts/logic_gates.tcl then solves the cells' transistors at every input code and compares them with the RTL's truth table from Icarus, walks every legal change of the inputs, and orders each NAND2's inputs so that a series node is only ever cut off its rail by a block input (a trigger, or RANGE and RST_N through their filters). It fails, and writes nothing, when a kit gate's edge would do that. The benches still simulate the hand-drawn gates above. On the control bench the generated gates, wrapped with 30 ns RCs on RANGE and RST_N, matched the thresholds within 0.6 mV and the supply current at typical, and drew 0.4 to 0.5 uA less at fast_hot, but 0.06 to 0.07 uA more at slow_cold, gave 0.25 to 1.0 mV less hysteresis, and stopped on a timestep too small in two of eight runs with another seed, against one of eight for the hand-drawn gates (signoff sim control and hand runs of its decks, schematic, see Design failures, section Generated control gates). They leave the stress figures as they are (1.4914 and 1.4868 V at fast_hot against 1.4915 and 1.487 V).
+
 The enable drivers pull down in 27 to 50 ns, and pull up through one shared current limit of about 2.7 uA at typical, so a bank leaves at once as the input grows and returns over its gate charge as the input falls (about 2 us for bank 2 and 3 to 4 us for bank 3). With both drivers sharing the limit, the largest 1 us mean of the control-supply current stays near 2.6 uA at typical. The drivers can only source current, though. When the port's DC level rises with a bank in, as at a start from zero at 900 mV, the switch gates follow it and push their charge back onto EN, which then rises to 1.49 V at fast_hot (signoff sim stress, fast_hot, 20 kOhm class, 900 mV, commit c52a3dc, schematic). A sink on a held enable is still missing. It cannot go to vddf, which has no room to take the charge, so it has to reach the pad supply, and every device on EN then has to stand a few tens of mV above VDD (Design failures, section Corners revision: enable keeper). WB is 0.1 x VDD from ten equal rhigh segments (0.09 uA at typical) with 1.4 pF, and is 0 with VDD absent.
+
+## Real-number model
+
+The chip-level view of the macro is a real-number SystemVerilog model (model/plural_harvest.sv), which runs as it is in Icarus (`iverilog -g2012`). Its inputs are the port amplitude A (differential peak), RANGE, RST_N, VDD and the load resistance RL, and its outputs are VOUT, STATE[1:0], TAP and the port power. The control logic inside it is rtl/ctrl_logic.sv itself, fed by four behavioural Schmitt triggers on TAP.
+
+Each bank state s (S_L, S_M, S_H, chosen by the switch enables) is a Thevenin source whose open-circuit voltage is linear in A. The port power is a shunt loss that grows as a power of A, plus the power that the source delivers:
+
+| quantity | equation |
+|---|---|
+| open-circuit voltage | Voc = VOC0_s + VOCA_s A |
+| output, settled | VOUT = Voc RL / (RL + ROUT_s) |
+| output, in time | VOUT follows the settled value with tau = COUT (ROUT_s parallel RL) |
+| chain current | I = (Voc - VOUT) / ROUT_s, which is VOUT / RL once settled |
+| sensed node | TAP = TAP0_s + TAPA_s A - TAPR_s I |
+| port power | PIN = SHK_s A^SHN_s + Voc I |
+| efficiency | VOUT^2 / RL / PIN |
+
+TAP and the port power take the chain's current rather than the load's, because right after a bank leaves the output capacitor carries the load, and the real TAP rises rather than dipping (Design failures, section Real-number model). A trigger rises above its threshold and falls below its lower one, and a reset or starved trigger holds its output low. A bank leaves T_LEAVE after its decision and returns T_RETURN2 or T_RETURN3 after it, as the enable drivers do. Without the control supply (VDD under VDD_MIN) every bank is out and STATE is 00. An optional source resistance RSOURCE turns the amplitude input into the open-circuit amplitude of a source, divided by the port's power resistance A^2 / (2 PIN). The model has no ripple, no harmonics, no port reactance and no coil, does not model stress, noise, mismatch or the slow wells and lines of a bank that is out, and its curves are fitted at one corner on three points a state, so they are not meant below about 400 mV or above 900 mV.
+
+The parameters sit in model/plural_harvest_params.svh, which `make model-params` writes from the model bench at typical. A chip simulation can override any of them on the instance.
+
+| parameters | where they come from |
+|---|---|
+| VOC0, VOCA, ROUT, TAP0, TAPA, TAPR of each state | three settled core-bench points a state, solved exactly: S_L at 450 and 500 mV into 20 kOhm and 500 mV into 5 kOhm, S_M at 500 and 600 mV into 20 kOhm and 650 mV into 5 kOhm, S_H at 600 and 800 mV into 20 kOhm and 750 mV into 5 kOhm |
+| SHK, SHN of each state | the port power of the two 20 kOhm points, less the source's power |
+| the eight thresholds | the control bench in each class (sel2 and sel3 edges against TAP) |
+| COUT | the macro's rise time from zero at 600 mV, typical (0.286 us, rect20k, CI run of 2740645, schematic), taken as one pole through ROUT of S_L and 20 kOhm |
+| T_LEAVE, T_RETURN2, T_RETURN3 | the enable drivers (50 ns, 2 us and 3.5 us at typical, section Control) |
+| VDD_MIN | 0.9 V, a placeholder for the control's lowest working supply, which no bench has measured |
+
+The model bench (`signoff sim signoff/plural_harvest.toml model --corner typ`) runs these nine core points (0.6 us each from the settled estimates of the efficiency benches, refused if VOUT still drifts more than 0.05% over the last 20 ns), the control bench in both classes, and the macro at 600 mV into 20 kOhm on the rect20k deck from its settled estimate, at the corner of the run and through the header and netlist that signoff gives it. It then fits the parameters, runs the model in Icarus through a rising history from zero and a falling one from 900 mV, and prints the magnitude of the model's efficiency (the lower of its two histories) less the macro's as model.error_pts. On commit c12559f at typical (schematic) the model gives 52.95% and 1.131 V at 600 mV in S_H, the macro 55.28% and 1.139 V, so the error is 2.32 points. The model's 600 mV point is the core bench's own S_H point, so the error is the difference between the core with an ideal port drive and the macro with its control, coil and levelled source. The fitted source resistances are 1.26 kOhm (S_L), 0.95 kOhm (S_M) and 4.04 kOhm (S_H), COUT is 104.5 pF, and the thresholds are 401.7/306.6 and 483.4/373.2 mV (20 kOhm class) and 462.7/355.5 and 562.2/437.6 mV (5 kOhm class), bank 3 then bank 2, rising/falling. That run took 684 CPU s (412 s of them the macro) and 545 s of wall time with two ngspice runs at a time.
+
+The logic bench (`signoff sim signoff/plural_harvest.toml logic`) has two parts. The self-checking bench first runs ctrl_logic through all 64 input vectors against its rules (class enables, reset holds both banks in, S_L, S_M and S_H only, the decisions of the selected pair). It then walks the model's source amplitude from 350 to 950 mV and back in 5 mV steps in both classes, 8 us a step, with reset pulses on the way. At each step it checks that the state is legal and that TAP lies on the side of every threshold that would move it, and at each change that it runs in the walk's direction and that TAP had passed the threshold of that change. Both walks must end in S_H and S_L. The reset test starts the model from power-up with every trigger and enable unknown and RANGE unknown under reset, and repeats 200 resets at random amplitudes, counting every unknown output and logic signal after release, and checks ctrl_logic alone under reset with unknown trigger inputs. On commit c12559f it made 1326 checks with no failure and 9805 samples with no unknown, in 19.5 CPU s.
+
+The bench walks through the 50 Ohm source resistance of the macro benches, because the core alone has no stable state at a fixed port amplitude of 740 mV in the 5 kOhm class at typical. There, S_M gives TAP = 565.4 mV, above bank 2's rising threshold of 562.2 mV, and S_H gives 434.4 mV, below its falling threshold of 437.6 mV (`make core` at 740 mV into 5 kOhm in each state, typical, 0.6 us from near the settled rails, schematic, commit c12559f, against the thresholds of the model bench run above). An ideal drive held at that amplitude would make the control cycle bank 2 in and out. The macro stays put on its benches because its port resistance rises from about 300 to 600 Ohm as bank 2 leaves, so the port amplitude rises with it, and the fitted model happens to miss the window by 3.7 mV. At a fixed amplitude TAP steps down by 131 mV as bank 2 leaves, more than that trigger's 124.6 mV of hysteresis, so a driving network with a low source resistance at the port would meet the cycle. This is not covered by any row, because the loop_stability row holds the source, not the port.
+
+## Control logic layout
+
+The control logic's RTL (rtl/ctrl_logic.sv) goes through the stock OpenROAD-flow-scripts flow for ihp-sg13g2 with the set-up in `flow/`, and `make flow` runs it to a routed layout and times it. The macro's control still uses the hand-written kit gates described above, so this layout is the logic block on its own and is not yet placed in the macro. Yosys reads the SystemVerilog through slang and maps it to nine kit gates: a mux2 for the class select of bank 2, two or3 gates that select bank 3's trigger or bank 2's, an and2 and an and3 for out2 and out3, a nand3 for sel3, and three inverters (on_20k, rst and sel2). The flow puts a buf_1 on each of the 13 ports, so the block has 22 cells and 194 um^2 of them.
+
+The die is 30 x 30 um with a core of 22.56 x 22.68 um (six rows), where the cells take 38%. Below about 60 um of core the stock power grid stops on PDN-0185, and its TopMetal ring would have no place inside the macro, so the block has its own grid: Metal1 rails along the rows and Metal4 stripes 1 um wide at a 10 um pitch, which are also its supply pins. The flow repairs at the slow and fast corners together (CORNERS = slow fast) with a hold margin of 0.1 ns.
+
+The logic has no clock. Its inputs come from the triggers, which switch whenever TAP crosses a threshold, and its outputs go to the enable drivers, whose switch gates follow an enable in about 1 us. We time it against a virtual clock of 100 ns, a tenth of that lag, so that a decision reaches the drivers long before a bank moves.
+
+| constraint | value | reason |
+|---|---|---|
+| virtual clock | 100 ns | a tenth of the switch gate's 1 us lag behind its enable |
+| input delay | 30 ns | a trigger's output edge through the control's gate-to-gate RC |
+| output delay | 50 ns | the enable driver's pull-down (27 to 50 ns) |
+| input drive | sg13g2_inv_1 | the triggers and pin filters end in small kit gates |
+| output load | 10 fF | the enable drivers' and triggers' inputs |
+
+This leaves the logic 20 ns between its pins. The flow bench times the routed netlist with OpenSTA on the flow's extracted parasitics (OpenRCX), once with the slow Liberty (1.08 V, 125 C) and once with the fast one (1.32 V, -40 C), each with a derate of 0.95 on early and 1.05 on late delays. Its violations are the detailed router's last count, the antenna nets left after routing, and every item of the kit's own KLayout DRC (run_drc.py, main and maximal rule sets) on the final GDS. Density is left out there, since it belongs to the macro's top level. The figures below come from `make flow` (`signoff sim signoff/plural_harvest.toml flow`, judged at the typical corner only, since the bench times its own slow and fast corners) at commit 8f14177, on the extracted layout of the logic block.
+
+| figure | slow | fast | worst | limit |
+|---|---|---|---|---|
+| setup slack (range_5k to sel2) | 19.172 ns | 19.653 ns | 19.172 ns | at least 0 |
+| hold slack (rst_n to rst) | 80.303 ns | 80.128 ns | 80.128 ns | at least 0 |
+| routing, antenna and DRC violations | | | 0 | at most 0 |
+
+The longest path takes 0.83 ns of the 20 ns at the slow corner, so the margin is wide. What the timing adds is that every port is constrained and every driver carries its extracted parasitics. The router finished its first pass with one Metal2 spacing violation and cleared it in the second. The flow itself took 48 s of wall time and 52 s of CPU on one core (NUM_CORES = 1), and the whole bench with its DRC and both OpenSTA runs took 67 s on the shared machine.
 
 ## Bench drive
 

@@ -80,6 +80,28 @@ The cut run shows where the charge comes from. The port's DC level rises from 0.
 
 **Stiff level detector under trapezoidal integration.** With trapezoidal integration the port was levelled 0.5% low at 450 mV, slow_cold, and 600 mV, typical, although the port waveform itself was smooth (no step-to-step ringing). Cause: the peak follower charged through 1 S into 1 pF, a 1 ps time constant that a 20 ps step cannot follow, and on a clean sine its reading moved from 0.9901 to 0.9982 of the peak between 10 and 40 ps. Fix: it charges through 0.05 S (20 ps), which reads 0.9833 to 0.9844 of the peak at 10 to 40 ps under either method, with kdetect set to 0.9839; the port then levelled within 0.1% (449.8, 600.0 and 800.6 mV).
 
+## Real-number model
+
+These notes come from the model's own benches in Icarus, with the parameters of the model bench at typical (signoff sim model, typ, commit c12559f, schematic).
+
+**Shunt loss linear in resistance.** The port's shunt loss was first a resistance linear in the amplitude through the two 20 kOhm points of each state. The fitted slopes were negative (S_L: 9.4 kOhm less 13.9 kOhm/V), so the resistance crosses zero near 680 mV in S_L and S_M, inside the range where the logic bench holds S_L under reset (700 mV), and the port power would turn negative there. It was found in the fitted numbers before any bench read the port power. The loss is now a power of the amplitude through the same two points (exponent 4.4 in S_L), which stays positive and grows at every amplitude.
+
+**TAP dipping as a bank leaves.** TAP and the port power first took the load's current, VOUT / RL. When bank 2 left in the 5 kOhm class, VOUT was still at its S_M level, so the S_H equation put TAP about 4 mV under bank 2's falling threshold for a moment, and the model cycled bank 2 out and in up to eight times in one 5 mV step of the logic bench, then driving the port directly (34 failures). In the core the output capacitor carries the load for that time and the chain's current falls. Both now take the chain's current (Voc - VOUT) / ROUT, which equals the load's once settled, so the fit is unchanged, and the logic bench gives no failure.
+
+**No stable state at a fixed port amplitude.** With the port amplitude held at 740 mV in the 5 kOhm class at typical, S_M gives TAP above bank 2's rising threshold and S_H gives TAP below its falling one (core bench, see the design notes, section Real-number model). The macro's benches hold the source, not the port, and the port rises as bank 2 leaves, so every row is met. The logic bench now drives the model through the benches' 50 Ohm, and the trigger's hysteresis in that class is not changed yet.
+
+## Generated control gates
+
+These runs put spice/ctrl_gates.spice, as `make gates` writes it, into the control logic in place of the hand-drawn gates, with the enable drivers and their RCs unchanged. They are schematic-level `signoff sim` runs of the control bench (each corner, both classes) and of the stress bench (fast_hot, both classes) with the netlist that `make gates` writes at commit 13eb96b, beside the same runs of the hand-drawn gates on commit 8091187, plus hand runs of the signoff decks with one line changed.
+
+**Kit gates driving each other directly.** The first mapping (21 inverters, NAND2 and a buffer, no RC between them) stopped the control bench on a timestep too small at a trigger's rising edge (bank 3 at typical in both classes, bank 2 at fast_hot in the 20 kOhm class), with ngspice naming node range. The chain flips within about 150 ps at a trigger's slow edge, and the gates then drew up to 0.38 mA from an ideal supply at fast_hot against 60 uA for the hand-drawn gates (hand runs with the logic on its own source). The same deck ran past that edge with the logic on an ideal supply, or at a 1 ns maximum step. The writer now puts 207 kOhm and 150 fF on every net between two gates, as the hand-drawn logic does, and RANGE reaches the gates through its own 30 ns RC, so that the control's RANGE filter carries no gate.
+
+**Too many gates.** With the RCs, the 21-cell mapping drew 3.04 uA at typical (20 kOhm class) against 2.52 uA, since every gate conducts through its slow input edge, and it still stopped at typical in the 5 kOhm class. The kit's MUX2 brings the logic to ten cells and 2.64 uA.
+
+**Charge on the mux outputs.** The control current's largest 1 us window holds the leave of bank 2, where above2 rises and charges its 150 fF, about 0.18 pC that the hand-drawn gates do not spend there. With 50 fF on above2 and above3 the current is 2.51 and 2.56 uA at typical (hand-drawn 2.52 and 2.59 uA). 24 fF stopped the 20 kOhm run at typical on a timestep too small, and so did leaving out the RC of out3, of n17, or of both mux outputs (leaving out the one of sel2 ran, at 2.58 uA).
+
+**Not carried into the benches.** The ten-cell gates matched every threshold within 0.6 mV at every corner and left the stress figures as they were, but at slow_cold they drew 1.76 and 1.80 uA against 1.69 and 1.74 uA (about the charge of above2's 50 fF, at the same leave of bank 2), and their hysteresis was 0.25 to 1.0 mV smaller at every corner and in both classes. Inside the control the worst device at fast_hot stayed under the hand-drawn logic's (1.3094 and 1.3093 V against 1.3127 and 1.3103 V in the 20 and 5 kOhm classes, hand runs of the control bench's decks saving every node). With the deck's seed set to 2 and 3 at typical and slow_cold (eight hand runs of each logic), the difference in current stayed the same, while the hysteresis moved by up to 2.8 mV between seeds. The generated gates stopped on a timestep too small in two of those eight runs (slow_cold, one in each class), the hand-drawn gates in one (typical, 5 kOhm class, seed 3, at the return of bank 2). Leaving out above2's RC alone brought slow_cold to 1.72 and 1.75 uA, but stopped the typical run in the 20 kOhm class and the fast_hot run in the 5 kOhm class. Since the generated gates were worse in current at slow_cold, and both mends tried for it (24 fF, no RC on above2) stopped runs, the benches keep the hand-drawn gates.
+
 # First cut
 
 The notes below were made while the first cut was built, from single runs outside CI. Core bench figures there come from the first cut's `benches/core.sp`.
@@ -133,3 +155,16 @@ The notes below were made while the first cut was built, from single runs outsid
 **Detector factor depends on the step.** The servo's peak detector reads 0.989 to 0.993 of the peak depending on the time step. It is set to the midpoint, which leaves about 0.2% of error in the servo's own estimate. The printed amplitude is measured from the waveform, not from the detector.
 
 **A drift test on the last window alone.** The first window rule accepted a turning point of VOUT, and a quiet spell of an oscillating control, because one 20 ns window can have little drift there. A window now counts only when every 20 ns window in the 100 ns before it is under the drift limit, the servo gain moves less than 0.1% over that span, and the bank state holds to the end of the phase.
+
+**MIM capacitors over the kit's largest device.** The core's schematic held single MIMs of 81.6, 89 and 115 um a side, and the kit's rule MIM.g allows 5625 um^2 a device. The output capacitor and the coupling capacitors of banks 2 and 3 are now two or three equal pieces in parallel (m=2 or m=3 of 81.6 x 40.8, 89 x 44.5 and 115 x 38.33 um), in the schematic and the layout alike. The switches' 82 and 100 um well capacitors had the same problem and are now two pieces of 41 x 82 and 50 x 100 um.
+
+**nBuLay from a wide NWell.** The kit's deck adds nBuLay under every NWell wider than about 3 um, so the PMOS well above a stage's isolated p-well got nBuLay of its own, 1.4 um from the drawn nBuLay, which NBL.b refuses. The drawn nBuLay now runs on under the PMOS well.
+
+**MIM area over the recommended chip total.** With the switches drawn, the core held 176680 um^2 of MIM, and the kit's recommended rule MIM.gR allows 174800 um^2 a chip. The coupling pieces of bank 3 are now 115 x 37.3 um instead of 115 x 38.33 um (19.3 instead of 19.8 pF a capacitor), which leaves 174548 um^2 and keeps the stage's divider at 0.95.
+
+**Extracted core too slow to simulate.** Magic extracts every finger as a device of its own, so the extracted core held 2882 transistors against 58 instances in the schematic, and one core bench run at a corner took over 10 CPU minutes without finishing, where the schematic takes about 100 s. The netlist that the core's row simulates now merges the fingers of each device into one instance with m set to their count, keeping the total junction areas (scripts/merge_fingers.tcl), and a run takes about 100 s again.
+
+**Floating rhigh bodies in the extraction.** Reading the GDS, Magic gives each rhigh body a net that touches only wire capacitors. The operating point of the extracted core was then singular (gmin and source stepping failed), the run started far from its settled state, and slow_cold gave 27.8% instead of the schematic's 38.1%. These nets are now tied to ground through 1e15 Ohm, as signoff's own extraction ties them.
+
+**Stage nodes loaded by the finger wiring.** With the floating nets tied, the extracted core still gave 34.5% at slow_cold. A bank 3 stage node carried 246 fF of wire capacitance, 148 fF of it to its own rails, where the schematic estimated 20 fF. About 60 fF came from the Metal2 over each source and drain contact running beside the next column. Removing the node-to-rail capacitors alone from the netlist gave 38.4%, and 1.3% more port amplitude gave 37.0%, so the node capacitance cost amplitude through the coupling divider. Via1 now covers only the fifth of each contact at the end where its column leaves, which takes the node to 182 fF and slow_cold to 36.0%.
+

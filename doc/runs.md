@@ -19,6 +19,18 @@ One ngspice run uses one thread. The CPU of each run below is that of its ngspic
 
 The ngspice runs took 24167 CPU s in all (rect20k 14300 s, ramp 6843 s, rect5k 1511 s, stress 920 s, control 593 s), 3021 s on 8 cores if they had packed perfectly. Every efficiency run ends each phase on its own event (quiet VOUT, servo and gates for 150 ns) or at the phase limits of 6, 3 and 4.5 us. The runs in S_H end on their own event near 1.2 us and meet the budget. The runs that miss it are those in which a switch gate has to leave or return after the start, through its 180 kOhm (about 2 to 3 us), or whose falling history waits for a bank to return through the shared pull-up limit.
 
+## Where the efficiency runs spend their time
+
+The phase boundaries of every efficiency run of the CI run of 039b2c4 were read from its tables (the phase column of rect.txt, run folders of that CI run, schematic level). Runs that end in S_H finish phase 1 near 1.2 us and skip phases 2 and 3. The others spend their time in three ways:
+
+| cause | runs | simulated time lost |
+|---|---|---|
+| the rising state lies in a hysteresis band: the start sets the final state, but TAP there is under the last leave threshold, so the control (which starts from reset in S_L) brings the bank back and takes it out again through its 180 kOhm | rect20k typ 500, 600 and 650 mV; slow_cold 550 to 700 mV; rect5k slow_cold 700 mV | 1.2 to 3.2 us each, about 20 us in all |
+| phase 2: the banks that are in leave through their 180 kOhm at 900 mV (1.3 to 3 us, the limit at slow_cold from 400 to 500 mV) | every run that starts in S_L or S_M | about 30 us in all |
+| phase 3: the returns through the shared pull-up limit | the same runs | 0.4 to 2.3 us each |
+
+At about 100 CPU s per simulated us, the first cause costs about 2000 CPU s and the second about 3000 CPU s of the run's 15800 CPU s of efficiency runs. Two ways out were weighed and not built. Holding the control's sensed level at the estimate until it has decided would put the trigger in the rising state at once, but a wrong estimate at another corner would then give a wrong state rather than a slow run. Starting the falling history settled in S_H at the run's amplitude would drop phase 2, but it needs a second transient with its own 700 ns of start clamps, which leaves about 2000 CPU s of saving. signoff starts the runs in the order of the rows in the locked limits file, so the six ramps, whose rows come last, start about 24 minutes into a CI run and end it.
+
 ## Settled start of the efficiency runs
 
 The runs below are single `signoff sim` runs on branch commit 8d9fb57, outside CI, against the same points of the CI run of ffb4cf2 (schematic level), with CPU read as above while the machine ran up to eight runs. The start now sets the coupling capacitors and the port's DC level with the rails, holds the wells, WB, enables, gates and the lines of the banks that are out for 700 ns (in the control's decided state from 600 ns), and refits the source gains. The quiet test filters VOUT through two more 2 ns poles. Every run shares its falling window with the rising one, because each falling history returned to the rising state.
@@ -87,6 +99,32 @@ The last row is a `signoff sim` run of the benches as now committed. A profile o
 | rect5k, typical, 700 mV, S_M | 63.53%, 1.5826 V at 701.2 mV | 63.83%, 1.5791 V at 699.8 mV (detector through 1 S) |
 
 The ramp reads state changes and TAP, not efficiency. Two of its runs were repeated at a 40 ps step with reltol 1e-3 (`signoff sim ... ramp`, outside CI, with the smooth detector), with gear and with trapezoidal integration: at typical in the 20 kOhm class and at slow_cold in the 5 kOhm class. All four gave 4 changes, no chatter and no cascade. The two methods agree within 1.5 mV on every threshold at the port. Trapezoidal integration at 40 ps and the CI run of f3bdce3 (gear, 20 ps, reltol 1e-4) agree within 0.5 mV (typical) and 0.8 mV (slow_cold) on every threshold, and within 14 ns and 156 ns on every change. Trapezoidal integration took 989 and 1165 CPU s, gear 1111 and 1310 s, against 1642 and 2285 s at 20 ps (the runs of commit 882e2aa above) and 2069 and 2968 s in the CI run of f3bdce3, which shared the machine with these runs.
+
+## CI run of f269e16
+
+The newest whole run: `.ci/run` on a clean clone of commit f269e16 with an empty HOME, nothing else running on the machine. It holds the model, logic and flow benches, the planted faults and the drawn core's own configuration, which CI runs beside the macro's. The macro is still simulated on its schematic, with bank 3's coupling capacitors at 115 x 37.3 um (as drawn).
+
+| figure | value |
+|---|---|
+| CI wall time | 4172 s (69.5 minutes), exit 0 |
+| tests | 202 passed, 0 failed |
+| signoff/core.toml | SIGNOFF PASS: DRC clean, LVS match, core_efficiency_sl 61.99%, 35.99% and 39.20% (typ, slow_cold, fast_hot, extracted layout), the layout fault caught at slow_cold (34.52%); its run ended about 8 minutes in |
+| signoff/plural_harvest.toml | SIGNOFF OPEN: output_500 at fast_hot (0.918 V), oxide_stress and drain_stress (1.4901 V) stand in signoff/pending; every other row is met, three planted faults caught |
+
+The CPU of each bench's ngspice runs, read every 10 s with ps as above (each run up to 10 s low):
+
+| bench | runs | CPU in all | longest run |
+|---|---|---|---|
+| rect20k | 33 | 15430 s | 1254 s |
+| ramp | 6 | 7397 s | 1539 s |
+| rect5k | 3 | 1702 s | 969 s |
+| stress | 4 | 1090 s | 562 s |
+| control | 66 | 710 s | 18 s |
+| model (own command, its figure cpu_s, 9 core points, 2 control runs and the macro at 600 mV) | 12 | 733 s | |
+| core_ext on the extracted core | 3 | 326 s | 110 s |
+| faults (control bench twice, core_ext on the faulted layout) | 15 | 506 s | 119 s |
+
+The ramps started about 37 minutes into the run, behind the model bench, and took 9 to 26 minutes of CPU each (541 to 1539 s), so they set the end of the run. The logic bench (Icarus) and the flow bench (OpenROAD on one core, about a minute) add little. The run before, the CI run of 77b8246 (the same without the drawn core), ended in 4956 s with the same verdict while other simulations shared the machine.
 
 ## CI
 
