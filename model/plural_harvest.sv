@@ -116,6 +116,19 @@ module plural_harvest #(
         return decision === 1'b1 ? t_return : T_LEAVE;
     endfunction
 
+    // One enable driver: the bank takes its decision once the decision has
+    // stood for the driver's delay, and a change back restarts the count.
+    task automatic follow(input logic decision, input real t_return,
+                          inout logic bank_in, inout real waited);
+        if (decision === bank_in) begin
+            waited = 0.0;
+        end else begin
+            waited = waited + STEP;
+            if (waited >= settle_time(decision, t_return))
+                bank_in = decision;
+        end
+    endtask
+
     real voc0, voc_slope, rout, tap0, tap_slope, tap_r, shunt_k, shunt_n;
     real voc, ichain, v_settled, tau, amplitude, rport;
 
@@ -183,20 +196,8 @@ module plural_harvest #(
             wait2 = 0.0;
             wait3 = 0.0;
         end else begin
-            if (sel2 === bank2_in) begin
-                wait2 = 0.0;
-            end else begin
-                wait2 = wait2 + STEP;
-                if (wait2 >= settle_time(sel2, T_RETURN2))
-                    bank2_in = sel2;
-            end
-            if (sel3 === bank3_in) begin
-                wait3 = 0.0;
-            end else begin
-                wait3 = wait3 + STEP;
-                if (wait3 >= settle_time(sel3, T_RETURN3))
-                    bank3_in = sel3;
-            end
+            follow(sel2, T_RETURN2, bank2_in, wait2);
+            follow(sel3, T_RETURN3, bank3_in, wait3);
         end
 
         state = powered ? {bank3_in, bank2_in} : 2'b00;
