@@ -211,18 +211,20 @@ build/lvs/core_b1.spice: build/lvs/core.spice
 	sed -n '/^\.subckt core /,/^\.ends core/!p' $< >> $@
 
 # The core's extracted netlist that its row simulates, read from the GDS with
-# its wire capacitance, fingers merged. It is made whether or not the layout
-# matches, so a layout fault reaches the row.
+# its wire capacitance, fingers merged, and the nets that the macro benches
+# clamp and watch named as in the schematic (layout/core_nets.map). It is made
+# whether or not the layout matches, so a layout fault reaches the row.
 CORE_PORTS = $(shell sed -n 's/^\.subckt core //p' spice/core.spice)
 pex: build/pex/core.spice
 
-build/pex/core.spice: build/layout/core.gds layout/extract.tcl scripts/merge_fingers.tcl spice/core.spice
+build/pex/core.spice: build/layout/core.gds layout/extract.tcl scripts/merge_fingers.tcl scripts/name_nets.tcl layout/core_nets.map spice/core.spice
 	@mkdir -p $(@D)
 	rm -f build/layout/core.ext.spice
 	cd build/layout && LAYOUT_DIR=. CELL=core PORTS="$(CORE_PORTS)" $(MAGIC) $(CURDIR)/layout/extract.tcl < /dev/null > extract.log 2>&1
 	@! grep -n -i -E 'error|invalid command' build/layout/extract.log
 	@test -s build/layout/core.ext.spice
-	tclsh scripts/merge_fingers.tcl build/layout/core.ext.spice $@
+	tclsh scripts/merge_fingers.tcl build/layout/core.ext.spice build/layout/core.merged.spice
+	tclsh scripts/name_nets.tcl build/layout/core.merged.spice layout/core_nets.map $@
 
 # picture of the drawn core for the design notes
 doc/core_layout.png: build/layout/core.gds layout/png.py
