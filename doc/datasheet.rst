@@ -164,7 +164,7 @@ Not characterised yet
 ---------------------
 
 - The efficiency of the 5 kOhm class away from 700 mV on transistors, and at slow_cold and fast_hot on the model.
-- The macro on the extracted core: every efficiency, output and stress figure above is schematic-level.
+- The macro on the extracted core: every efficiency, output and stress figure above is schematic-level. Single runs of the macro on the extracted core (``signoff sim`` at commit e4178e1 with the core's extracted netlist in the library, outside CI) gave 27.10% at 800 mV, typical, 26.69% at 900 mV and 25.06% at 650 mV, fast_hot, in S_H, against 41.32%, 35.87% and 36.73% on the schematic, because the drawn switch legs carry 0.33 and 0.49 pF of finger wiring from port to bank line, which drives the switched-out banks. Until the switches are reworked, expect the drawn macro to fall under 35% in S_H at strong inputs. The same runs gave 64.33% (typical) and 39.38% (slow_cold) at 450 mV in S_L, and 60.24% at 700 mV in the 5 kOhm class, typical, in S_M (extracted layout).
 
 Application note
 ----------------

@@ -19,7 +19,7 @@ plural_harvest is an adjustable differential-drive RF-to-DC rectifier macro for 
 
 ## Results
 
-Figures come from one whole `.ci/run` on a clean clone of commit f269e16 with an empty HOME (the CI run of f269e16), which ended with exit 0 in 4172 s: SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/plural_harvest.toml, where only rows listed in `signoff/pending` fail. The macro's figures are schematic-level (transistors with the kit's junction areas, kit resistors and capacitors, estimated wire loads), because the macro benches do not run on the drawn core yet. The core's own row is from its extracted layout, and the model's figure from the real-number model against the schematic macro.
+Figures come from one whole `.ci/run` on a clean clone of commit f269e16 with an empty HOME (the CI run of f269e16), which ended with exit 0 in 4172 s: SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/plural_harvest.toml, where only rows listed in `signoff/pending` fail. That commit is not in main's history; commit a7a283f holds its work, and the CI run of a7a283f ended with exit 0 in 4173 s with the same verdicts and the same figure in every row of the table below. The macro's figures are schematic-level (transistors with the kit's junction areas, kit resistors and capacitors, estimated wire loads), because the macro benches do not run on the drawn core yet. The core's own row is from its extracted layout, and the model's figure from the real-number model against the schematic macro.
 
 | specification row | limit | worst figure | where | status |
 |---|---|---|---|---|
@@ -51,7 +51,7 @@ The macro's efficiency at each corner against the port amplitude, 20 kOhm class,
 | fast_hot (%) | 45.8 | 40.0 | 38.5 | 36.6 | 36.7 | 37.5 | 37.9 | 37.6 | 36.9 | 35.9 |
 | slow_cold (%) | 41.4 | 57.9 | 67.2 | 64.2 | 59.0 | 59.8 | 49.4 | 41.3 | 41.8 | 43.2 |
 
-The stretch rows print 0.285 us of rise time at 600 mV, typical (met), and at 400 mV 58.8% (typical), 47.2% (fast_hot) and 16.6% (slow_cold, under the stretch aim of 30%). The efficiency falls from about 64% at 450 mV to about 40% above 700 mV at typical, because the switched-out banks still take RF through the off switches' capacitance. CI misses its aim of 30 minutes (see the run records). The datasheet is `doc/datasheet.rst`; further figures and run times are in the run records, the review cases in the design review table, the layout in its own note, the corner crossings in their own note, and the design in the design notes, all in `doc/`.
+The stretch rows print 0.285 us of rise time at 600 mV, typical (met), and at 400 mV 58.8% (typical), 47.2% (fast_hot) and 16.6% (slow_cold, under the stretch aim of 30%). The efficiency falls from about 64% at 450 mV to about 40% above 700 mV at typical, because the switched-out banks still take RF through the off switches' capacitance. On the drawn core this loss grows: single `signoff sim` runs of the macro on the extracted core (outside CI) gave 27.10% at 800 mV, typical, and 25.06% at 650 mV, fast_hot, in S_H, under the 35% row, while the points run in S_L and S_M, and 600 mV in S_H, came within 3.7 points of the schematic (see the design failures note, section Drawn core in the macro, and the layout note). CI misses its aim of 30 minutes (see the run records). The datasheet is `doc/datasheet.rst`; further figures and run times are in the run records, the review cases in the design review table, the layout in its own note, the corner crossings in their own note, and the design in the design notes, all in `doc/`.
 
 ## Using it
 

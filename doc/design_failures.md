@@ -102,6 +102,24 @@ These runs put spice/ctrl_gates.spice, as `make gates` writes it, into the contr
 
 **Not carried into the benches.** The ten-cell gates matched every threshold within 0.6 mV at every corner and left the stress figures as they were, but at slow_cold they drew 1.76 and 1.80 uA against 1.69 and 1.74 uA (about the charge of above2's 50 fF, at the same leave of bank 2), and their hysteresis was 0.25 to 1.0 mV smaller at every corner and in both classes. Inside the control the worst device at fast_hot stayed under the hand-drawn logic's (1.3094 and 1.3093 V against 1.3127 and 1.3103 V in the 20 and 5 kOhm classes, hand runs of the control bench's decks saving every node). With the deck's seed set to 2 and 3 at typical and slow_cold (eight hand runs of each logic), the difference in current stayed the same, while the hysteresis moved by up to 2.8 mV between seeds. The generated gates stopped on a timestep too small in two of those eight runs (slow_cold, one in each class), the hand-drawn gates in one (typical, 5 kOhm class, seed 3, at the return of bank 2). Leaving out above2's RC alone brought slow_cold to 1.72 and 1.75 uA, but stopped the typical run in the 20 kOhm class and the fast_hot run in the 5 kOhm class. Since the generated gates were worse in current at slow_cold, and both mends tried for it (24 fF, no RC on above2) stopped runs, the benches keep the hand-drawn gates.
 
+## Drawn core in the macro
+
+These runs put the extracted core (`make pex` at commit e4178e1, the core's nets named as in the schematic) into the macro's benches in place of the schematic core: copies of that commit with the core's layout, LVS netlist and extracted netlist added to the library of `signoff/plural_harvest.toml` and the core's and banks' includes taken out of the decks, run with `signoff sim` one point at a time, outside CI. The schematic figures beside them are the same points run from the commit itself at the same time. The copies were not committed.
+
+**Off switches' finger capacitance (efficiency_20k in S_H).** On the extracted core the macro gives 27.10% at 800 mV, typical (schematic 41.32%), 26.69% at 900 mV, fast_hot (35.87%) and 25.06% at 650 mV, fast_hot (36.73%), all in S_H, so efficiency_20k would miss by up to 11.7 points there. Magic finds 488 fF from each port line to the line of bank 3 across its off leg and 327 fF across bank 2's, the wiring of the legs' 600 and 400 fingers (about 0.16 fF per um of width), which the schematic does not hold. With those four capacitors deleted from the extracted netlist, 800 mV typical gives 35.07% and 900 mV fast_hot 32.27%. Deleting other groups as well at 800 mV, typical, gave 36.31% (the switch gates' and wells' wiring), 35.60% (everything on the port lines), 35.69% (bank 1's nodes) and 35.01% (the bank lines' wiring to ground), and every capacitor of the core deleted gave 35.72% (a hand run of the same deck, since signoff refuses an extraction with no wiring). The schematic core without its isolbox instances gives 39.42% at the same point (39.31% without the estimated wire loads as well, hand runs of the schematic deck), so the missing well junctions take about 1.9 points of the difference and the extracted devices (post-layout overlap, fingers as multipliers) about 3.6. Where the banks are in (S_L), or one of them (S_M), the drawn core holds: 64.33% against 64.70% at 450 mV, typical, 39.38% against 41.43% at 450 mV, slow_cold, 60.24% against 63.87% in the 5 kOhm class at 700 mV, typical (S_M). At 600 mV, typical, from zero, in S_H, it gives 56.48% against 55.47%; why the loss stays small at that amplitude was not looked into.
+
+On the schematic core bench at 900 mV, typical, S_H (`make core`, hand edits of spice/core.spice on a copy), the four capacitors alone take the core from 42.88% to 34.63%. A resistor of 10 Ohm across each off bank's two lines gives 50.25% without them and 44.36% with them, and NMOS shunts of 300 and 500 um across the lines of banks 2 and 3 (gate at VDD from an ideal source when the bank is out, bulk on ground) give 50.69% with them. With the shunts off in S_L, at 450 mV, slow_cold, the core gives 36.54% against 38.23%. The same bench with the four capacitors, shunt widths for banks 2 and 3:
+
+| shunts (bank 2, bank 3) | typical, 900 mV, S_H, shunts on | fast_hot, 900 mV, S_H, shunts on | slow_cold, 450 mV, S_L, shunts off |
+|---|---|---|---|
+| none | 34.63% | 31.19% | 38.23% |
+| 60 and 100 um | 40.78% | | 37.92% |
+| 120 and 200 um | 45.16% | | 37.70% |
+| 300 and 500 um | 50.69% | 43.22% | 36.54% |
+| 600 and 1000 um | 53.55% | | 34.96% |
+
+Each is one run of 2 us (S_H) or 2.5 us (S_L) started near the settled rails. VOUT moved by under 0.002% over the last 20 ns window in the S_H runs, but was still falling by 0.005 to 0.007% over it in the S_L runs, which had not fully settled, so the S_L column compares the widths at one time rather than at their settled points. A differential shunt turns the off leg's capacitance into port capacitance, which the coil tunes out, instead of a drive for the off bank. Not mended yet: the shunt needs a gate drive that is high while the bank is out (the control gives only EN2 and EN3), its own well and oxide limits, its layout, and new thresholds and settled starts, since TAP in S_H moves with the efficiency. The macro's benches keep the schematic core until then (see `signoff/pending`).
+
 # First cut
 
 The notes below were made while the first cut was built, from single runs outside CI. Core bench figures there come from the first cut's `benches/core.sp`.

@@ -100,6 +100,22 @@ The last row is a `signoff sim` run of the benches as now committed. A profile o
 
 The ramp reads state changes and TAP, not efficiency. Two of its runs were repeated at a 40 ps step with reltol 1e-3 (`signoff sim ... ramp`, outside CI, with the smooth detector), with gear and with trapezoidal integration: at typical in the 20 kOhm class and at slow_cold in the 5 kOhm class. All four gave 4 changes, no chatter and no cascade. The two methods agree within 1.5 mV on every threshold at the port. Trapezoidal integration at 40 ps and the CI run of f3bdce3 (gear, 20 ps, reltol 1e-4) agree within 0.5 mV (typical) and 0.8 mV (slow_cold) on every threshold, and within 14 ns and 156 ns on every change. Trapezoidal integration took 989 and 1165 CPU s, gear 1111 and 1310 s, against 1642 and 2285 s at 20 ps (the runs of commit 882e2aa above) and 2069 and 2968 s in the CI run of f3bdce3, which shared the machine with these runs.
 
+## Macro benches on the extracted core, single runs
+
+Single `signoff sim` runs outside CI, one point each: a copy of commit e4178e1 with the core's layout, LVS netlist and extracted netlist (`make layout`) in the library of `signoff/plural_harvest.toml` and the core's and banks' includes taken out of the decks (extracted layout), beside a plain copy of the same commit (schematic). Up to 16 runs shared the 8 cores, so the CPU compares only the two runs of one row, which ran side by side. The stress and ramp runs on the extracted core were cut off with the machine and gave no figure.
+
+| point | extracted layout | schematic | CPU, extracted / schematic |
+|---|---|---|---|
+| rect20k, typical, 800 mV, S_H | 27.10% | 41.32% | not read |
+| rect20k, fast_hot, 900 mV, S_H | 26.69% (VOUT 1.978 V) | 35.87% | 116 / 108 s |
+| rect20k, fast_hot, 650 mV, S_H | 25.06% | 36.73% | not read / 116 s |
+| rect20k, typical, 450 mV, S_L | 64.33% | 64.70% | 523 / 405 s |
+| rect20k, slow_cold, 450 mV, S_L | 39.38% | 41.43% | 581 / 538 s |
+| rect20k, typical, 600 mV from zero, S_H | 56.48%, rise 0.2425 us | 55.47% | 327 / 289 s |
+| rect5k, typical, 700 mV, S_M | 60.24% | 63.87% | 332 / 292 s |
+
+On these runs the extracted core costs 7 to 29% more CPU than the schematic one. Causes of the S_H loss: design failures note, section Drawn core in the macro.
+
 ## CI run of f269e16
 
 The newest whole run: `.ci/run` on a clean clone of commit f269e16 with an empty HOME, nothing else running on the machine. It holds the model, logic and flow benches, the planted faults and the drawn core's own configuration, which CI runs beside the macro's. The macro is still simulated on its schematic, with bank 3's coupling capacitors at 115 x 37.3 um (as drawn).
