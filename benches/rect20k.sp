@@ -1,9 +1,7 @@
 rect20k: macro in the 20 kOhm class, levelled at {vrf}, rising then falling history
 
-.include $ROOT/spice/bank1.spice
-.include $ROOT/spice/bank2.spice
-.include $ROOT/spice/bank3.spice
-.include $ROOT/spice/core.spice
+* The rectifier core is not included here: signoff gives it in its netlist,
+* extracted from the core's layout (signoff/plural_harvest.toml).
 .include $ROOT/spice/ctrl_logic.spice
 .include $ROOT/spice/control.spice
 .include $ROOT/spice/plural_harvest.spice

@@ -1,9 +1,7 @@
 stress: every MOS of the macro over a whole run at {vrf}, RANGE = {range_5k}, from zero with RST_N low
 
-.include $ROOT/spice/bank1.spice
-.include $ROOT/spice/bank2.spice
-.include $ROOT/spice/bank3.spice
-.include $ROOT/spice/core.spice
+* The rectifier core is not included here: signoff gives it in its netlist,
+* extracted from the core's layout (signoff/plural_harvest.toml).
 .include $ROOT/spice/ctrl_logic.spice
 .include $ROOT/spice/control.spice
 .include $ROOT/spice/plural_harvest.spice

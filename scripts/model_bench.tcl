@@ -176,10 +176,16 @@ proc model_bench::main {} {
         lappend folders $folder
     }
 
-    # macro at the compared point, from its settled estimate
+    # macro at the compared point, from its settled estimate. Its core is the
+    # schematic one, as at the fitted core points: benches/rect20k.sp takes the
+    # core from signoff's netlist, which for this bench holds no core.
     set folder [file join $dir macro]
+    set schematic_core {}
+    foreach name {bank1 bank2 bank3 core} {
+        lappend schematic_core ".include [file join $root spice $name.spice]"
+    }
     write_deck [file join $folder run.sp] "model: macro at $compare_amp V, 20 kOhm class" \
-        benches/rect20k.sp {} {^\.param from_zero=}
+        benches/rect20k.sp $schematic_core {^\.param from_zero=}
     set channel [open [file join $folder run.sp] r]
     set deck [read $channel]
     close $channel
