@@ -26,8 +26,9 @@ build/netlist/%.spice: xschem/%.sch
 test: netlists
 	tclsh tests/all.tcl
 
-# The macro at typical: efficiency over the 20 kOhm amplitudes
-typ: netlists
+# The macro at typical: efficiency over the 20 kOhm amplitudes, on the
+# extracted core (signoff reads the layout that make layout writes)
+typ: netlists layout
 	signoff sim $(CONFIG) rect20k --corner typ --samples 0
 
 # The core alone at one point, outside signoff:
@@ -173,7 +174,7 @@ build/lvs/core.spice: spice/core.spice spice/bank1.spice spice/bank2.spice spice
 	@mkdir -p $(@D)
 	cat $^ | sed -e '/ isolbox /d' -e '/^C/d' > $@
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
 
 pending:

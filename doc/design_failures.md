@@ -104,7 +104,7 @@ These runs put spice/ctrl_gates.spice, as `make gates` writes it, into the contr
 
 ## Drawn core in the macro
 
-These runs put the extracted core (`make pex` at commit e4178e1, the core's nets named as in the schematic) into the macro's benches in place of the schematic core: copies of that commit with the core's layout, LVS netlist and extracted netlist added to the library of `signoff/plural_harvest.toml` and the core's and banks' includes taken out of the decks, run with `signoff sim` one point at a time, outside CI. The schematic figures beside them are the same points run from the commit itself at the same time. The copies were not committed.
+The first runs below put the extracted core (`make pex` at commit e4178e1, the core's nets named as in the schematic) into the macro's benches in place of the schematic core: copies of that commit with the core's layout, LVS netlist and extracted netlist added to the library of `signoff/plural_harvest.toml` and the core's and banks' includes taken out of the decks, run with `signoff sim` one point at a time, outside CI. The schematic figures beside them are the same points run from the commit itself at the same time. The macro's benches have run on the extracted core since commit ff4e62a, in the same way.
 
 **Off switches' finger capacitance (efficiency_20k in S_H).** On the extracted core the macro gives 27.10% at 800 mV, typical (schematic 41.32%), 26.69% at 900 mV, fast_hot (35.87%) and 25.06% at 650 mV, fast_hot (36.73%), all in S_H, so efficiency_20k would miss by up to 11.7 points there. Magic finds 488 fF from each port line to the line of bank 3 across its off leg and 327 fF across bank 2's, the wiring of the legs' 600 and 400 fingers (about 0.16 fF per um of width), which the schematic does not hold. With those four capacitors deleted from the extracted netlist, 800 mV typical gives 35.07% and 900 mV fast_hot 32.27%. Deleting other groups as well at 800 mV, typical, gave 36.31% (the switch gates' and wells' wiring), 35.60% (everything on the port lines), 35.69% (bank 1's nodes) and 35.01% (the bank lines' wiring to ground), and every capacitor of the core deleted gave 35.72% (a hand run of the same deck, since signoff refuses an extraction with no wiring). The schematic core without its isolbox instances gives 39.42% at the same point (39.31% without the estimated wire loads as well, hand runs of the schematic deck), so the missing well junctions take about 1.9 points of the difference and the extracted devices (post-layout overlap, fingers as multipliers) about 3.6. Where the banks are in (S_L), or one of them (S_M), the drawn core holds: 64.33% against 64.70% at 450 mV, typical, 39.38% against 41.43% at 450 mV, slow_cold, 60.24% against 63.87% in the 5 kOhm class at 700 mV, typical (S_M). At 600 mV, typical, from zero, in S_H, it gives 56.48% against 55.47%; why the loss stays small at that amplitude was not looked into.
 
@@ -118,7 +118,18 @@ On the schematic core bench at 900 mV, typical, S_H (`make core`, hand edits of 
 | 300 and 500 um | 50.69% | 43.22% | 36.54% |
 | 600 and 1000 um | 53.55% | | 34.96% |
 
-Each is one run of 2 us (S_H) or 2.5 us (S_L) started near the settled rails. VOUT moved by under 0.002% over the last 20 ns window in the S_H runs, but was still falling by 0.005 to 0.007% over it in the S_L runs, which had not fully settled, so the S_L column compares the widths at one time rather than at their settled points. A differential shunt turns the off leg's capacitance into port capacitance, which the coil tunes out, instead of a drive for the off bank. Not mended yet: the shunt needs a gate drive that is high while the bank is out (the control gives only EN2 and EN3), its own well and oxide limits, its layout, and new thresholds and settled starts, since TAP in S_H moves with the efficiency. The macro's benches keep the schematic core until then (see `signoff/pending`).
+Each is one run of 2 us (S_H) or 2.5 us (S_L) started near the settled rails. VOUT moved by under 0.002% over the last 20 ns window in the S_H runs, but was still falling by 0.005 to 0.007% over it in the S_L runs, which had not fully settled, so the S_L column compares the widths at one time rather than at their settled points. A differential shunt turns the off leg's capacitance into port capacitance, which the coil tunes out, instead of a drive for the off bank. Not mended yet: the shunt needs a gate drive that is high while the bank is out (the control gives only EN2 and EN3), its own oxide limits, its layout, and new thresholds and settled starts.
+
+**Shunts on the drawn core in the macro (probe, not built).** The same shunts were then added to the extracted core of the macro: NMOS of 300 and 500 um (60 and 100 fingers of 5 um, L = 0.13 um) across the lines of banks 2 and 3, bulk on GND, gate from an ideal source that gives VDD while the bank's enable is low (a logistic of EN, 20 mV wide, with no delay). They were written into the core of copies of `signoff sim` run folders of commit ff4e62a and run by hand with the same ngspice deck and post script (extracted layout, outside CI):
+
+| point | with shunts | without (extracted) | CPU with shunts |
+|---|---|---|---|
+| rect20k, typical, 800 mV, S_H | 53.40% (VOUT 1.798 V) | 27.10% (1.792 V) | 123 s |
+| rect20k, fast_hot, 900 mV, S_H | 41.26% (VOUT 1.977 V) | 26.69% (1.978 V) | 130 s |
+| rect20k, fast_hot, 650 mV, S_H | 53.14% (VOUT 1.381 V) | 25.06% | 132 s |
+| rect20k, slow_cold, 450 mV, S_L (shunts off) | 36.35% (VOUT 0.697 V) | 39.38% | 499 s |
+
+The output and TAP hardly move in S_H (TAP 0.635 V at 800 mV, typical, in both runs), so the switched-out banks were taking about half the port's power without adding to the output. In S_L the off shunts cost 3.0 points at slow_cold, 450 mV, leaving 1.35 points of margin there. The stress bench at 900 mV, fast_hot, 20 kOhm class, with the same shunts gave no figure: its measurement refused the run because the step back to full amplitude did not leave from S_M, so the shunts change the states that the control takes at a fixed source. In that run the ideal drive turned bank 3's shunt on at 0.89 us, while the bank 3 switch gate fell under 0.3 V only at 1.18 us, and at 1.23 us both port lines dipped to -0.41 to -0.48 V, so the shunt's gate saw 1.78 V to its line. A built shunt therefore needs a gate that rises only after the switch gate has fallen (for example driven from the switch gate's complement, not from EN), a check of the line's negative swing against the shunt's junctions, and thresholds fitted again on the new TAP steps at a fixed source. Until then efficiency_20k stands in `signoff/pending` with these figures.
 
 # First cut
 
