@@ -48,7 +48,12 @@ VDISTURB TAP_DRIVE RAMP dc 0 trrandom(1 50n 13n 5m 0)
 RSOURCE TAP_DRIVE TAP 5k
 CSOURCE TAP 0 0.5p
 
-XDUT TAP EN2 EN3 WB VDD 0 RANGE RST_N control
+XDUT TAP EN2 EN3 SH2 SH3 WB VDD 0 RANGE RST_N control
+
+* The line shunts' gates: kit NMOS of 300 and 500 um across lines at the
+* switches' DC level, bulk on ground, as in the core
+XSHL2 RF SH2 RF 0 sg13_lv_nmos w=300u l=0.13u ng=60 m=1
+XSHL3 RF SH3 RF 0 sg13_lv_nmos w=500u l=0.13u ng=100 m=1
 XLOAD2 EN2 WB RF enable_load w={wswitch2} nf={fingers2}
 XLOAD3 EN3 WB RF enable_load w={wswitch3} nf={fingers3}
 
@@ -61,7 +66,7 @@ XLOAD3 EN3 WB RF enable_load w={wswitch3} nf={fingers3}
 .options method=trap reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
-save v(tap) v(en2) v(en3) v(rst_n) v(vdd) i(vdd) v(xdut.sel2) v(xdut.sel3) v(wb)
+save v(tap) v(en2) v(en3) v(sh2) v(sh3) v(rst_n) v(vdd) i(vdd) v(xdut.sel2) v(xdut.sel3) v(wb)
 tran 10n 93u 0 20n
 
 * table for scripts/control_measure.tcl

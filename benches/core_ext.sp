@@ -25,7 +25,11 @@ VWB WBDRV 0 {0.1*vdd}
 RWB WBDRV WB 1Meg
 CWB WB 0 2p
 
-XDUT RFP RFN VOUT TAP EN2 EN3 WB 0 core
+* line shunts' gates, high while the bank is out, as the control drives them
+VSH2 SH2 0 {vdd*(1-en2)}
+VSH3 SH3 0 {vdd*(1-en3)}
+
+XDUT RFP RFN VOUT TAP EN2 EN3 SH2 SH3 WB 0 core
 RLOAD VOUT 0 {rload}
 
 .ic v(vout)={ic_vout} v(tap)={ic_tap} v(xdut.v2)={ic_v2}

@@ -1,5 +1,5 @@
 * Control: sense filter, four Schmitt triggers, logic, enable drivers, well bias
-.subckt control TAP EN2 EN3 WB VDD GND RANGE RST_N
+.subckt control TAP EN2 EN3 SH2 SH3 WB VDD GND RANGE RST_N
 
 * RANGE and RST_N through RC filters, so that the logic sees slow edges and
 * no kit gate hangs on a pin with nothing but its own few fF. RANGE is static
@@ -35,4 +35,7 @@ xtrigger2_5k in2_5k on_5k on_20k rst b2_5k vddf GND schmitt
 xlogic b3_20k b2_20k b3_5k b2_5k range_f rst_n_f sel2 sel3 EN2 EN3 on_20k on_5k rst vddf GND ctrl_logic
 
 xwell WB vddf GND well_bias
+
+* gates of the banks' line shunts, high while a bank is out
+xshunt EN2 EN3 SH2 SH3 vddf GND shunt_driver
 .ends control

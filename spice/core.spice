@@ -1,6 +1,6 @@
 * Three-bank DD rectifier core with its bank switches
 
-.subckt core RFP RFN VOUT TAP EN2 EN3 WB GND
+.subckt core RFP RFN VOUT TAP EN2 EN3 SH2 SH3 WB GND
 
 * bank 1, always in
 XB1 RFP RFN TAP V2 VOUT GND bank1
@@ -12,6 +12,15 @@ XS2 RFP RFN B2P B2N EN2 WB VOUT GND rf_switch_b2
 XB2 B2P B2N TAP V2 VOUT GND bank2
 XS3 RFP RFN B3P B3N EN3 WB VOUT GND rf_switch_b3
 XB3 B3P B3N TAP V2 VOUT GND bank3
+
+* Line shunts. A bank that is out still sees the port through its off
+* switches' channel and finger capacitance (about 0.16 fF per um of switch
+* width as drawn), which drives the bank weakly and takes about half the port
+* power in S_H. Shorting its two lines while it is out turns that capacitance
+* into port capacitance, which the coil tunes out. The gates come from the
+* control's shunt drivers, high only after the switch has turned off.
+XSH2 B2P SH2 B2N GND sg13_lv_nmos w=300u l=0.13u ng=60 m=1 ; 300 um, a few ohms against bank 2's 327 fF off legs; 60 fingers of 5 um as the switch
+XSH3 B3P SH3 B3N GND sg13_lv_nmos w=500u l=0.13u ng=100 m=1 ; 500 um for bank 3's 488 fF; wider costs bank 3 more line capacitance in S_L (about 3 points at 450 mV, slow_cold, with both)
 
 * port capacitor, two 2 pF halves in opposite sense so each line carries one bottom plate
 XCPP RFP RFN cap_cmim w=36.44e-6 l=36.44e-6 m=1 ; 4 pF in all, a fixed share of the port capacitance for the coil's tuning

@@ -1,7 +1,7 @@
 * plural_harvest macro: rectifier core and its control
 .subckt plural_harvest RFP RFN VOUT VDD GND RANGE RST_N STATE1 STATE0
-xcore RFP RFN VOUT TAP EN2 EN3 WB GND core
-xcontrol TAP EN2 EN3 WB VDD GND RANGE RST_N control
+xcore RFP RFN VOUT TAP EN2 EN3 SH2 SH3 WB GND core
+xcontrol TAP EN2 EN3 SH2 SH3 WB VDD GND RANGE RST_N control
 
 * State outputs
 * Buffered, so a load on the pins never reaches the switch-gate nets.
