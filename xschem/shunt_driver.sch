@@ -14,8 +14,8 @@ T {Shunt drivers: the gate of each bank's line shunt, high only while the bank i
 T {A bank leaves when its enable falls in tens of ns and its switch gates follow in a few hundred ns. SHn then rises through MPHn's current limit, so the} -400 270 0 0 0.25 0.25 {}
 T {shunt turns on about 1 us later, once the switch is off. When the enable rises again, MNSn empties SHn before the switch gates reach threshold.} -400 300 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -420 0 0 {name=MPH2
-l=20u
-w=0.3u
+l=50u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -24,7 +24,7 @@ C {lab_pin.sym} 20 -450 2 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -420 0 0 {name=l2 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 20 -390 2 1 {name=l3 sig_type=std_logic lab=VH2}
 C {lab_pin.sym} 20 -420 2 1 {name=l4 sig_type=std_logic lab=VDD}
-T {pull-up current limit, about 0.5 uA at typical: the 1.2 pF of the bank 3 shunt's gate reaches its threshold about 1 us after the enable falls} 70 -440 0 0 0.2 0.2 {}
+T {pull-up current limit, a fifth of a uA at typical. The shunt's gate reaches threshold about 2 us after the enable falls, well after the switch gates (1 us to 0.3 V)} 70 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPS2
 l=0.13u
 w=0.3u
@@ -39,7 +39,7 @@ C {lab_pin.sym} 20 -300 2 1 {name=l8 sig_type=std_logic lab=VDD}
 T {pull-up switch, minimum size: it only passes the limited current} 70 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -180 0 0 {name=MNS2
 l=0.13u
-w=0.5u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -48,10 +48,10 @@ C {lab_pin.sym} 20 -210 2 1 {name=l9 sig_type=std_logic lab=SH2}
 C {lab_pin.sym} -20 -180 0 0 {name=l10 sig_type=std_logic lab=EN2}
 C {lab_pin.sym} 20 -150 2 1 {name=l11 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 20 -180 2 1 {name=l12 sig_type=std_logic lab=GND}
-T {pull-down, tens of uA once the enable passes threshold: empties the shunt gate in tens of ns, while the switch gates still lag the enable through their 207 kOhm} 70 -200 0 0 0.2 0.2 {}
+T {pull-down, wide so that it already sinks tens of uA as the enable passes 0.4 V and empties the shunt's gate before the switch gates, which lag the enable through 207 kOhm, reach threshold} 70 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -420 0 0 {name=MPH3
-l=20u
-w=0.3u
+l=50u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -75,7 +75,7 @@ C {lab_pin.sym} 920 -300 2 1 {name=l20 sig_type=std_logic lab=VDD}
 T {as MPS2} 970 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -180 0 0 {name=MNS3
 l=0.13u
-w=0.5u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
