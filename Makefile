@@ -208,7 +208,7 @@ build/sim/core.spice: spice/core.spice spice/bank1.spice spice/bank2.spice spice
 # bank 1 with Cport and Cout alone, the first step of the core
 build/lvs/core_b1.spice: build/lvs/core.spice
 	sed -n '/^\.subckt core /,/^\.ends core/p' $< | sed -e 's/^\.subckt core .*/.subckt core_b1 RFP RFN VOUT TAP GND/' \
-	    -e 's/^\.ends core/.ends core_b1/' -e '/^XS[23] /d' -e '/^XB[23] /d' > $@
+	    -e 's/^\.ends core/.ends core_b1/' -e '/^XS[23] /d' -e '/^XB[23] /d' -e '/^XSH[23] /d' > $@
 	sed -n '/^\.subckt core /,/^\.ends core/!p' $< >> $@
 
 # The core's extracted netlist that its row simulates, read from the GDS with

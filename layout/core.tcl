@@ -55,7 +55,7 @@ set line_x1 [expr {$line_x2 - $line_width}]
 set line_x [expr {($line_x1 + $line_x2) / 2.0}]
 
 # rail trunks on Metal4 along the axis, and the switch control trunks
-array set trunk_x {GND -3.0 TAP -1.0 V2 1.0 VOUT 3.0 WB -6.0 EN2 6.0 EN3 8.0}
+array set trunk_x {GND -3.0 TAP -1.0 V2 1.0 VOUT 3.0 WB -6.0 EN2 6.0 EN3 8.0 SH2 10.0 SH3 12.0}
 set trunk_half 0.5
 
 proc place_stage {cell box_values y} {
@@ -137,6 +137,73 @@ proc place_leg {bank y_leg} {
     set bank_line_bottom($bank) [expr {$y_leg + [dict get $info bp_y] - 1.0}]
 }
 
+# Line shunt of a bank in a strip under its first row. The fingers are
+# split into two halves either side of the trunks, so that no stack lands on
+# a trunk. Drains go up to a TopMetal1 strap to the P line and sources down
+# to one to the N line, both straps the same length, and the gates meet on
+# Metal3 under the trunks at the SH trunk. Returns the strip's top and the
+# gate line's y.
+array set shunt_fingers {2 60 3 100}
+proc place_shunt {bank y} {
+    global shunt_fingers trunk_x line_x
+    set length 0.13
+    set finger 5.0
+    set half [expr {$finger / 2.0}]
+    set fingers [expr {$shunt_fingers($bank) / 2}]
+    set width [expr {$fingers * ($length + 0.38) + 0.30}]
+    set gap 15.0
+    set tap_offset 5.35
+    set y_row [expr {$y + 0.8 + $tap_offset}]
+    set y0 [expr {$y_row - $half - 0.37}]
+    set left [mos sg13_lv_nmos sh${bank}_left $finger $length $fingers [expr {-$gap - $width}] $y0 top]
+    set right [mos sg13_lv_nmos sh${bank}_right $finger $length $fingers $gap $y0 top]
+    set drain_y [expr {$y_row + $half + 0.55}]
+    set source_y [expr {$y_row - $half - 0.55}]
+    set strap_d [expr {$drain_y + 0.75}]
+    set strap_s [expr {$source_y - 0.75}]
+
+    # drain plates, source buses and their stacks to TopMetal1
+    set gates {}
+    foreach device [list $left $right] side {1 -1} {
+        set x1 [dict get $device left]
+        set x2 [dict get $device right]
+        set gate_x [expr {$side > 0 ? $x2 + 1.0 : $x1 - 1.0}]
+        lappend gates [mos_wire $device [drain_columns $fingers 0] 1 $drain_y $source_y $side $gate_x]
+        rect metal2 [expr {$x1 + 0.05}] $drain_y [expr {$x2 - 0.05}] [expr {$drain_y + 1.5}]
+        rect metal2 [expr {$x1 + 0.05}] [expr {$source_y - 1.5}] [expr {$x2 - 0.05}] $source_y
+        for {set x [expr {$x1 + 1.2}]} {$x < $x2 - 0.9} {set x [expr {$x + 3.0}]} {
+            foreach yv [list $strap_d $strap_s] {
+                stack 2 5 $x $yv 1.0 0.8
+                topvia1 $x $yv
+            }
+        }
+    }
+
+    # straps to the lines
+    set x_far [dict get $right right]
+    rect metal6 [expr {$line_x - 2.5}] [expr {$strap_d - 1.5}] $x_far [expr {$strap_d + 1.5}]
+    rect metal6 [expr {-$x_far}] [expr {$strap_s - 1.5}] [expr {-$line_x + 2.5}] [expr {$strap_s + 1.5}]
+    foreach offset {-1.5 1.5} {
+        topvia1 [expr {$line_x + $offset}] $strap_d
+        topvia1 [expr {-$line_x + $offset}] $strap_s
+    }
+
+    # gates across the trunks to SH
+    lassign [lindex $gates 0] gate_left gate_y
+    lassign [lindex $gates 1] gate_right
+    rect metal3 [expr {$gate_left - 0.3}] [expr {$gate_y - 0.3}] [expr {$gate_right + 0.3}] [expr {$gate_y + 0.3}]
+    via via3 $trunk_x(SH$bank) $gate_y
+
+    # substrate taps above and below, to the GND trunk
+    set tap_x1 [expr {[dict get $left left] - 0.5}]
+    set tap_x2 [expr {$x_far + 0.5}]
+    foreach yc [list [expr {$y_row - $tap_offset}] [expr {$y_row + $tap_offset}]] {
+        tap_strip psd $tap_x1 $tap_x2 $yc 0
+        stack 1 4 $trunk_x(GND) $yc
+    }
+    list [expr {$y_row + $tap_offset + 0.3}] $gate_y
+}
+
 # banks
 foreach bank $banks {
     lassign $stage_box($bank) sx1 sy1 sx2 sy2
@@ -148,6 +215,9 @@ foreach bank $banks {
         place_leg $bank $y_leg
         set y [expr {$y_leg + 3.0}]
         set bank_bottom($bank) $y
+        lassign [place_shunt $bank $y] y gate_y
+        set control_top(SH$bank) [expr {$gate_y + 0.5}]
+        set y [expr {$y + 3.0}]
     }
     set rails [list {GND TAP} {TAP V2} {V2 VOUT}]
     for {set k 1} {$k <= 3} {incr k} {
@@ -199,6 +269,15 @@ foreach bank $banks {
     set y1 [expr {$bank == 1 ? $cport_y : min($bank_bottom($bank), $bank_line_bottom($bank))}]
     rect metal5 $line_x1 $y1 $line_x2 $bank_top($bank)
     rect metal5 [expr {-$line_x2}] $y1 [expr {-$line_x1}] $bank_top($bank)
+    if {$bank == 1} continue
+
+    # Labelled for the benches' probes, since with the shunt across both
+    # lines Magic would name either line after whichever device it meets first.
+    foreach side {P N} sign {1 -1} {
+        set x [expr {$sign * $line_x}]
+        box [snap [expr {$x - 1.0}]]um [snap $y1]um [snap [expr {$x + 1.0}]]um [snap [expr {$y1 + 1.0}]]um
+        label B$bank$side c metal5
+    }
 }
 
 # port lines on TopMetal2 over the bank lines, joined to bank 1's lines
@@ -232,7 +311,7 @@ foreach net {TAP V2} {
     rect metal4 [expr {$trunk_x($net) - $trunk_half}] $trunk_bottom [expr {$trunk_x($net) + $trunk_half}] $port_top
 }
 if {[llength $banks] > 1} {
-    foreach net {EN2 EN3 WB} {
+    foreach net {EN2 EN3 SH2 SH3 WB} {
         rect metal4 [expr {$trunk_x($net) - $trunk_half}] $trunk_bottom [expr {$trunk_x($net) + $trunk_half}] $control_top($net)
     }
 }
@@ -247,14 +326,14 @@ foreach net {VOUT TAP} {
     incr index
 }
 if {[llength $banks] > 1} {
-    foreach net {EN2 EN3 WB} {
+    foreach net {EN2 EN3 SH2 SH3 WB} {
         port_label $net metal4 [expr {$trunk_x($net) - $trunk_half}] $trunk_bottom \
             [expr {$trunk_x($net) + $trunk_half}] [expr {$trunk_bottom + 1.0}] $index
         incr index
     }
 }
 port_label GND metal4 [expr {$trunk_x(GND) - $trunk_half}] $trunk_bottom \
-    [expr {$trunk_x(GND) + $trunk_half}] [expr {$trunk_bottom + 1.0}] 8
+    [expr {$trunk_x(GND) + $trunk_half}] [expr {$trunk_bottom + 1.0}] $index
 
 # V2 is named in the top cell for probes on a layout that LVS does not match
 box [snap [expr {$trunk_x(V2) - $trunk_half}]]um [snap $trunk_bottom]um \
