@@ -1,14 +1,14 @@
 # Core layout
 
-The rectifier core (three banks, the two bank switches, Cport and Cout) is drawn by short Magic scripts (layout/lib.tcl, layout/switch.tcl and layout/core.tcl) from the kit's own device generators, and written as GDS under build/layout by `make layout`. Magic writes rhigh without nSD and EXTBlock, so layout/rhigh_marks.py adds both over each resistor's pSD outline as soon as Magic has written a GDS. LVS matches each drawn cell against a netlist of the same sources without the isolbox instances and without the estimated wire loads (`make lvs_netlists`), because no extraction gives an isolbox and the extraction replaces the wire estimates.
+The rectifier core (three banks, the two bank switches with their line shunts, Cport and Cout) is drawn by short Magic scripts (layout/lib.tcl, layout/switch.tcl and layout/core.tcl) from the kit's own device generators, and written as GDS under build/layout by `make layout`. Magic writes rhigh without nSD and EXTBlock, so layout/rhigh_marks.py adds both over each resistor's pSD outline as soon as Magic has written a GDS. LVS matches each drawn cell against a netlist of the same sources without the isolbox instances and without the estimated wire loads (`make lvs_netlists`), because no extraction gives an isolbox and the extraction replaces the wire estimates.
 
-![Core layout: port capacitor at the bottom, bank 1, bank 2 and bank 3 upwards with the switch legs beside banks 2 and 3, output capacitor on top](core_layout.png)
+![Core layout: port capacitor at the bottom, bank 1, bank 2 and bank 3 upwards with the switch legs beside banks 2 and 3 and the line shunts under them, output capacitor on top](core_layout.png)
 
 The picture is made by `make doc/core_layout.png` from build/layout/core.gds.
 
 ## Floorplan
 
-The core is a column along its own vertical axis. Every part on the RFP side is drawn left of the axis and its RFN twin is its mirror image on the right, so the two halves of the differential drive see the same wiring. From the bottom up, the column holds the port capacitor, the three stages of bank 1, a control channel, bank 2 with its two switch legs beside its lower rows, a second channel, bank 3 with its legs, and the output capacitor on top. The core is 504.9 x 925.9 um (467400 um^2).
+The core is a column along its own vertical axis. Every part on the RFP side is drawn left of the axis and its RFN twin is its mirror image on the right, so the two halves of the differential drive see the same wiring. From the bottom up, the column holds the port capacitor, the three stages of bank 1, a control channel, bank 2 with its line shunt under its first row and its two switch legs beside its lower rows, a second channel, bank 3 with its shunt and legs, and the output capacitor on top. The core is 504.9 x 955.5 um (482400 um^2).
 
 | Region | Contents | Size |
 |---|---|---|
@@ -18,22 +18,26 @@ The core is a column along its own vertical axis. Every part on the RFP side is 
 | bank 3 | three stages, each with three 115 x 37.3 um MIM pieces a side; a switch leg on each side | 3 rows of 117 um |
 | switch leg, bank 2 | 2000 um NMOS in a 45.4 x 45.0 um well ring, resistors, two 41 x 82 um MIM pieces | 71.8 x 254.0 um |
 | switch leg, bank 3 | 3000 um NMOS in a 55.6 x 52.6 um well ring, resistors, two 50 x 100 um MIM pieces | 82.0 x 290.0 um |
+| line shunt, bank 2 | 300 um NMOS (60 fingers of 5 um) in two halves of 15.6 um | 14.8 um high strip |
+| line shunt, bank 3 | 500 um NMOS (100 fingers of 5 um) in two halves of 25.8 um | 14.8 um high strip |
 | output capacitor | two 81.6 x 40.8 um MIM pieces on the axis | 83.6 um high |
 
 Each stage sits on the axis between its two coupling capacitors. The capacitors' bottom plates (Metal5) join a 6 um bank line on each side, and their top plates (TopMetal1) reach the stage on a 2 um strap at the height of the stage's own plate. The port lines RFP and RFN run the whole height on TopMetal2 above the bank lines.
 
 Every bank takes the port at the bottom end of its own line, and the three connections differ only by the switch. Bank 1's lines are stitched to the port lines over the port capacitor. The lines of banks 2 and 3 are separate Metal5 pieces under the same port lines, and each switch leg sits just outside the line column at the bottom of its bank: a TopMetal2 stub from the port line lands on the leg's drain side, and a Metal5 stub takes the leg's source side to the bank line. The RFN leg is the mirror image of the RFP leg, stubs included.
 
-The rails GND, TAP, V2 and VOUT are four 1 um Metal4 trunks along the axis (x = -3, -1, 1 and 3 um), each stage's source buses dropping onto its two rails. The switch controls have trunks of their own: WB at x = -6 um, EN2 at 6 um and EN3 at 8 um, kept clear of bank 1's plate stacks at 4.1 um. Under bank 2 and under bank 3 a channel of four Metal3 lines (EN, WB, VOUT, GND from the top) crosses the whole core, tied to the trunks by Via3, and each leg drops Metal4 stubs onto the lines it needs. The output capacitor's bottom plate sits on the GND trunk and its top plate comes down to the VOUT trunk.
+Each line shunt has a strip of its own between its bank's channel and the bank's first row. Its fingers are split into two equal halves, 15 um either side of the axis, so that the trunks pass between them and no stack lands on a trunk. Both halves drain upwards into Metal2 plates and source downwards into Metal2 buses, and stacks every 3 um take the plates and buses up to two 3 um TopMetal1 straps. The drain strap runs to the P line and the source strap to the N line, and the two are of the same length, so each line sees the same wiring. The gates of both halves meet on a Metal3 line under the trunks, which lands on the bank's SH trunk. The shunt sits in the plain substrate with its bulk on GND, as in the schematic, and a p+ strip above and below its row goes to the GND trunk.
+
+The rails GND, TAP, V2 and VOUT are four 1 um Metal4 trunks along the axis (x = -3, -1, 1 and 3 um), each stage's source buses dropping onto its two rails. The switch controls have trunks of their own: WB at x = -6 um, EN2 at 6 um and EN3 at 8 um, kept clear of bank 1's plate stacks at 4.1 um, and the shunt gates SH2 at 10 um and SH3 at 12 um. Under bank 2 and under bank 3 a channel of four Metal3 lines (EN, WB, VOUT, GND from the top) crosses the whole core, tied to the trunks by Via3, and each leg drops Metal4 stubs onto the lines it needs. The output capacitor's bottom plate sits on the GND trunk and its top plate comes down to the VOUT trunk.
 
 The line widths follow the currents. VOUT carries 100 uA into 20 kOhm and at most 400 uA into 5 kOhm, well inside a 1 um Metal4 trunk. The port and bank lines carry a few mA peak of RF current, on 6 um of Metal5 and TopMetal2.
 
 | Port | Layer | Where |
 |---|---|---|
 | RFP, RFN | TopMetal2 | bottom ends of the port lines |
-| VOUT, TAP, EN2, EN3, WB, GND | Metal4 | bottom ends of their trunks |
+| VOUT, TAP, EN2, EN3, SH2, SH3, WB, GND | Metal4 | bottom ends of their trunks |
 
-V2 is labelled on its trunk without being a port, so that a bench can reach it on a layout that LVS does not match.
+V2 is labelled on its trunk without being a port, so that a bench can reach it on a layout that LVS does not match. The bank lines of banks 2 and 3 are labelled B2P, B2N, B3P and B3N at their bottom ends for the same reason, and because Magic would otherwise name each after one of the devices on it, which the shunts made ambiguous.
 
 ## A stage
 
@@ -60,9 +64,9 @@ The recommended rule MIM.gR allows 174800 um^2 of MIM on a chip. The core holds 
 | Cell | Contents | DRC | LVS | Area |
 |---|---|---|---|---|
 | dd_stage_b1 | one stage of bank 1 | clean | match | 269.6 um^2 |
-| core | banks 1 to 3, both switch pairs, Cport and Cout | clean | match | 467400 um^2 (504.9 x 925.9 um) |
+| core | banks 1 to 3, both switch pairs, both line shunts, Cport and Cout | clean | match | 482400 um^2 (504.9 x 955.5 um) |
 
-These results come from `signoff run signoff/core.toml` on commit 249ea5c. DRC runs the kit's KLayout decks with the recommended rules but without density and antenna rules. core_b1 (bank 1 with Cport and Cout, `make build/layout/core_b1.gds`) was the first step of the core and is no longer listed, since the core holds it and signoff adds up the MIM area of all listed cells against MIM.gR.
+These results come from `signoff run signoff/core.toml` on commit dcc1a6b. DRC runs the kit's KLayout decks with the recommended rules but without density and antenna rules. core_b1 (bank 1 with Cport and Cout, `make build/layout/core_b1.gds`) was the first step of the core and is no longer listed, since the core holds it and signoff adds up the MIM area of all listed cells against MIM.gR.
 
 Magic extracts each isolated p-well as its own net, so the NMOS bulks land on the stage's low rail and the switch wells on their WP nodes as in the schematic. No extraction gives the isolated wells' junctions (p-well to nBuLay, nBuLay to substrate), so the extracted netlist lacks their leakage and forward bias. The schematic simulations with isolbox stand in for them: the core bench and every macro bench run on schematics that hold the isolbox of each stage and switch leg.
 
@@ -70,7 +74,7 @@ Magic extracts each isolated p-well as its own net, so the NMOS bulks land on th
 
 The core's own row runs the core bench in S_L (both switches closed) at 450 mV into 20 kOhm, with each enable driven from VDD through 10 kOhm and the well return at 0.1 VDD through 1 MOhm. The run starts with VOUT, TAP and V2 at 0.9, 0.3 and 0.6 V, near their settled values, and is measured over the last 20 ns of 2.5 us by scripts/core_measure.tcl.
 
-The row runs on the extracted core (`make pex`, build/pex/core.spice). layout/extract.tcl reads core.gds into Magic, flattens it and extracts it with the wire capacitance but without wire resistance. Magic gives every finger its own device, 2882 in all, which makes a run far too slow (a run at one corner had not ended after 10 CPU minutes), so scripts/merge_fingers.tcl merges the fingers of each device into one instance with m set to their count and the same total junction area and perimeter (40 instances). layout/extract.tcl also ties each rhigh body's floating net to ground through 1e15 Ohm, as signoff's own extraction does.
+The row runs on the extracted core (`make pex`, build/pex/core.spice). layout/extract.tcl reads core.gds into Magic, flattens it and extracts it with the wire capacitance but without wire resistance. Magic gives every finger its own device, 3042 in all, which makes a run far too slow (a run at one corner had not ended after 10 CPU minutes), so scripts/merge_fingers.tcl merges the fingers of each device into one instance with m set to their count and the same total junction area and perimeter (42 instances). layout/extract.tcl also ties each rhigh body's floating net to ground through 1e15 Ohm, as signoff's own extraction does.
 
 | Corner | Efficiency | VOUT | Port power | CPU of the run |
 |---|---|---|---|---|
@@ -78,9 +82,11 @@ The row runs on the extracted core (`make pex`, build/pex/core.spice). layout/ex
 | slow_cold | 35.99% | 0.682 V | 64.5 uW | 103 s |
 | fast_hot | 39.20% | 1.070 V | 146 uW | 112 s |
 
-These figures come from the extracted layout, in `signoff run signoff/core.toml` on commit 249ea5c, which ended in SIGNOFF PASS after 254 s of wall time (696 CPU s) while other runs shared the machine's 8 cores. The three corners run side by side, and the CPU of each ngspice run was read with ps every 3 s, so each can be up to 3 s short.
+These figures come from the extracted layout before the line shunts were drawn, in `signoff run signoff/core.toml` on commit 249ea5c, which ended in SIGNOFF PASS after 254 s of wall time (696 CPU s) while other runs shared the machine's 8 cores. The three corners run side by side, and the CPU of each ngspice run was read with ps every 3 s, so each can be up to 3 s short.
 
 The planted layout fault (the kit generator's default Via1 over every contact, which LVS and DRC pass) gives 61.06%, 34.52% and 38.94% in the same run and is caught by the row at slow_cold.
+
+With the line shunts drawn, `signoff run signoff/core.toml` on commit dcc1a6b gives 59.37% at typ, 33.21% at slow_cold and 38.01% at fast_hot, so the row misses its 35% limit at slow_cold, and the planted fault can no longer be judged. At slow_cold VOUT stays at 0.682 V while the port power rises from 64.5 to 69.9 uW. The drawn shunts put 50 fF (bank 2) and 83 fF (bank 3) between the two lines of their bank, about 0.17 fF per um of width as across the switch legs' fingers, and 7 to 12 fF from each line to its gate. A copy of the slow_cold run with those capacitors deleted from the extracted netlist, run by hand outside CI, gives 34.11%, so most of the loss comes with the off devices themselves.
 
 ## Earlier steps
 
