@@ -1,22 +1,22 @@
 # plural_harvest
 
-plural_harvest is an adjustable differential-drive RF-to-DC rectifier macro for IHP SG13G2. It powers the wake-up receiver of a wirelessly powered tag from a 1 GHz differential input, and holds its conversion efficiency over a 2:1 range of input amplitude instead of at a single peak. Three banks of cross-coupled differential-drive (DD) stages share the RF port and the output. Bank 1 is always connected and is sized for strong inputs. Banks 2 and 3 are wider, sized for weaker inputs, and each reaches the port through a pair of series NMOS switches. Current-starved CMOS Schmitt triggers watch the first-stage output of the chain (TAP) and switch bank 3 out, then bank 2, as the input grows. A static RANGE pin selects the threshold set for a 20 kOhm or a 5 kOhm load.
+plural_harvest is an adjustable differential-drive RF-to-DC rectifier macro for IHP SG13G2. It powers the wake-up receiver of a wirelessly powered tag from a 1 GHz differential input, and holds its conversion efficiency over a 2:1 range of input amplitude instead of at a single peak. Three banks of cross-coupled differential-drive (DD) stages share the RF port and the output. Bank 1 is always connected and is sized for strong inputs. Banks 2 and 3 are wider, sized for weaker inputs, and each reaches the port through a pair of series NMOS switches. While a bank is out, an NMOS shunt across its two lines keeps the off switches' capacitance from driving it. Current-starved CMOS Schmitt triggers watch the first-stage output of the chain (TAP) and switch bank 3 out, then bank 2, as the input grows. A static RANGE pin selects the threshold set for a 20 kOhm or a 5 kOhm load.
 
 ```
             +--------------------------- core ---------------------------+
  RFP o--+---|--------------------------> bank 1 (3 stages) ------------+ |
  RFN o--+   |                                                           | |
-        |   |   sw2 (2 x NMOS) ------> bank 2 (3 stages) -------------+-+--o VOUT
-        +---|                                                          | |  Cout
-        |   |   sw3 (2 x NMOS) ------> bank 3 (3 stages) -------------+ |
+        |   |   sw2 (2 x NMOS) --+---> bank 2 (3 stages) -------------+-+--o VOUT
+        +---|                 sh2 (line shunt)                         | |  Cout
+        |   |   sw3 (2 x NMOS) --+---> bank 3 (3 stages) -------------+ |
+        |   |                 sh3 (line shunt)                            |
         |   |   Cport across RFP/RFN, inner rails V1 (TAP) and V2 joined  |
-        |   +----------^-----------------^------^--|---------------------+
-        |              |EN2              |EN3   |WB| TAP
-        |   +----------+-----------------+------+--v---------+
+        |   +------^-----^---------^-----^-------^--|--------------------+
+        |          |EN2  |SH2      |EN3  |SH3    |WB| TAP
+        |   +------+-----+---------+-----+-------+--v---------+
         |   | control: sense filter, 4 triggers, logic, drivers|<-- VDD, RANGE, RST_N
         |   +--------------------------------------------------+--> STATE1, STATE0
 ```
-
 ## Results
 
 Figures come from one whole `.ci/run` on a clean clone of commit f269e16 with an empty HOME (the CI run of f269e16), which ended with exit 0 in 4172 s: SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/plural_harvest.toml, where only rows listed in `signoff/pending` fail. That commit is not in main's history; commit a7a283f holds its work, and the CI run of a7a283f ended with exit 0 in 4173 s with the same verdicts and the same figure in every row of the table below. The macro's figures are schematic-level (transistors with the kit's junction areas, kit resistors and capacitors, estimated wire loads), because the macro benches do not run on the drawn core yet. The core's own row is from its extracted layout, and the model's figure from the real-number model against the schematic macro.
@@ -59,16 +59,16 @@ The tools come with the machine: ngspice 45, xschem, tclsh 8.6 with tcllib, and 
 
 | command | what it does |
 |---|---|
-| `make typ` | the macro at typical: runs the 20 kOhm efficiency bench at every amplitude and prints its figures when all its runs have ended (11 runs of 3 to 15 CPU minutes each, see the Run records) |
+| `make typ` | the macro at typical on the extracted core: draws and extracts the core, runs the 20 kOhm efficiency bench at every amplitude and prints its figures when all its runs have ended (11 runs of 3 to 15 CPU minutes each, see the Run records) |
 | `make test` | builds the netlists from the schematics and runs the measurement tests |
-| `make signoff` | the macro's sign-off, as CI runs it (about 66 minutes on 8 cores); CI also runs `signoff run signoff/core.toml` after `make layout` |
+| `make signoff` | draws and extracts the core (`make layout`), then runs the macro's sign-off on the extracted core, as CI does; CI also runs `signoff run signoff/core.toml` beside it |
 | `make pending` | prints the open items |
 | `make core` | the core alone on its bench at one corner and amplitude (see below); `VDD=0` runs it with the control supply absent |
 | `make model` | the model bench at typical: fits the real-number model on the control and core and compares it with the macro at 600 mV (about 10 CPU minutes, two ngspice runs at a time) |
 | `make model-params` | the same run, and writes its parameters into `model/plural_harvest_params.svh` |
 | `make logic` | the self-checking bench around the model and the reset test, in Icarus (about 20 s) |
 | `make plots` | draws the datasheet's curves into `doc/` from a run's `spec/values.csv` (`VALUES=...`, default the copy kept in `doc/datasheet/`) |
-| `make layout` | draws the core in Magic into `build/layout/`, writes the netlists that LVS matches and the extracted core (`make pex`) that signoff/core.toml reads (about 20 s); `make doc/core_layout.png` redraws the picture |
+| `make layout` | draws the core in Magic into `build/layout/`, writes the netlists that LVS matches and the extracted core (`make pex`) that signoff/core.toml and the macro's benches read (about 20 s); `make doc/core_layout.png` redraws the picture |
 | `make flow` | the control logic through the stock OpenROAD flow to a routed layout, timed by OpenSTA at the slow and fast Liberty corners and checked with the kit's DRC (about a minute on one core, see the design notes) |
 | `make gates` | writes the control gates `spice/ctrl_gates.spice` from `rtl/ctrl_logic.sv` with Yosys (its slang frontend) and Icarus Verilog, and checks them (see the design notes) |
 | `make crossings` | each block's shortest bench at the corner crossings, outside CI (results in `doc/crossings.md`) |
@@ -81,14 +81,13 @@ CI (`.ci/run`) installs its Debian packages, builds everything from source, runs
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells: DD stages, RF switches, Schmitt trigger, sense filter |
+| `xschem/` | leaf cells: DD stages, RF switches, Schmitt trigger, sense filter, enable and shunt drivers |
 | `rtl/` | the control logic in SystemVerilog |
 | `spice/` | hand-written levels above them: banks, core, control logic, control, macro |
 | `benches/` | ngspice testbenches and the shared drive (source, coil, levelling servo, load) |
 | `layout/` | the core's layout, drawn by Magic Tcl scripts from the kit's device generators, and its extraction script |
 | `flow/` | the OpenROAD flow set-up of the control logic |
 | `model/` | the real-number SystemVerilog model, its parameters and its Icarus benches |
-| `rtl/` | the control logic in SystemVerilog |
 | `scripts/` | Tcl measurements run after each bench, and the model and logic benches |
 | `tests/` | tcltest tests of the measurements, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
