@@ -121,14 +121,14 @@ The current peaks while a bank returns, because its switch gates charge through 
 Output with the control supply absent
 -------------------------------------
 
-With VDD absent every switch is off, so bank 1 rectifies alone. A tag whose regulator runs from VOUT starts from this output. The figures below come from the core bench (``make core CORNER=C VRF=A EN2=0 EN3=0 VDD=0 TSTOP=3u``, 3 us from zero, 20 kOhm, the port driven by an ideal differential sine, schematic, commit 21c164c), with VOUT drifting less than 0.03% over the last 20 ns.
+With VDD absent every switch and both line shunts are off, so bank 1 rectifies alone. A tag whose regulator runs from VOUT starts from this output. The figures below come from the core bench (``make core CORNER=C VRF=A EN2=0 EN3=0 VDD=0 TSTOP=3u``, 3 us from zero, 20 kOhm, the port driven by an ideal differential sine, schematic, commit da1221f), with VOUT drifting less than 0.03% over the last 20 ns.
 
 =========  ===========  ===========  ==========  ==========
 corner     VOUT 500 mV  VOUT 900 mV  eff 500 mV  eff 900 mV
 =========  ===========  ===========  ==========  ==========
-typ        0.571 V      2.039 V      33.7%       41.5%
-slow_cold  0.275 V      2.064 V      14.1%       43.8%
-fast_hot   0.881 V      1.975 V      40.3%       35.5%
+typ        0.572 V      2.038 V      34.1%       42.1%
+slow_cold  0.275 V      2.064 V      14.4%       44.3%
+fast_hot   0.883 V      1.975 V      40.7%       35.8%
 =========  ===========  ===========  ==========  ==========
 
 At 500 mV bank 1 alone is too small for the port, so the output at slow_cold is low until the control supply comes up and takes banks 2 and 3 in. No amplitude between 500 and 900 mV was run with VDD absent. With VDD absent at 900 mV the bank 2 switch sees more than its rated voltage, which stays open (switch_unpowered in ``signoff/pending``).
