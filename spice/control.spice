@@ -37,5 +37,9 @@ xlogic b3_20k b2_20k b3_5k b2_5k range_f rst_n_f sel2 sel3 EN2 EN3 on_20k on_5k 
 xwell WB vddf GND well_bias
 
 * gates of the banks' line shunts, high while a bank is out
-xshunt EN2 EN3 SH2 SH3 vddf GND shunt_driver
+* The shunt drivers charge about 1.2 pF in a few ns, so they have a filtered
+* rail of their own; on vddf that edge moved bank 2's threshold by 2 to 5 mV.
+xshunt_r VDD vdds GND rhigh w=0.5e-6 l=7e-6 m=1 b=0 ; about 20 kOhm, as vddf's
+xshunt_c vdds GND cap_cmim w=57e-6 l=57e-6 m=1 ; 4.9 pF, holds the rail's dip near 0.2 V while a shunt gate charges
+xshunt EN2 EN3 SH2 SH3 vdds GND shunt_driver
 .ends control
