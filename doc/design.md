@@ -24,7 +24,7 @@ The switches are sized against the weak-input banks' reactive current: at 450 mV
 
 A switched-out bank still sees the port through its off legs. Their channel capacitance, and in the drawn core about 0.16 fF per um of width of finger wiring as well (488 fF across each bank 3 leg, 327 fF across each bank 2 leg), drive the bank weakly, and in S_H that took about half the port power without adding to the output. Each of banks 2 and 3 therefore has a line shunt, one NMOS across its two lines (300 um for bank 2 and 500 um for bank 3, 5 um fingers, L = 0.13 um, bulk on ground), which shorts the lines while the bank is out. The off leg's capacitance then only adds port capacitance, which the coil tunes out. The shunts cost in S_L, where they are off, since their own junction and overlap capacitance loads the lines: 38.12% against 36.67% at 450 mV, slow_cold, on the core bench (schematic, hand runs of `make core` with and without the shunts). A shunt's gate held at -0.4 V instead of ground gave 36.71%, so the loss comes from that capacitance and not from conduction.
 
-The shunt gates SH2 and SH3 come from the control's shunt driver, which must turn a shunt on only after the switch has turned off, and off again before the switch turns on, since a shunt and a switch that are on together short the port. Each SHn rises through its own PMOS current limit (0.15 um by 50 um, about a fifth of a uA) once its enable has fallen, and a 2 um NMOS that the enable drives empties it as the enable rises, while the switch gates still lag the enable behind their 207 kOhm. On the control bench with the shunts' gates as load (schematic, hand runs with the shunt nodes written out, 20 kOhm class), the switch gates reach 0.3 V 1.06 us (typical), 1.18 us (slow_cold) and 0.80 us (fast_hot) after bank 3's enable falls, and SH3 reaches 0.3 V 1.18, 1.70 and 1.06 us after it. On the return SH3 is under 0.3 V 0.33, 0.37 and 0.24 us before the switch gates pass 0.3 V. Bank 2's margins on the return are smaller, 0 to 0.2 us, because its enable rises faster.
+The shunt gates SH2 and SH3 come from the control's shunt drivers, which must turn a shunt on only after the switch has turned off, and off again before the switch turns on, since a shunt and a switch that are on together short the port. A shunt that is half on is no better: it dissipates the power that it should short. So each driver charges a 0.4 pF delay node through its own PMOS current limit (0.15 um by 50 um, about 0.2 uA) once its enable has fallen, and two inverters switch SHn fully on in a few ns when that node passes about half the supply. A 2 um NMOS that the enable drives empties the node as the enable rises again, while the switch gates still lag the enable behind their 207 kOhm. The drivers run from a filtered rail of their own (20 kOhm and 4.9 pF from VDD), because the few-ns charge of a shunt gate on vddf moved bank 2's threshold by 2 to 5 mV. On the control bench with the shunts' gates as load (schematic, hand runs with the shunt nodes written out, 20 kOhm class), SH3 switches on 1.62 us (typical), 2.52 us (slow_cold) and 1.29 us (fast_hot) after bank 3's enable falls, while the switch gates are under 0.3 V after 1.06, 1.18 and 0.80 us, and SH2 1.60, 2.55 and 1.52 us after bank 2's enable, with its gates under 0.3 V after 0.69, 0.79 and 0.78 us. On the return SH3 is under 0.3 V 0.24 to 0.38 us before the switch gates pass 0.3 V. SH2 is 0.14 and 0.20 us ahead at typical and fast_hot, and 34 ns behind at slow_cold, where the switch's threshold is about 0.55 V.
 
 ## Control
 

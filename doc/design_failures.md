@@ -131,7 +131,7 @@ Each is one run of 2 us (S_H) or 2.5 us (S_L) started near the settled rails. VO
 
 The output and TAP hardly move in S_H (TAP 0.635 V at 800 mV, typical, in both runs), so the switched-out banks were taking about half the port's power without adding to the output. In S_L the off shunts cost 3.0 points at slow_cold, 450 mV, leaving 1.35 points of margin there. The stress bench at 900 mV, fast_hot, 20 kOhm class, with the same shunts gave no figure: its measurement refused the run because the step back to full amplitude did not leave from S_M, so the shunts change the states that the control takes at a fixed source. In that run the ideal drive turned bank 3's shunt on at 0.89 us, while the bank 3 switch gate fell under 0.3 V only at 1.18 us, and at 1.23 us both port lines dipped to -0.41 to -0.48 V, so the shunt's gate saw 1.78 V to its line. A built shunt therefore needs a gate that rises only after the switch gate has fallen (for example driven from the switch gate's complement, not from EN), a check of the line's negative swing against the shunt's junctions, and thresholds fitted again on the new TAP steps at a fixed source. Until then efficiency_20k stood in `signoff/pending` with these figures.
 
-**Line shunts built.** The shunts are now part of the core (300 and 500 um as probed, in the plain substrate under each bank's first row, drawn in `layout/core.tcl`), with their gates on two new core pins SH2 and SH3. Their driver in the control gives each gate a current-limited rise after its enable falls and a fast pull-down as the enable rises again, so a shunt's gate passes 0.3 V 0.07 to 0.52 us after its switch's gates have (control bench, three corners) and goes off before the switch turns on (design notes, section Bank switches). The settled starts of the macro benches hold the shunt gates with the switch gates, since a shunt that starts at zero in S_H is still off at the end of a short run: the first schematic run at 800 mV, typical, read 41.85% with SH3 at 0.28 V at its end. Single `signoff sim` runs of commit f39a203 and later, outside CI:
+**Line shunts built.** The shunts are now part of the core (300 and 500 um as probed, in the plain substrate under each bank's first row, drawn in `layout/core.tcl`), with their gates on two new core pins SH2 and SH3. Their first driver in the control gave each gate a current-limited rise after its enable fell and a fast pull-down as the enable rose again, so a shunt's gate passes 0.3 V 0.07 to 0.52 us after its switch's gates have (control bench, three corners) and goes off before the switch turns on (design notes, section Bank switches). The settled starts of the macro benches hold the shunt gates with the switch gates, since a shunt that starts at zero in S_H is still off at the end of a short run: the first schematic run at 800 mV, typical, read 41.85% with SH3 at 0.28 V at its end. Single `signoff sim` runs of commit f39a203 and later, outside CI:
 
 | point | schematic, no shunts (CI run of f269e16) | schematic, shunts | extracted, no shunts | extracted, shunts | CPU, extracted with shunts |
 |---|---|---|---|---|---|
@@ -146,6 +146,8 @@ The output and TAP hardly move in S_H (TAP 0.635 V at 800 mV, typical, in both r
 The ramp at typical in the 20 kOhm class on the extracted core with the shunts gives 4 state changes, no chatter and one cascade (1209 CPU s), and the stress bench at 900 mV, fast_hot, gives 1.5038 V of oxide voltage in the 20 kOhm class (schematic, on the shunt drivers' inputs, which sit on the enables that the start pushes above VDD, as under oxide_stress) and 1.4954 V in the 5 kOhm class (extracted). The slow_cold runs shared the machine with up to 15 other runs, so their CPU is high.
 
 In S_L the shunts are off and cost about 3 points at 450 mV, slow_cold (39.38% to 35.98% on the macro, extracted). The core's own S_L row then misses at slow_cold (33.21% against 35.99% before, `signoff run signoff/core.toml` on the drawn shunts, outside CI), and with it the planted layout fault that this row catches can no longer be judged. On the schematic core bench at 450 mV, slow_cold (`make core`, hand edits of copies), the core gives 38.12% without the shunts, 36.67% with them, 36.71% with their gates at -0.4 V, and 36.42% and 36.41% with plain capacitors of about their value to ground or across the lines in their place. So the loss comes from the lines' capacitance, not from the shunts conducting, and a narrower shunt trades it against the S_H gain about in proportion. The shunts are kept, since efficiency_20k is the specification's main row, and the core's S_L row and its fault stand in `signoff/pending`. A second core row, in S_H at 800 mV, checks the drawn shunts: 53.56% (typical), 47.54% (slow_cold) and 47.07% (fast_hot), single `signoff sim` runs, extracted.
+
+**Half-on shunts.** The first shunt driver let each gate rise slowly through its current limit straight into the shunt (1.2 us to 0.3 V and about 5 us to 1 V, typical). In the CI run of da1221f (extracted core) the 600 mV run at typical, which starts from zero, read 36.04% in S_H against 45% for efficiency_600: its window came at 5.9 us, while the gates of the shunts of the banks that had just left were still rising, and a shunt that is half on dissipates what it should short. Every other efficiency point of that run met 35% (lowest 35.98% at 450 mV, slow_cold). The driver now charges a small delay node instead and switches the shunt with two inverters once the node passes half the supply (design notes, section Bank switches), which gave 51.34% at the same point (single `signoff sim` run of commit 39af44d, extracted), the stress bench 1.4827 V at 900 mV, fast_hot, 20 kOhm class (against 1.5038 V), and every one of the 60 mismatch samples of the control bench ran (threshold sigma 2.76 to 4.13 mV). The switching edge first came from vddf and moved bank 2's threshold by 2 to 5 mV, so the drivers got their own filtered rail.
 
 # First cut
 
