@@ -11,7 +11,10 @@ source [file join $here rect_measure.tcl]
 namespace eval model_bench {
     variable root [pwd]
     variable parallel 2
-    variable core_tstop 0.6e-6
+    # In S_H the banks that are out settle over about 1 us behind their line
+    # shunts: at 800 mV VOUT still drifted 0.27% over the window at 0.6 us
+    # (typical, CI run of da1221f) and 0.0003% at 1.2 us (hand run).
+    variable core_tstop 1.2e-6
     variable drift_limit_pct 0.05
     variable compare_amp 0.6
     variable compare_load 20e3
