@@ -142,6 +142,18 @@ The CPU of each bench's ngspice runs, read every 10 s with ps as above (each run
 
 The ramps started about 37 minutes into the run, behind the model bench, and took 9 to 26 minutes of CPU each (541 to 1539 s), so they set the end of the run. The logic bench (Icarus) and the flow bench (OpenROAD on one core, about a minute) add little. The run before, the CI run of 77b8246 (the same without the drawn core), ended in 4956 s with the same verdict while other simulations shared the machine.
 
+## CI run of da1221f: the line shunts, first driver
+
+`.ci/run` on a clean clone of commit da1221f with an empty HOME, the first whole run with the line shunts and the macro on the extracted core. Up to eight single runs outside CI shared the machine for the first hour, so its wall time is high. It ended with exit 1 in 5636 s (94 minutes): signoff/core.toml SIGNOFF OPEN (DRC clean, LVS match, core_efficiency_sl 59.37%, 33.21% and 38.01%, core_efficiency_sh 53.56%, 47.54% and 47.08%, extracted layout), and signoff/plural_harvest.toml SIGNOFF FAIL for three causes, each mended afterwards:
+
+| failure | cause | mended by |
+|---|---|---|
+| efficiency_600: 36.04% at 600 mV, typical | the run starts from zero and its window came while the shunts of the banks that had just left were half on (design failures, section Drawn core in the macro) | the switched shunt driver (51.34%, single run of 39af44d) |
+| the control bench stopped on a timestep too small at node range at fast_hot, 5 kOhm class, and in sample 30 at typical, 5 kOhm class, so hysteresis, no_chatter, threshold_spacing, the four sigma rows and two faults gave no figure | the first shunt driver on vddf | the switched driver on its own rail: both runs and all 60 samples ran (single runs of 39af44d) |
+| model_agreement: no figure | the model's core point in S_H at 800 mV drifted 0.27% over its window after 0.6 us | core points of 1.2 us (0.0003%, hand run) |
+
+Every efficiency point met 35% (lowest 35.98% at 450 mV, slow_cold, then 36.04% above), efficiency_5k gave 68.38% (typical) and 52.38% (fast_hot), output_500 0.917 V at fast_hot (falling history), the ramp 4 changes and no chatter in every run but fast_hot in the 20 kOhm class (2 changes, no chatter), and the stress bench 1.4991 V (oxide) and 1.4825 V (drain to source). The ngspice CPU by bench, read every 10 s with ps (each run up to 10 s low): rect20k 33 runs, 18719 s, longest 1391 s; ramp 6 runs, 8397 s, longest 1705 s; rect5k 3 runs, 2176 s; stress 4 runs, 1250 s; control 78 runs, 1007 s; core_ext 9 runs, 1001 s, longest 117 s. Against the schematic macro of the CI run of f269e16 (15430, 7397, 1702 and 1090 s) the extracted core with its shunts costs 21% more on rect20k, 14% on the ramps, 28% on rect5k and 15% on the stress bench, on a machine that was shared for part of this run.
+
 ## CI
 
 | figure | value | run |
