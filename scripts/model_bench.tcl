@@ -11,10 +11,11 @@ source [file join $here rect_measure.tcl]
 namespace eval model_bench {
     variable root [pwd]
     variable parallel 2
-    # In S_H the banks that are out settle over about 1 us behind their line
-    # shunts: at 800 mV VOUT still drifted 0.27% over the window at 0.6 us
-    # (typical, CI run of da1221f) and 0.0003% at 1.2 us (hand run).
-    variable core_tstop 1.2e-6
+    # A bank that is out settles over 1 to 2 us behind its line shunt. In S_M
+    # at 600 mV the core read 53.4% at 0.6 us (quiet, but not settled), 48.2%
+    # at 1.2 us (drifting 0.55%) and 58.0% and 57.9% at 2 and 3 us (typical,
+    # hand runs of the model bench's deck).
+    variable core_tstop 2e-6
     variable drift_limit_pct 0.05
     variable compare_amp 0.6
     variable compare_load 20e3
