@@ -122,8 +122,11 @@ Bstartgate2p 0 xdut.xcore.xs2.gp I = v(start_held) > 0.5 ? 1m*(({start_slow} > 0
 Bstartgate2n 0 xdut.xcore.xs2.gn I = v(start_held) > 0.5 ? 1m*(({start_slow} > 0.5 ? v(start_in2)*{ic_gate_in} : {ic_gate2}) - v(xdut.xcore.xs2.gn)) : 0
 Bstartgate3p 0 xdut.xcore.xs3.gp I = v(start_held) > 0.5 ? 1m*(({start_slow} > 0.5 ? v(start_in3)*{ic_gate_in} : {ic_gate3}) - v(xdut.xcore.xs3.gp)) : 0
 Bstartgate3n 0 xdut.xcore.xs3.gn I = v(start_held) > 0.5 ? 1m*(({start_slow} > 0.5 ? v(start_in3)*{ic_gate_in} : {ic_gate3}) - v(xdut.xcore.xs3.gn)) : 0
-* The line shunts' gates follow a bank's enable only microseconds later, so
-* they are held with the gates: at VDD for a bank that is out, else at ground.
+* The line shunts follow a bank's enable only 1.3 to 2.6 us later, behind
+* their drivers' delay nodes, so each delay node and shunt gate is held with
+* the gates: at VDD for a bank that is out, else at ground.
+Bstartdelay2 0 xdut.xcontrol.xshunt.t2 I = v(start_held) > 0.5 ? 1m*((1 - v(start_in2))*v(vdd) - v(xdut.xcontrol.xshunt.t2)) : 0
+Bstartdelay3 0 xdut.xcontrol.xshunt.t3 I = v(start_held) > 0.5 ? 1m*((1 - v(start_in3))*v(vdd) - v(xdut.xcontrol.xshunt.t3)) : 0
 Bstartshunt2 0 xdut.sh2 I = v(start_held) > 0.5 ? 1m*((1 - v(start_in2))*v(vdd) - v(xdut.sh2)) : 0
 Bstartshunt3 0 xdut.sh3 I = v(start_held) > 0.5 ? 1m*((1 - v(start_in3))*v(vdd) - v(xdut.sh3)) : 0
 
