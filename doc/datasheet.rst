@@ -3,7 +3,7 @@ plural_harvest datasheet
 
 plural_harvest is an RF-to-DC rectifier macro for IHP SG13G2 that powers the wake-up receiver of a wirelessly powered tag from a 1 GHz differential input. Three banks of cross-coupled differential-drive stages share the RF port and the output. Bank 1 is always in. Banks 2 and 3 are wider, for weak inputs, and reach the port through series NMOS switches. A control of current-starved Schmitt triggers watches the first-stage output (TAP) and takes bank 3 out, then bank 2, as the input grows, so the efficiency holds over a 2:1 range of amplitude. A static RANGE pin picks the threshold set of a 20 kOhm or a 5 kOhm load.
 
-Every macro figure below is schematic level (transistors with the kit's junction areas, kit resistors and capacitors, estimated wire loads) and comes from the CI run of 039b2c4 (one ``signoff run`` on a clean clone of that commit), unless its line says otherwise. The CI run of f269e16, after bank 3's coupling capacitors were shortened to their drawn size, moved the efficiency figures by at most 0.4 points and the stress figure from 1.4915 to 1.4901 V, and changed no verdict. The core's own figures in the section Layout come from its extracted layout, and the section Real-number model gives the model's. The rows of the specification that the macro still misses are marked in the tables and listed in ``signoff/pending``.
+Every macro figure below comes from the CI run of da1221f (one ``.ci/run`` on a clean clone of that commit), unless its line says otherwise. In that run the macro's benches simulate the core's extracted layout (Magic's extraction with wire capacitance and no wire resistance, without the isolated wells' junctions, see the section Layout) together with the control, its logic and the state buffers at schematic level, so each macro figure is marked extracted. The shunt drivers were changed after that run (a delay node and two inverters switch each shunt fully on, instead of a slow current-limited rise), which changed the one point that starts from zero and passes through a bank change late in its run, 600 mV at typical; that point and the control's figures come from the later single runs named beside them. The core's own figures in the section Layout come from its extracted layout alone, and the section Real-number model gives the model's. The rows of the specification that the macro still misses are marked in the tables and listed in ``signoff/pending``.
 
 Pins
 ----
@@ -50,45 +50,47 @@ Efficiency is the DC output power over the RF power delivered into the port, wit
 
 .. figure:: datasheet_efficiency.png
 
-   Efficiency against port amplitude at each corner, 20 kOhm class (drawn by ``make plots`` from the run's values table). The dashed line is the specification's 35% from 450 to 900 mV.
+   Efficiency against port amplitude at each corner, 20 kOhm class, CI run of da1221f (drawn by ``make plots`` from the run's values table). The title says schematic because signoff's table marks the macro's rows by the macro, which has no layout; the core inside it is the extracted one. The dip at 600 mV, typical, is the first shunt drivers' (36.0%); the present ones give 51.3% there (see the table). The dashed line is the specification's 35% from 450 to 900 mV.
 
-Efficiency in the 20 kOhm class (%):
-
-=========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-corner     400    450    500    550    600    650    700    750    800    850    900
-=========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-typ        58.4   64.3   63.9   55.2   55.2   47.3   40.7   40.0   41.2   41.8   41.6
-slow_cold  16.4   41.2   57.6   66.9   64.0   58.6   59.5   49.2   41.2   41.6   43.1
-fast_hot   46.9   45.7   39.9   38.4   36.4   36.6   37.4   37.8   37.5   36.8   35.8
-=========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-
-DC output into 20 kOhm (V), lower of the two histories, from the post-script logs of the same runs:
+Efficiency in the 20 kOhm class (%), extracted core (400 mV is the stretch aim; 600 mV at typical, marked *, from the single ``signoff sim`` run of commit 39af44d with the present shunt drivers, where the CI run of da1221f read 36.0% with the first ones):
 
 =========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 corner     400    450    500    550    600    650    700    750    800    850    900
 =========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-typ        0.83   1.08   1.16   1.33   1.14   1.35   1.52   1.67   1.80   1.93   2.05
-slow_cold  0.30   0.72   1.14   1.23   1.46   1.16   1.42   1.63   1.80   1.94   2.08
-fast_hot   0.89   1.04   0.92   1.10   1.24   1.39   1.52   1.64   1.76   1.87   1.98
+typ        54.7   61.5   56.3   60.9   51.3*  54.8   56.1   55.2   53.1   50.4   47.3
+slow_cold  13.3   36.0   52.1   64.0   63.4   45.6   51.5   47.0   46.7   44.8   42.2
+fast_hot   46.0   40.9   47.4   53.3   53.3   52.8   51.2   48.8   46.3   43.6   41.1
 =========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
-The output steps down where a bank leaves (for example 1.33 V at 550 mV and 1.14 V at 600 mV at typical, where bank 2 leaves), because the remaining banks draw less of the port's power. The specification asks for 1.0 V at 500 mV. It is met at typical (1.159 V) and slow_cold (1.144 V) and missed at fast_hot (0.918 V), where the falling history stays in S_H at 500 mV.
+DC output into 20 kOhm (V), lower of the two histories, from the post-script logs of the same runs (extracted core):
+
+=========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+corner     400    450    500    550    600    650    700    750    800    850    900
+=========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+typ        0.81   1.07   1.15   1.32   1.12   1.34   1.51   1.66   1.80   1.92   2.04
+slow_cold  0.29   0.70   1.12   1.21   1.45   1.14   1.41   1.62   1.79   1.94   2.07
+fast_hot   0.88   0.71   0.92   1.10   1.24   1.38   1.51   1.63   1.75   1.87   1.98
+=========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+The output steps down where a bank leaves (for example 1.32 V at 550 mV and 1.12 V at 600 mV at typical, where bank 2 leaves), because the remaining banks draw less of the port's power. The specification asks for 1.0 V at 500 mV. It is met at typical (1.150 V) and slow_cold (1.125 V) and missed at fast_hot (0.917 V), where the falling history stays in S_H at 500 mV. Since the line shunts, S_H is the most efficient state at strong inputs (47 to 56% at typical against 40 to 42% on the schematic without them), and the efficiency no longer falls to about 40% above 700 mV.
 
 ================================================  ==========  ===========  ===========  =========================
 characteristic                                    typ         slow_cold    fast_hot     specification
 ================================================  ==========  ===========  ===========  =========================
-efficiency, 700 mV, 5 kOhm class                  63.8%       70.6%        47.6%        at least 35%
-efficiency, 600 mV, 20 kOhm class                 55.2%                                 at least 45% (typ)
-output rise to 90%, from zero, 600 mV, 20 kOhm    0.286 us                              at most 1 us (stretch)
-largest oxide or drain-source voltage, 900 mV                              1.4915 V     at most 1.32 V, not met
+efficiency, 700 mV, 5 kOhm class                  68.4%       70.7%        52.4%        at least 35%
+efficiency, 600 mV, 20 kOhm class                 51.3% *                               at least 45% (typ)
+output rise to 90%, from zero, 600 mV, 20 kOhm    0.256 us *                            at most 1 us (stretch)
+largest oxide or drain-source voltage, 900 mV                              1.4827 V *   at most 1.32 V, not met
 ================================================  ==========  ===========  ===========  =========================
+
+Figures marked * come from single ``signoff sim`` runs of commit 39af44d (extracted core, present shunt drivers). The CI run of da1221f gave 36.0% and 0.255 us at 600 mV and 1.4991 V of oxide voltage with the first shunt drivers.
 
 The largest oxide and drain-source voltage occurs 35 ns into a start from zero at 900 mV, where the switch gates that are in follow the port's rising DC level and push the enables above VDD. It is not met yet.
 
 Switching thresholds
 --------------------
 
-Thresholds at TAP (mV) from the control bench, which ramps TAP slowly up and down with the switch gates as load (nominal runs of the same CI run):
+Thresholds at TAP (mV) from the control bench, which ramps TAP slowly up and down with the switch gates and line-shunt gates as load (nominal runs of the CI run of 35b3fc6, which was stopped after its control and efficiency runs; schematic control):
 
 =========  =======  ===========  ==========  ===========  ==========  ==============
 corner     class    bank 3 out   bank 2 out  bank 2 in    bank 3 in   hysteresis min
@@ -96,12 +98,12 @@ corner     class    bank 3 out   bank 2 out  bank 2 in    bank 3 in   hysteresis
 typ        20 kOhm  401.7        483.4       373.2        306.6       95.1
 typ        5 kOhm   462.7        562.2       437.6        355.5       107.2
 slow_cold  20 kOhm  442.2        530.0       431.8        352.4       89.9
-slow_cold  5 kOhm   506.9        614.4       505.9        410.0       96.9
+slow_cold  5 kOhm   506.8        614.4       505.9        410.0       96.9
 fast_hot   20 kOhm  340.4        411.9       283.7        232.8       107.6
 fast_hot   5 kOhm   393.3        478.8       330.9        268.5       124.8
 =========  =======  ===========  ==========  ===========  ==========  ==============
 
-Under mismatch (30 seeded samples a class, typical) the threshold sigma is 2.9 to 4.1 mV against the specification's 15 mV, untrimmed. Over one slow ramp every enable switches exactly once at each threshold, at every corner and in both classes. At a fixed source, bank 3 leaving raises the port and TAP, and at fast_hot and slow_cold in the 20 kOhm class that takes bank 2 out in the same hold (a cascade in the ramp's direction, which the loop_stability row allows). The ramp bench shows no state change against the ramp's direction at any corner.
+Under mismatch (30 seeded samples a class, typical, single ``signoff sim`` runs of commit 39af44d) the threshold sigma is 2.8 to 4.1 mV against the specification's 15 mV, untrimmed, and every sample ran. Over one slow ramp every enable switches exactly once at each threshold, at every corner and in both classes. At a fixed source, bank 3 leaving raises the port and TAP, and in the 20 kOhm class at every corner, and at slow_cold in the 5 kOhm class, that takes bank 2 out in the same hold (a cascade in the ramp's direction, which the loop_stability row allows). The ramp bench shows no state change against the ramp's direction at any corner (CI run of da1221f, extracted core; at fast_hot in the 20 kOhm class no bank returns before the ramp ends, so that run has two changes).
 
 Control supply
 --------------
@@ -109,14 +111,14 @@ Control supply
 =================================================  ========  ========  =========  ===============
 characteristic                                     typ       slow_cold fast_hot   specification
 =================================================  ========  ========  =========  ===============
-largest 1 us mean of the supply current, 20 kOhm   2.52 uA   1.69 uA   4.39 uA    at most 4 uA (typ)
-largest 1 us mean of the supply current, 5 kOhm    2.59 uA   1.74 uA   4.53 uA    at most 4 uA (typ)
-quiet current, larger of S_L and S_H               0.35 uA   0.20 uA   0.94 uA
-charge of one bank 2 return, 20 kOhm               7.3 pC    5.6 pC    7.8 pC
-charge of one bank 3 return, 20 kOhm               9.7 pC    7.9 pC    9.1 pC
+largest 1 us mean of the supply current, 20 kOhm   2.70 uA   1.84 uA   4.74 uA    at most 4 uA (typ)
+largest 1 us mean of the supply current, 5 kOhm    2.74 uA   1.86 uA   4.82 uA    at most 4 uA (typ)
+quiet current, larger of S_L and S_H               0.36 uA   0.21 uA   0.97 uA
+charge of one bank 2 return, 20 kOhm               7.5 pC    5.7 pC    8.2 pC
+charge of one bank 3 return, 20 kOhm               9.8 pC    8.0 pC    9.4 pC
 =================================================  ========  ========  =========  ===============
 
-The current peaks while a bank returns, because its switch gates charge through the shared pull-up limit. Note that the fast_hot figures exceed 4 uA, which the specification states at typical only.
+(Same runs as the thresholds.) The current peaks while a bank returns, because its switch gates charge through the shared pull-up limit. Note that the fast_hot figures exceed 4 uA, which the specification states at typical only.
 
 Output with the control supply absent
 -------------------------------------
@@ -136,7 +138,7 @@ At 500 mV bank 1 alone is too small for the port, so the output at slow_cold is 
 Real-number model
 -----------------
 
-``model/plural_harvest.sv`` models the macro for chip simulation (per-state Thevenin sources fitted on the core bench, TAP as a function of amplitude and state, the four thresholds with their hysteresis, the output time constant and ``rtl/ctrl_logic.sv`` itself). At 600 mV into 20 kOhm at typical the model gives 52.95% against the macro's 55.28%, an error of 2.32 points against the specification's 5 points (``signoff sim signoff/plural_harvest.toml model --corner typ``, schematic, commit 21c164c). The model has no ripple, no harmonics and no port reactance.
+``model/plural_harvest.sv`` models the macro for chip simulation (per-state Thevenin sources fitted on the core bench, TAP as a function of amplitude and state, the four thresholds with their hysteresis, the output time constant and ``rtl/ctrl_logic.sv`` itself). At 600 mV into 20 kOhm at typical the model gives 53.57% against the macro's 57.40%, an error of 3.83 points against the specification's 5 points (``make model``, a single ``signoff sim`` run of commit c56b609; the model bench compares against the macro with the schematic core, on which its core curves are fitted). The parameters committed in ``model/plural_harvest_params.svh`` are still those of the fit before the line shunts, so the model underestimates S_H until they are written again (``make model-params``). The model has no ripple, no harmonics and no port reactance.
 
 The model also gives the 5 kOhm class away from the one amplitude that the macro benches run there. The table below is the model alone at its committed typical parameters (``model/tb/agreement_tb.sv`` in Icarus with ``+rload=5000 +range=1`` at each amplitude, commit fdadc6c), the lower of its rising and falling histories, with the state of that history:
 
@@ -148,23 +150,31 @@ VOUT (V)   0.77   0.91   1.05   1.19   1.33   1.42   1.55   1.08   1.19   1.30  
 state      S_L    S_L    S_L    S_L    S_L    S_M    S_M    S_H    S_H    S_H    S_H
 =========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
-At 700 mV the macro gave 63.8% at typical (rect5k, CI run of 039b2c4, schematic), 9.7 points above the model. The model is fitted on three points a state, and its S_M curve in this class rests on one 5 kOhm point at 650 mV, so read it as a coarse curve for this class.
+At 700 mV the macro gave 68.4% at typical (rect5k, CI run of da1221f, extracted core), 14.3 points above the model at its committed parameters. The model is fitted on three points a state, and its S_M curve in this class rests on one 5 kOhm point at 650 mV, so read it as a coarse curve for this class.
 
 Layout
 ------
 
-The rectifier core (three banks, both switch pairs, Cport and Cout) is drawn and measures 504.9 x 925.9 um (467400 um^2), most of it MIM capacitance (174548 um^2, just under the kit's recommended 174800 um^2 a chip). The control is not drawn yet, and its logic block alone routes in a 30 x 30 um die (``make flow``). Both results come from ``signoff run signoff/core.toml`` on commit 249ea5c (DRC clean with the kit's KLayout decks, density and antenna rules aside, and an LVS match of the whole core).
+The rectifier core (three banks, both switch pairs, the two line shunts, Cport and Cout) is drawn and measures 504.9 x 955.5 um (482400 um^2), most of it MIM capacitance. The control is not drawn yet, and its logic block alone routes in a 30 x 30 um die (``make flow``). DRC is clean with the kit's KLayout decks (density and antenna rules aside) and LVS matches the whole core (``signoff run signoff/core.toml`` in the same CI run).
 
 .. image:: core_layout.png
    :width: 300px
 
-On its extracted netlist (wire capacitance, no wire resistance), the core alone in S_L at 450 mV into 20 kOhm, driven by an ideal port sine, gives 61.99% at typical, 35.99% at slow_cold and 39.20% at fast_hot (same run, extracted layout). The same bench on the schematic core gave 38.07% at slow_cold, so the drawn wiring costs about 2 points there. The macro's tables above are still schematic-level.
+On its extracted netlist (wire capacitance, no wire resistance), the core alone, driven by an ideal port sine into 20 kOhm, gives the figures below (same run, extracted layout). In S_L the line shunts are off, and their capacitance on the bank lines costs about 3 points at slow_cold, where the core alone misses 35% (core_efficiency_sl in ``signoff/pending``). The macro with its source and coil holds 35% there (see the efficiency table).
+
+================================================  ==========  ===========  ===========
+core alone, extracted                             typ         slow_cold    fast_hot
+================================================  ==========  ===========  ===========
+S_L (banks 2 and 3 in), 450 mV                    59.37%      33.21%       38.01%
+S_H (banks 2 and 3 out, shunts on), 800 mV        53.56%      47.54%       47.08%
+================================================  ==========  ===========  ===========
 
 Not characterised yet
 ---------------------
 
 - The efficiency of the 5 kOhm class away from 700 mV on transistors, and at slow_cold and fast_hot on the model.
-- The macro on the extracted core: every efficiency, output and stress figure above is schematic-level. Single runs of the macro on the extracted core (``signoff sim`` at commit e4178e1 with the core's extracted netlist in the library, outside CI) gave 27.10% at 800 mV, typical, 26.69% at 900 mV and 25.06% at 650 mV, fast_hot, in S_H, against 41.32%, 35.87% and 36.73% on the schematic, because the drawn switch legs carry 0.33 and 0.49 pF of finger wiring from port to bank line, which drives the switched-out banks. Until the switches are reworked, expect the drawn macro to fall under 35% in S_H at strong inputs. The same runs gave 64.33% (typical) and 39.38% (slow_cold) at 450 mV in S_L, and 60.24% at 700 mV in the 5 kOhm class, typical, in S_M (extracted layout).
+- The output against amplitude as a plot: the own row output_20k prints it from the next CI run on, and ``make plots`` draws only the efficiency curve yet.
+- The isolated wells' junctions on the extracted core, which no extraction gives (core_well_junctions in ``signoff/pending``).
 
 Application note
 ----------------
