@@ -19,39 +19,40 @@ plural_harvest is an adjustable differential-drive RF-to-DC rectifier macro for 
 ```
 ## Results
 
-Figures come from one whole `.ci/run` on a clean clone of commit f269e16 with an empty HOME (the CI run of f269e16), which ended with exit 0 in 4172 s: SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/plural_harvest.toml, where only rows listed in `signoff/pending` fail. That commit is not in main's history; commit a7a283f holds its work, and the CI run of a7a283f ended with exit 0 in 4173 s with the same verdicts and the same figure in every row of the table below. The macro's figures are schematic-level (transistors with the kit's junction areas, kit resistors and capacitors, estimated wire loads), because the macro benches do not run on the drawn core yet. The core's own row is from its extracted layout, and the model's figure from the real-number model against the schematic macro.
+The macro's benches simulate the core's extracted layout with the control at schematic level. The figures below come from one whole `.ci/run` on a clean clone of commit da1221f with an empty HOME (the CI run of da1221f), the first with the line shunts, unless a row says otherwise. That run ended with exit 1 in 5636 s: signoff/core.toml SIGNOFF OPEN and signoff/plural_harvest.toml SIGNOFF FAIL, for three causes that were mended afterwards and checked by single `signoff sim` runs (efficiency_600 at 600 mV, typical, the control bench's timestep failure in two runs, and the model bench's core point drift; see the run records). The whole CI was started again on the mended commit; its result is in the run records once it has ended.
 
 | specification row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| efficiency, 600 mV, 20 kOhm | at least 45% | 55.5% | typ | met |
-| efficiency, 450 to 900 mV, 20 kOhm | at least 35% | 40.08% typ (750 mV), 35.87% fast_hot (900 mV), 41.32% slow_cold (800 mV) | every corner | met |
-| efficiency, 700 mV, 5 kOhm | at least 35% | 47.7% | fast_hot | met |
-| output at 500 mV, 20 kOhm | at least 1.0 V | 1.159 V typ, 1.141 V slow_cold, 0.918 V fast_hot (falling history) | every corner | met at typ and slow_cold; open at fast_hot |
-| oxide and drain-source voltage at 900 mV | at most 1.32 V | 1.4901 V (enables pushed above VDD at start-up) | fast_hot | open |
+| efficiency, 600 mV, 20 kOhm | at least 45% | 51.3% (single run of 39af44d; 36.0% in the CI run with the first shunt drivers) | typ | met |
+| efficiency, 450 to 900 mV, 20 kOhm | at least 35% | 47.3% typ (900 mV), 35.98% slow_cold (450 mV), 40.9% fast_hot (450 mV) | every corner | met |
+| efficiency, 700 mV, 5 kOhm | at least 35% | 52.4% | fast_hot | met |
+| output at 500 mV, 20 kOhm | at least 1.0 V | 1.150 V typ, 1.125 V slow_cold, 0.917 V fast_hot (falling history) | every corner | met at typ and slow_cold; open at fast_hot |
+| oxide and drain-source voltage at 900 mV | at most 1.32 V | 1.4827 V (single run of 39af44d; 1.4991 V in the CI run), enables pushed above VDD at start-up | fast_hot | open |
 | hysteresis at the sensed node | at least 20 mV | 89.9 mV | slow_cold | met |
 | bank-enable edges over one slow ramp | exactly 4 | 4 | every corner | met |
-| threshold sigma under mismatch | at most 15 mV | 2.94 to 4.12 mV, every one of the 60 samples ran | typ, 60 samples | met |
-| control-supply current | at most 4 uA | 2.59 uA | typ | met |
+| threshold sigma under mismatch | at most 15 mV | 2.8 to 4.1 mV, every one of the 60 samples ran (single runs of 39af44d) | typ, 60 samples | met |
+| control-supply current | at most 4 uA | 2.74 uA | typ | met |
 | state changes over the ramp, 20 kOhm | exactly 4 | 4 | typ | met |
 | chatter at a fixed source | 0 | 0 in every run | every corner | met |
-| model agreement, 600 mV, 20 kOhm | at most 5 points | 2.38 points (model, schematic macro) | typ | met |
+| model agreement, 600 mV, 20 kOhm | at most 5 points | 3.83 points (single run of c56b609, model against the macro with the schematic core) | typ | met |
 | logic bench and reset test | 0 failures, 0 unknowns | 0 and 0 | RTL | met |
 | flow: setup and hold slack, 5% derate | at least 0 ns | 19.17 ns setup, 80.13 ns hold | slow and fast Liberty | met |
 | flow: routing and DRC violations | 0 | 0 | routed logic | met |
 | threshold spacing, bank 2 less bank 3 (own row) | at least 20 mV | 50.9 mV | fast_hot, 20 kOhm | met |
-| core layout: DRC and LVS | no error, match | clean, match; 504.9 x 925.9 um | core | met |
-| core alone, S_L, 450 mV, 20 kOhm (own row) | at least 35% | 61.99% typ, 35.99% slow_cold, 39.20% fast_hot (extracted layout) | every corner | met |
-| planted faults | each caught | 4 of 4 (class select swapped, sense-filter pins swapped, Schmitt feedback grounded, full-contact vias) | | met |
+| core layout: DRC and LVS | no error, match | clean, match; 504.9 x 955.5 um | core | met |
+| core alone, S_L, 450 mV, 20 kOhm (own row) | at least 35% | 59.37% typ, 33.21% slow_cold, 38.01% fast_hot (extracted) | every corner | open at slow_cold: the off line shunts load the bank lines |
+| core alone, S_H, 800 mV, 20 kOhm (own row) | at least 35% | 53.56% typ, 47.54% slow_cold, 47.08% fast_hot (extracted) | every corner | met |
+| planted faults | each caught | 3 of 4 in the macro's configuration; the layout fault cannot be judged while the core's S_L row misses | | open for the layout fault |
 
-The macro's efficiency at each corner against the port amplitude, 20 kOhm class, lower of the rising and falling histories (rect20k, same run, schematic):
+The control's figures (hysteresis, thresholds, current) come from the nominal control runs of the CI run of 35b3fc6, which was stopped after them, since the control changed after da1221f. The macro's efficiency at each corner against the port amplitude, 20 kOhm class, lower of the rising and falling histories (rect20k, CI run of da1221f, extracted core; 600 mV at typical from the single run of 39af44d):
 
 | amplitude (mV) | 450 | 500 | 550 | 600 | 650 | 700 | 750 | 800 | 850 | 900 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typ (%) | 64.7 | 64.1 | 55.4 | 55.5 | 47.4 | 40.8 | 40.1 | 41.3 | 41.9 | 41.7 |
-| fast_hot (%) | 45.8 | 40.0 | 38.5 | 36.6 | 36.7 | 37.5 | 37.9 | 37.6 | 36.9 | 35.9 |
-| slow_cold (%) | 41.4 | 57.9 | 67.2 | 64.2 | 59.0 | 59.8 | 49.4 | 41.3 | 41.8 | 43.2 |
+| typ (%) | 61.5 | 56.3 | 60.9 | 51.3 | 54.8 | 56.1 | 55.2 | 53.1 | 50.4 | 47.3 |
+| slow_cold (%) | 36.0 | 52.1 | 64.0 | 63.4 | 45.6 | 51.5 | 47.0 | 46.7 | 44.8 | 42.2 |
+| fast_hot (%) | 40.9 | 47.4 | 53.3 | 53.3 | 52.8 | 51.2 | 48.8 | 46.3 | 43.6 | 41.1 |
 
-The stretch rows print 0.285 us of rise time at 600 mV, typical (met), and at 400 mV 58.8% (typical), 47.2% (fast_hot) and 16.6% (slow_cold, under the stretch aim of 30%). The efficiency falls from about 64% at 450 mV to about 40% above 700 mV at typical, because the switched-out banks still take RF through the off switches' capacitance. On the drawn core this loss grows: single `signoff sim` runs of the macro on the extracted core (outside CI) gave 27.10% at 800 mV, typical, and 25.06% at 650 mV, fast_hot, in S_H, under the 35% row, while the points run in S_L and S_M, and 600 mV in S_H, came within 3.7 points of the schematic (see the design failures note, section Drawn core in the macro, and the layout note). CI misses its aim of 30 minutes (see the run records). The datasheet is `doc/datasheet.rst`; further figures and run times are in the run records, the review cases in the design review table, the layout in its own note, the corner crossings in their own note, and the design in the design notes, all in `doc/`.
+The stretch rows print 0.256 us of rise time at 600 mV, typical (met), and at 400 mV 54.7% (typical), 46.0% (fast_hot) and 13.3% (slow_cold, under the stretch aim of 30%). Without the line shunts the switched-out banks took RF through the off switches' capacitance and finger wiring, and the drawn core fell to 25 to 27% in S_H; the shunts short a bank's lines while it is out (design notes, section Bank switches, and the design failures note, section Drawn core in the macro). CI misses its aim of 30 minutes (see the run records). The datasheet is `doc/datasheet.rst`; further figures and run times are in the run records, the review cases in the design review table, the layout in its own note, the corner crossings in their own note, and the design in the design notes, all in `doc/`.
 
 ## Using it
 
