@@ -149,6 +149,10 @@ In S_L the shunts are off and cost about 3 points at 450 mV, slow_cold (39.38% t
 
 **Half-on shunts.** The first shunt driver let each gate rise slowly through its current limit straight into the shunt (1.2 us to 0.3 V and about 5 us to 1 V, typical). In the CI run of da1221f (extracted core) the 600 mV run at typical, which starts from zero, read 36.04% in S_H against 45% for efficiency_600: its window came at 5.9 us, while the gates of the shunts of the banks that had just left were still rising, and a shunt that is half on dissipates what it should short. Every other efficiency point of that run met 35% (lowest 35.98% at 450 mV, slow_cold). The driver now charges a small delay node instead and switches the shunt with two inverters once the node passes half the supply (design notes, section Bank switches), which gave 51.34% at the same point (single `signoff sim` run of commit 39af44d, extracted), the stress bench 1.4827 V at 900 mV, fast_hot, 20 kOhm class (against 1.5038 V), and every one of the 60 mismatch samples of the control bench ran (threshold sigma 2.76 to 4.13 mV). The switching edge first came from vddf and moved bank 2's threshold by 2 to 5 mV, so the drivers got their own filtered rail.
 
+**Delay nodes at a settled start.** The CI run of 35b3fc6, with the switched drivers, read 28.1 to 38.5% at 700 to 900 mV, typical, and 29.3 and 30.1% at 850 and 900 mV, slow_cold, all in S_H, before it was stopped. The settled start held the shunt gates high for a bank that is out but not the drivers' delay nodes, which start at ground, so each shunt gate fell back when the hold ended and came on again only 1.6 to 2.5 us later, after the runs' windows near 1.3 us. The start now holds the delay nodes as well, which gave 53.38% at 800 mV and 56.43% at 700 mV, typical, and 43.30% at 900 mV, slow_cold (single `signoff sim` runs of commit 2c9d279, extracted).
+
+**Model bench core points.** With the shunts, the model bench's core point in S_M at 600 mV read 53.4% after 0.6 us, quiet but not settled, 48.2% after 1.2 us, drifting 0.55% over its window, and 58.0% and 57.9% after 2 and 3 us (typical, hand runs of the bench's deck), because a bank that is out settles over 1 to 2 us behind its shunt. The point in S_H at 800 mV drifted 0.27% after 0.6 us and stopped the bench in the CI run of da1221f. The core points now run 2 us, and the bench gives 3.83 points at 600 mV (single run of commit c56b609).
+
 # First cut
 
 The notes below were made while the first cut was built, from single runs outside CI. Core bench figures there come from the first cut's `benches/core.sp`.

@@ -154,6 +154,10 @@ The ramps started about 37 minutes into the run, behind the model bench, and too
 
 Every efficiency point met 35% (lowest 35.98% at 450 mV, slow_cold, then 36.04% above), efficiency_5k gave 68.38% (typical) and 52.38% (fast_hot), output_500 0.917 V at fast_hot (falling history), the ramp 4 changes and no chatter in every run but fast_hot in the 20 kOhm class (2 changes, no chatter), and the stress bench 1.4991 V (oxide) and 1.4825 V (drain to source). The ngspice CPU by bench, read every 10 s with ps (each run up to 10 s low): rect20k 33 runs, 18719 s, longest 1391 s; ramp 6 runs, 8397 s, longest 1705 s; rect5k 3 runs, 2176 s; stress 4 runs, 1250 s; control 78 runs, 1007 s; core_ext 9 runs, 1001 s, longest 117 s. Against the schematic macro of the CI run of f269e16 (15430, 7397, 1702 and 1090 s) the extracted core with its shunts costs 21% more on rect20k, 14% on the ramps, 28% on rect5k and 15% on the stress bench, on a machine that was shared for part of this run.
 
+## CI runs of 35b3fc6 and 2c9d279
+
+The CI run of 35b3fc6 (the switched shunt drivers, model core points of 1.2 us) was stopped after about 45 minutes, once its rect20k runs had shown the settled start's missing hold on the drivers' delay nodes (28 to 38% in S_H at typical; design failures note, section Drawn core in the macro). Its control bench had run: all six nominal runs ran, with the thresholds, hysteresis and control current given in the datasheet. A run of the model bench beside it showed that 1.2 us was still short for the S_M core point. The CI run of 2c9d279 followed, with both mended.
+
 ## CI
 
 | figure | value | run |
