@@ -19,7 +19,7 @@ plural_harvest is an adjustable differential-drive RF-to-DC rectifier macro for 
 ```
 ## Results
 
-The macro's benches simulate the core's extracted layout with the control at schematic level. The figures below come from one whole `.ci/run` on a clean clone of commit da1221f with an empty HOME (the CI run of da1221f), the first with the line shunts, unless a row says otherwise. That run ended with exit 1 in 5636 s: signoff/core.toml SIGNOFF OPEN and signoff/plural_harvest.toml SIGNOFF FAIL, for three causes that were mended afterwards and checked by single `signoff sim` runs (efficiency_600 at 600 mV, typical, the control bench's timestep failure in two runs, and the model bench's core point drift; see the run records). The whole CI was started again on the mended commit; its result is in the run records once it has ended.
+The macro's benches simulate the core's extracted layout with the control at schematic level. The figures below come from one whole `.ci/run` on a clean clone of commit da1221f with an empty HOME (the CI run of da1221f), the first with the line shunts, unless a row says otherwise. That run ended with exit 1 in 5636 s: signoff/core.toml SIGNOFF OPEN and signoff/plural_harvest.toml SIGNOFF FAIL, for three causes that were mended afterwards and checked by single `signoff sim` runs (efficiency_600 at 600 mV, typical, the control bench's timestep failure in two runs, and the model bench's core point drift; see the run records). The whole CI was then run again on the mended commit 2c9d279: exit 0 in 4606 s, SIGNOFF OPEN for both configurations with only rows of `signoff/pending` failing, and the same figures as below within 0.8 points (model agreement 3.88 points; see the run records).
 
 | specification row | limit | worst figure | where | status |
 |---|---|---|---|---|

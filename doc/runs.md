@@ -158,7 +158,7 @@ Every efficiency point met 35% (lowest 35.98% at 450 mV, slow_cold, then 36.04% 
 
 The CI run of 35b3fc6 (the switched shunt drivers, model core points of 1.2 us) was stopped after about 45 minutes, once its rect20k runs had shown the settled start's missing hold on the drivers' delay nodes (28 to 38% in S_H at typical; design failures note, section Drawn core in the macro). Its control bench had run: all six nominal runs ran, with the thresholds, hysteresis and control current given in the datasheet. A run of the model bench beside it showed that 1.2 us was still short for the S_M core point. The CI run of 2c9d279 followed, with both mended.
 
-The CI run of 2c9d279 (clean clone, empty HOME, nothing else running but a ps poller) had not ended when this record was written, about 68 minutes in, with one ramp and the model bench still running. What it had given by then, all on the extracted core: signoff/core.toml SIGNOFF OPEN with the same figures as the CI run of da1221f (core_efficiency_sl and its fault in signoff/pending); every efficiency_20k point met (lowest 36.0% at 450 mV, slow_cold; 51.3% at 600 mV, typical, so efficiency_600 is met; 41.3% at 900 mV and 42.7% at 450 mV, fast_hot); efficiency_5k 68.4% (typical) and 52.7% (fast_hot); stress 1.4827 V (20 kOhm class) and 1.4788 V (5 kOhm class), in signoff/pending; all 66 control runs, the 60 mismatch samples included, gave their figures; the ramps 4 changes with no chatter in every run that had ended (typical and fast_hot in the 5 kOhm class, typical and slow_cold in the 20 kOhm class) and 2 changes with no chatter at fast_hot in the 20 kOhm class, as before.
+The CI run of 2c9d279 (clean clone, empty HOME, nothing else running but a ps poller) ended with exit 0 in 4606 s (77 minutes): signoff/core.toml SIGNOFF OPEN (DRC clean, LVS match; core_efficiency_sl at slow_cold and its fault in signoff/pending) and signoff/plural_harvest.toml SIGNOFF OPEN, where only output_500 (0.917 V at fast_hot), oxide_stress and drain_stress (1.4827 V) fail, all in signoff/pending. On the extracted core every efficiency_20k point is met (lowest 36.0% at 450 mV, slow_cold; 51.3% at 600 mV, typical, so efficiency_600 is met; 41.3% at 900 mV and 42.7% at 450 mV, fast_hot), efficiency_5k gives 68.4% (typical) and 52.7% (fast_hot), all 66 control runs with the 60 mismatch samples gave their figures, the ramps give 4 changes and no chatter in every run but fast_hot in the 20 kOhm class (2 changes, no chatter), model_agreement 3.88 points, and the three planted faults of the macro's configuration are caught.
 
 ## CI
 
