@@ -94,7 +94,7 @@ C {lab_pin.sym} 20 270 2 1 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 300 0 0 {name=l24 sig_type=std_logic lab=TB2}
 C {lab_pin.sym} 20 330 2 1 {name=l25 sig_type=std_logic lab=SH2}
 C {lab_pin.sym} 20 300 2 1 {name=l26 sig_type=std_logic lab=VDD}
-T {output inverter: charges the 1.2 pF of bank 3's shunt gate in about 30 ns} 70 280 0 0 0.2 0.2 {}
+T {output inverter: charges a shunt's gate (1.2 pF for bank 3) in about 30 ns} 70 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 420 0 0 {name=MNB2
 l=0.13u
 w=1u
