@@ -118,7 +118,7 @@ charge of one bank 2 return, 20 kOhm               7.5 pC    5.7 pC    8.2 pC
 charge of one bank 3 return, 20 kOhm               9.8 pC    8.0 pC    9.4 pC
 =================================================  ========  ========  =========  ===============
 
-(Same runs as the thresholds.) The current peaks while a bank returns, because its switch gates charge through the shared pull-up limit. Note that the fast_hot figures exceed 4 uA, which the specification states at typical only.
+These are the control's own figures, without the state buffers (same runs as the thresholds). The current peaks while a bank returns, because its switch gates charge through the shared pull-up limit. The two state buffers on VDD are not included. They conduct while an enable passes mid-supply, so the VDD pin draws more during a bank's return. Note that the fast_hot figures exceed 4 uA, which the specification states at typical only.
 
 Output with the control supply absent
 -------------------------------------
@@ -183,4 +183,4 @@ Application note
 
 **Choosing RANGE.** Tie RANGE low when the tag's load on VOUT is near 20 kOhm (for example a regulator drawing 50 to 100 uA at 1 to 2 V) and high when it is near 5 kOhm. A heavier load pulls TAP down at a given amplitude, so the 5 kOhm class switches banks at higher TAP thresholds. A load well between the two classes shifts each bank change to another amplitude, and the efficiency between changes follows the nearer class.
 
-**Reset and start-up.** Hold RST_N low while VDD comes up. The triggers are then reset and both switched banks are in, which is the right state for a weak input. Release RST_N once VDD is within its range; the control decides within about 0.5 us. STATE1 and STATE0 follow the enables and may be read by the tag's logic as a coarse measure of the received amplitude.
+**Reset and start-up.** Hold RST_N low while VDD comes up. The triggers are then reset and both switched banks are in, which is the right state for a weak input. Release RST_N once VDD is within its range; the control decides within about 0.5 us. Both switched banks are fully in only after their enables have charged through the shared pull-up limit, which takes microseconds, longest at slow_cold. Until then the output at a weak input is low. STATE1 and STATE0 follow the enables and may be read by the tag's logic as a coarse measure of the received amplitude. Read STATE once the enables have settled. While a bank comes in or returns, its enable passes mid-supply slowly, and a STATE pin can toggle more than once or show 10 for some microseconds.

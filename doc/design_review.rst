@@ -179,5 +179,11 @@ repeat them.
      - Switch width, gate charge, return time and bank capacitance chosen together
      - row efficiency_20k at 450 mV, slow_cold
      - The switches take about a quarter of the port power at 450 mV, slow_cold, S_L (a probe copy of the core with current senses, outside the project); with 2000 and 3000 um switches the macro gives 41.2% there (rect20k, CI run of 2740645). Met
+   * - C13
+     - documents: the control's own current, typical return times and STATE read as the macro's, unlike the VDD pin, slow_cold returns and STATE while a bank moves
+     - minor
+     - Documents name each figure's scope
+     - documents only, no run
+     - Not measured
 
 Cases R1 to R12 come from the review of the plan. S1 and S2 come from a second reading of the plan and the specification, in which nothing was simulated; both held for the plan, and the runs above show what the first cut does there. Cases C1 to C12 come from the review of the first cut, which reran its benches, probed one rectifier chain outside the project and ran the tests against copies with planted slips. Their last column gives what the corners revision measured, with the run that made it.

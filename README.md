@@ -31,7 +31,7 @@ The macro's benches simulate the core's extracted layout with the control at sch
 | hysteresis at the sensed node | at least 20 mV | 89.9 mV | slow_cold | met |
 | bank-enable edges over one slow ramp | exactly 4 | 4 | every corner | met |
 | threshold sigma under mismatch | at most 15 mV | 2.8 to 4.1 mV, every one of the 60 samples ran (single runs of 39af44d) | typ, 60 samples | met |
-| control-supply current | at most 4 uA | 2.74 uA | typ | met |
+| control-supply current | at most 4 uA | 0.36 uA quiet, 2.74 uA largest 1 us mean (the control alone, without the state buffers) | typ | met |
 | state changes over the ramp, 20 kOhm | exactly 4 | 4 | typ | met |
 | chatter at a fixed source | 0 | 0 in every run | every corner | met |
 | model agreement, 600 mV, 20 kOhm | at most 5 points | 3.83 points (single run of c56b609, model against the macro with the schematic core) | typ | met |

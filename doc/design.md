@@ -45,7 +45,7 @@ The logic is kit inverters and NOR2 gates. A disabled or reset trigger holds its
 
 The logic also exists as RTL (rtl/ctrl_logic.sv), and `make gates` writes it as kit cells into spice/ctrl_gates.spice: Yosys maps it onto inverters, buffers, NAND2 and MUX2 (ten cells, with above2 and above3 kept as nets), and every net between two gates passes 207 kOhm and 150 fF, or 50 fF on the two mux outputs. scripts/logic_gates.tcl then solves the cells' transistors at every input code and compares them with the RTL's truth table from Icarus, walks every legal change of the inputs, and orders each NAND2's inputs so that a series node is only ever cut off its rail by a block input (a trigger, or RANGE and RST_N through their filters). It fails, and writes nothing, when a kit gate's edge would do that. The benches still simulate the hand-drawn gates above. On the control bench the generated gates, wrapped with 30 ns RCs on RANGE and RST_N, matched the thresholds within 0.6 mV and the supply current at typical, and drew 0.4 to 0.5 uA less at fast_hot, but 0.06 to 0.07 uA more at slow_cold, gave 0.25 to 1.0 mV less hysteresis, and stopped on a timestep too small in two of eight runs with another seed, against one of eight for the hand-drawn gates (signoff sim control and hand runs of its decks, schematic, see Design failures, section Generated control gates). They leave the stress figures as they are (1.4914 and 1.4868 V at fast_hot against 1.4915 and 1.487 V).
 
-The enable drivers pull down in 27 to 50 ns, and pull up through one shared current limit of about 2.7 uA at typical, so a bank leaves at once as the input grows and returns over its gate charge as the input falls (about 2 us for bank 2 and 3 to 4 us for bank 3). With both drivers sharing the limit, the largest 1 us mean of the control-supply current stays near 2.6 uA at typical. The drivers can only source current, though. When the port's DC level rises with a bank in, as at a start from zero at 900 mV, the switch gates follow it and push their charge back onto EN, which then rises to 1.49 V at fast_hot (signoff sim stress, fast_hot, 20 kOhm class, 900 mV, commit c52a3dc, schematic). A sink on a held enable is still missing. It cannot go to vddf, which has no room to take the charge, so it has to reach the pad supply, and every device on EN then has to stand a few tens of mV above VDD (Design failures, section Corners revision: enable keeper). WB is 0.1 x VDD from ten equal rhigh segments (0.09 uA at typical) with 1.4 pF, and is 0 with VDD absent.
+The enable drivers pull down in 27 to 50 ns, and pull up through one shared current limit of about 2.7 uA at typical, so a bank leaves at once as the input grows and returns over its gate charge as the input falls (about 2 us for bank 2 and 3 to 4 us for bank 3 at typical, one bank at a time). At slow_cold, or with both banks returning together, a return takes several times as long, and VOUT dips meanwhile. With both drivers sharing the limit, the largest 1 us mean of the control's own supply current, without the state buffers, stays near 2.6 uA at typical. The drivers can only source current, though. When the port's DC level rises with a bank in, as at a start from zero at 900 mV, the switch gates follow it and push their charge back onto EN, which then rises to 1.49 V at fast_hot (signoff sim stress, fast_hot, 20 kOhm class, 900 mV, commit c52a3dc, schematic). A sink on a held enable is still missing. It cannot go to vddf, which has no room to take the charge, so it has to reach the pad supply, and every device on EN then has to stand a few tens of mV above VDD (Design failures, section Corners revision: enable keeper). WB is 0.1 x VDD from ten equal rhigh segments (0.09 uA at typical) with 1.4 pF, and is 0 with VDD absent.
 
 ## Real-number model
 
@@ -73,7 +73,7 @@ The parameters sit in model/plural_harvest_params.svh, which `make model-params`
 | SHK, SHN of each state | the port power of the two 20 kOhm points, less the source's power |
 | the eight thresholds | the control bench in each class (sel2 and sel3 edges against TAP) |
 | COUT | the macro's rise time from zero at 600 mV, typical (0.286 us, rect20k, CI run of 2740645, schematic), taken as one pole through ROUT of S_L and 20 kOhm |
-| T_LEAVE, T_RETURN2, T_RETURN3 | the enable drivers (50 ns, 2 us and 3.5 us at typical, section Control) |
+| T_LEAVE, T_RETURN2, T_RETURN3 | the enable drivers (50 ns, 2 us and 3.5 us at typical with one bank returning at a time, section Control), where a return at slow_cold or of both banks together takes several times as long |
 | VDD_MIN | 0.9 V, a placeholder for the control's lowest working supply, which no bench has measured |
 
 The model bench (`signoff sim signoff/plural_harvest.toml model --corner typ`) runs these nine core points (0.6 us each from the settled estimates of the efficiency benches, refused if VOUT still drifts more than 0.05% over the last 20 ns), the control bench in both classes, and the macro at 600 mV into 20 kOhm on the rect20k deck from its settled estimate, at the corner of the run and through the header and netlist that signoff gives it. It then fits the parameters, runs the model in Icarus through a rising history from zero and a falling one from 900 mV, and prints the magnitude of the model's efficiency (the lower of its two histories) less the macro's as model.error_pts. On commit c12559f at typical (schematic) the model gives 52.95% and 1.131 V at 600 mV in S_H, the macro 55.28% and 1.139 V, so the error is 2.32 points. The model's 600 mV point is the core bench's own S_H point, so the error is the difference between the core with an ideal port drive and the macro with its control, coil and levelled source. The fitted source resistances are 1.26 kOhm (S_L), 0.95 kOhm (S_M) and 4.04 kOhm (S_H), COUT is 104.5 pF, and the thresholds are 401.7/306.6 and 483.4/373.2 mV (20 kOhm class) and 462.7/355.5 and 562.2/437.6 mV (5 kOhm class), bank 3 then bank 2, rising/falling. That run took 684 CPU s (412 s of them the macro) and 545 s of wall time with two ngspice runs at a time.
