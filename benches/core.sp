@@ -29,10 +29,11 @@ REN2 DRV2 EN2 10k
 VEN3 DRV3 0 {vdd*en3}
 REN3 DRV3 EN3 10k
 
-* well return, 0.1 VDD from a high-impedance divider in the control
-VWB WBDRV 0 {0.1*vdd}
-RWB WBDRV WB 1Meg
-CWB WB 0 2p
+* well return, half of VDD from the control's divider (3.3 MOhm) with its
+* 52 pF to the supply and ground
+VWB WBDRV 0 {0.5*vdd}
+RWB WBDRV WB 3.3Meg
+CWB WB 0 52p
 
 * line shunts' gates, high while the bank is out, as the control drives them
 VSH2 SH2 0 {vdd*(1-en2)}

@@ -7,9 +7,10 @@ rect20k: macro in the 20 kOhm class, levelled at {vrf}, rising then falling hist
 .include $ROOT/spice/plural_harvest.spice
 .include $ROOT/benches/include/drive.inc
 .include $ROOT/benches/include/efficiency.inc
+.include $ROOT/benches/include/power_up.inc
 
 .param vrf=0.6
-.param levelled=1 rload=20k range_level=0 trst=5n
+.param levelled=1 rload=20k range_level=0 trst={power_up ? 2u : 5n}
 .param drift_limit_pct=0.05
 
 * settled rising history, typical
@@ -34,20 +35,32 @@ rect20k: macro in the 20 kOhm class, levelled at {vrf}, rising then falling hist
 .param gain_low=2.87 gain_mid=2.40 gain_high=2.16
 * The slow nodes come from 4 us runs at typical (rect20k at 450, 550 and
 * 800 mV, rect5k at 700 mV), at their last 1 ns means, or where still moving
-* extrapolated from their last three: the wells and WB at share_well of VOUT,
-* a gate or enable that is in gate_in_drop below VDD, the port's DC level at
+* extrapolated from their last three: a gate or enable that is in
+* gate_in_drop below VDD, the port's DC level at
 * share_port of TAP (where the line of a bank that is out also settles, over
 * about 5 us), and the stage nodes of a bank that is out latched latch_low
 * above and latch_high below their rails. Refit them from such runs with
-* start_slow=0 and the nodes saved.
-.param share_well=0.236 gate_in_drop=0.035 share_port=0.52 latch_low=0.01 latch_high=0.015
+* start_slow=0 and the nodes saved. The wells and WB start at WB's own
+* divider value, half of VDD.
+.param gate_in_drop=0.035 share_port=0.52 latch_low=0.01 latch_high=0.015
 .param tap_mid=0.40 tap_high=0.48
+
+* Power-up run
+* At 450 mV, slow_cold, the thinnest point of the class, the settled start's
+* estimates (fitted at typical) leave slow nodes that still move under the
+* quiet rule, so that run starts from zero as a tag powers up: VDD ramps over
+* 1 us, RST_N is released at 2 us and the port is levelled from 3 us on. Phase 1 ends once the efficiency moves by less than 0.1 point per
+* us (benches/include/power_up.inc, scripts/start_measure.tcl), and phases 2
+* and 3 follow as in every run.
+.param power_up={abs(vrf - 0.45) < 1e-3 && corner == 1 ? 1 : 0}
+.param trf=3u tvdd={power_up ? 1u : 0} tblank={power_up ? trf + 20n : 20n}
+.param tstop_run={power_up ? tmax + tphase2max + tphase3max + tend : tstop}
 
 * The stretch row rise_time needs the 600 mV run from zero at typical, so
 * that run alone starts from zero with every bank in; every other run, 600 mV
 * at slow_cold and fast_hot among them, starts at the estimate. from_zero=1
 * starts a run at any amplitude from zero, as a refit needs.
-.param from_zero={abs(vrf - 0.6) < 1e-3 && corner == 0 ? 1 : 0}
+.param from_zero={power_up || (abs(vrf - 0.6) < 1e-3 && corner == 0) ? 1 : 0}
 .param state0={vrf < vrf_mid ? 1 : (vrf < vrf_high ? 2 : 3)}
 .param vout0={state0 == 1 ? (vout_low_a*vrf + vout_low_b)*vrf + vout_low_c : (state0 == 2 ? vout_mid_slope*vrf + vout_mid_offset : vout_high_slope*vrf + vout_high_offset)}
 .param start_settled={1 - from_zero}
@@ -57,7 +70,7 @@ rect20k: macro in the 20 kOhm class, levelled at {vrf}, rising then falling hist
 .param ic_gate2={state0 < 3 ? vdd - gate_in_drop : 0} ic_gate3={state0 < 2 ? vdd - gate_in_drop : 0}
 .param start_slow={start_settled}
 .param ic_gate_in={vdd - gate_in_drop} ic_out2={state0 > 2.5 ? 1 : 0} ic_out3={state0 > 1.5 ? 1 : 0}
-.param ic_well={share_well*vout0} ic_port={share_port*ic_tap} ic_latch_low={latch_low} ic_latch_high={latch_high}
+.param ic_well={0.5*vdd} ic_port={share_port*ic_tap} ic_latch_low={latch_low} ic_latch_high={latch_high}
 .param gain0={from_zero ? 1.1 : (state0 == 1 ? gain_low : (state0 == 2 ? gain_mid : gain_high))}
 
 
@@ -106,7 +119,7 @@ Rrising3 rising3 0 1e15
 Bquiet1 0 quiet1 I = 1p*(time > {tclamp} && v(start_held) < 0.5 && v(phase) < 1.5 && v(quiet) > 0.5 ? 1/{tquiet} : -1e10*v(quiet1))
 Cquiet1 quiet1 0 1p
 Rquiet1 quiet1 0 1e15
-Bdone1 0 done1 I = 1p*1e10*(v(quiet1) > 1 || time > {tphase1max} ? 1 - v(done1) : 0)
+Bdone1 0 done1 I = 1p*1e10*(({power_up} > 0.5 ? v(start_done) > 0.5 : v(quiet1) > 1 || time > {tphase1max}) ? 1 - v(done1) : 0)
 Cdone1 done1 0 1p
 Rdone1 done1 0 1e15
 Btime2 0 time2 I = 1p*(time > 0 && v(done1) > 0.5 ? 1/{tphase2max} : 0)
@@ -131,7 +144,7 @@ Rphase phase 0 1meg
 Bhigh high 0 V = v(phase) > 1.5 && v(phase) < 2.5 ? 1 : 0
 Rhigh high highsmooth 1k
 Chigh highsmooth 0 0.3p
-Btarget target 0 V = {vrf} + (0.9 - {vrf})*v(highsmooth)
+Btarget target 0 V = ({power_up} > 0.5 ? {vrf}*v(rf_on) : {vrf}) + (0.9 - {vrf})*v(highsmooth)
 Btimeend 0 timeend I = 1p*(time > 0 && v(done3) > 0.5 ? 1/{tend} : 0)
 Ctimeend timeend 0 1p
 Rtimeend timeend 0 1e15
@@ -140,16 +153,31 @@ Rdone done 0 1meg
 Blimit drift_limit 0 V = {drift_limit_pct}
 Rlimit drift_limit 0 1meg
 
+.csparam power_up={power_up}
+.csparam tstop_run={tstop_run}
+.csparam tout=1n
+
 .control
 set num_threads=1
-save v(rfp) v(rfn) i(vsensep) i(vsensen) v(vout) v(tap) v(sel2) v(sel3) v(gate2p) v(gate2n) v(gate3p) v(gate3n) v(vdd) v(phase) v(target) v(gain) v(drift_limit) v(done)
-stop when v(done) > 0.5
-tran $&tstep $&tstop 0 $&tstep
+if power_up > 0.5
+  option interp
+  save v(port_energy) v(load_energy) v(vout_area) v(port_square) v(target) v(sel2) v(sel3) v(vdd) v(phase) v(done)
+  stop when v(done) > 0.5
+  tran $&tout $&tstop_run 0 $&tstep
+  set wr_singlescale
+  set wr_vecnames
+  set numdgt=12
+  wrdata start.txt v(port_energy) v(load_energy) v(vout_area) v(port_square) v(target) v(sel2) v(sel3) v(vdd) v(phase)
+else
+  save v(rfp) v(rfn) i(vsensep) i(vsensen) v(vout) v(tap) v(sel2) v(sel3) v(gate2p) v(gate2n) v(gate3p) v(gate3n) v(vdd) v(phase) v(target) v(gain) v(drift_limit) v(done)
+  stop when v(done) > 0.5
+  tran $&tstep $&tstop 0 $&tstep
 
-let vd = v(rfp) - v(rfn)
-let pport = v(rfp)*i(vsensep) + v(rfn)*i(vsensen)
-let pload = v(vout)*v(vout)/@rload[resistance]
-set wr_singlescale
-set wr_vecnames
-wrdata rect.txt vd pport pload v(vout) v(tap) v(sel2) v(sel3) v(gate2p) v(gate2n) v(gate3p) v(gate3n) v(vdd) v(phase) v(target) v(gain) v(drift_limit)
+  let vd = v(rfp) - v(rfn)
+  let pport = v(rfp)*i(vsensep) + v(rfn)*i(vsensen)
+  let pload = v(vout)*v(vout)/@rload[resistance]
+  set wr_singlescale
+  set wr_vecnames
+  wrdata rect.txt vd pport pload v(vout) v(tap) v(sel2) v(sel3) v(gate2p) v(gate2n) v(gate3p) v(gate3n) v(vdd) v(phase) v(target) v(gain) v(drift_limit)
+end
 .endc

@@ -27,13 +27,14 @@ rect5k: macro in the 5 kOhm class, levelled at {vrf}, rising then falling histor
 .param gain_low=4.0 gain_mid=2.52 gain_high=2.9
 * The slow nodes come from 4 us runs at typical (rect20k at 450, 550 and
 * 800 mV, rect5k at 700 mV), at their last 1 ns means, or where still moving
-* extrapolated from their last three: the wells and WB at share_well of VOUT,
-* a gate or enable that is in gate_in_drop below VDD, the port's DC level at
+* extrapolated from their last three: a gate or enable that is in
+* gate_in_drop below VDD, the port's DC level at
 * share_port of TAP (where the line of a bank that is out also settles, over
 * about 5 us), and the stage nodes of a bank that is out latched latch_low
 * above and latch_high below their rails. Refit them from such runs with
-* start_slow=0 and the nodes saved.
-.param share_well=0.236 gate_in_drop=0.035 share_port=0.52 latch_low=0.01 latch_high=0.015
+* start_slow=0 and the nodes saved. The wells and WB start at WB's own
+* divider value, half of VDD.
+.param gate_in_drop=0.035 share_port=0.52 latch_low=0.01 latch_high=0.015
 .param tap_mid=0.46 tap_high=0.56
 
 * Every run starts at the estimate; from_zero=1 starts from zero, which a
@@ -48,7 +49,7 @@ rect5k: macro in the 5 kOhm class, levelled at {vrf}, rising then falling histor
 .param ic_gate2={state0 < 3 ? vdd - gate_in_drop : 0} ic_gate3={state0 < 2 ? vdd - gate_in_drop : 0}
 .param start_slow={start_settled}
 .param ic_gate_in={vdd - gate_in_drop} ic_out2={state0 > 2.5 ? 1 : 0} ic_out3={state0 > 1.5 ? 1 : 0}
-.param ic_well={share_well*vout0} ic_port={share_port*ic_tap} ic_latch_low={latch_low} ic_latch_high={latch_high}
+.param ic_well={0.5*vdd} ic_port={share_port*ic_tap} ic_latch_low={latch_low} ic_latch_high={latch_high}
 .param gain0={from_zero ? 1.1 : (state0 == 1 ? gain_low : (state0 == 2 ? gain_mid : gain_high))}
 
 

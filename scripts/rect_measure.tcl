@@ -4,6 +4,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here lib wave.tcl]
 source [file join $here lib cycles.tcl]
 source [file join $here lib banks.tcl]
+source [file join $here start_measure.tcl]
 
 namespace eval rect {
     variable period 1e-9
@@ -263,11 +264,34 @@ proc rect::measure {path} {
     return $figures
 }
 
+# Figures of a run folder: a power-up run writes start.txt, every other run
+# rect.txt. The power-up run's falling history shares its rising window.
+proc rect::folder {folder} {
+    set start [file join $folder start.txt]
+    set rect [file join $folder rect.txt]
+    if {[file exists $start] && [file exists $rect]} {
+        error "rect: $folder holds both start.txt and rect.txt"
+    }
+    if {![file exists $start]} {
+        return [measure $rect]
+    }
+    set settled [start::measure $start]
+    set figures [dict create eff_pct [dict get $settled eff_pct] \
+        eff_rise_pct [dict get $settled eff_pct] eff_fall_pct [dict get $settled eff_pct] \
+        vout_v [dict get $settled vout_v] start_eff_pct [dict get $settled eff_pct]]
+    foreach name {amp_mv pin_uw rate_pts_us end_us} {
+        dict set figures $name [dict get $settled $name]
+    }
+    dict set figures banks_rise [dict get $settled banks_in]
+    dict set figures fall_shared 1
+    return $figures
+}
+
 proc rect::main {} {
     if {![info exists ::env(SIGNOFF_DIR)]} {
         error "rect: SIGNOFF_DIR is not set"
     }
-    set figures [measure [file join $::env(SIGNOFF_DIR) rect.txt]]
+    set figures [folder $::env(SIGNOFF_DIR)]
     foreach {name value} $figures {
         if {$name eq "fall_shared"} {
             if {$value} {

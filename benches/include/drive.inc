@@ -68,7 +68,9 @@ Vgainstart gainstart 0 {gain0}
 Bamp drive_amp 0 V = min(v(target)*({levelled} > 0.5 ? v(gain) : {gain0}), 3)
 
 * control pins, each through 1 kOhm
-Vvdd vdd 0 {vdd}
+* tvdd > 0 ramps VDD up from zero over tvdd, as at a power-up
+.param tvdd=0
+Vvdd vdd 0 PWL(0 {tvdd > 0 ? 0 : vdd} {tvdd + 1n} {vdd})
 Vrange rangedrive 0 {range_level*vdd}
 Rrange rangedrive range 1k
 Vreset resetdrive 0 PWL(0 0 {trst} 0 {trst+100p} {vdd})

@@ -18,7 +18,7 @@ The core also holds the port capacitor Cport (4 pF, two cap_cmim halves in oppos
 
 ## Bank switches
 
-Each leg of banks 2 and 3 passes through one series NMOS (L = 0.13 um) in its own isolated p-well. The gate is fed from EN through 220 kOhm of rhigh, with 150 fF at the driver end, so at RF the gate follows the channel. The well is tied to its own port-side channel terminal by a bootstrap cap_cmim of about eight times its load (10 pF for bank 2, 15 pF for bank 3), so it follows the RF too, and its DC comes from WB through another 220 kOhm. WB is a tenth of the control supply. Gate to well therefore sees VDD less WB plus a small RF residue, 1.205 V at start-up at 900 mV, fast_hot, where the first cut reached 1.53 V. An rhigh of about 110 kOhm across each leg gives a switched-out bank's line a DC path to the port.
+Each leg of banks 2 and 3 passes through one series NMOS (L = 0.13 um) in its own isolated p-well. The gate is fed from EN through 220 kOhm of rhigh, with 150 fF at the driver end, so at RF the gate follows the channel. The well is tied to its own port-side channel terminal by a bootstrap cap_cmim of about eight times its load (10 pF for bank 2, 15 pF for bank 3), so it follows the RF too, and its DC comes from WB through another 220 kOhm. WB is half of the control supply, so at 450 mV each well sits about 0.35 V above its channel. That forward bias lowers the switch threshold at slow_cold, where the switches carry the bank lines' reactive current with the least overdrive, and it stays short of turning the junctions on (at 0.7 VDD VOUT starts to fall). A well that is out loses a little through its junctions at strong inputs, so S_H gives 2 to 3 points less at 900 mV than with WB at a tenth of VDD (core bench, extracted). Gate to well sees VDD less WB plus a small RF residue, which was 1.205 V at start-up at 900 mV, fast_hot, with WB at a tenth of VDD, where the first cut reached 1.53 V. An rhigh of about 110 kOhm across each leg gives a switched-out bank's line a DC path to the port.
 
 The switches are sized against the weak-input banks' reactive current: at 450 mV, slow_cold, the switches still take about a quarter of the port power in S_L, and wider ones load the port with their own wells and bottom plates. Their gate charge is 6.4 pC (bank 2) and 9.0 pC (bank 3) at typical, which sets the return time below.
 
@@ -45,7 +45,7 @@ The logic is kit inverters and NOR2 gates. A disabled or reset trigger holds its
 
 The logic also exists as RTL (rtl/ctrl_logic.sv), and `make gates` writes it as kit cells into spice/ctrl_gates.spice: Yosys maps it onto inverters, buffers, NAND2 and MUX2 (ten cells, with above2 and above3 kept as nets), and every net between two gates passes 207 kOhm and 150 fF, or 50 fF on the two mux outputs. scripts/logic_gates.tcl then solves the cells' transistors at every input code and compares them with the RTL's truth table from Icarus, walks every legal change of the inputs, and orders each NAND2's inputs so that a series node is only ever cut off its rail by a block input (a trigger, or RANGE and RST_N through their filters). It fails, and writes nothing, when a kit gate's edge would do that. The benches still simulate the hand-drawn gates above. On the control bench the generated gates, wrapped with 30 ns RCs on RANGE and RST_N, matched the thresholds within 0.6 mV and the supply current at typical, and drew 0.4 to 0.5 uA less at fast_hot, but 0.06 to 0.07 uA more at slow_cold, gave 0.25 to 1.0 mV less hysteresis, and stopped on a timestep too small in two of eight runs with another seed, against one of eight for the hand-drawn gates (signoff sim control and hand runs of its decks, schematic, see Design failures, section Generated control gates). They leave the stress figures as they are (1.4914 and 1.4868 V at fast_hot against 1.4915 and 1.487 V).
 
-The enable drivers pull down in 27 to 50 ns, and pull up through one shared current limit of about 2.7 uA at typical, so a bank leaves at once as the input grows and returns over its gate charge as the input falls (about 2 us for bank 2 and 3 to 4 us for bank 3 at typical, one bank at a time). At slow_cold, or with both banks returning together, a return takes several times as long, and VOUT dips meanwhile. With both drivers sharing the limit, the largest 1 us mean of the control's own supply current, without the state buffers, stays near 2.6 uA at typical. The drivers can only source current, though. When the port's DC level rises with a bank in, as at a start from zero at 900 mV, the switch gates follow it and push their charge back onto EN, which then rises to 1.49 V at fast_hot (signoff sim stress, fast_hot, 20 kOhm class, 900 mV, commit c52a3dc, schematic). A sink on a held enable is still missing. It cannot go to vddf, which has no room to take the charge, so it has to reach the pad supply, and every device on EN then has to stand a few tens of mV above VDD (Design failures, section Corners revision: enable keeper). WB is 0.1 x VDD from ten equal rhigh segments (0.09 uA at typical) with 1.4 pF, and is 0 with VDD absent.
+The enable drivers pull down in 27 to 50 ns, and pull up through one shared current limit of about 2.7 uA at typical, so a bank leaves at once as the input grows and returns over its gate charge as the input falls (about 2 us for bank 2 and 3 to 4 us for bank 3 at typical, one bank at a time). At slow_cold, or with both banks returning together, a return takes several times as long, and VOUT dips meanwhile. With both drivers sharing the limit, the largest 1 us mean of the control's own supply current, without the state buffers, stays near 2.6 uA at typical. The drivers can only source current, though. When the port's DC level rises with a bank in, as at a start from zero at 900 mV, the switch gates follow it and push their charge back onto EN, which then rises to 1.49 V at fast_hot (signoff sim stress, fast_hot, 20 kOhm class, 900 mV, commit c52a3dc, schematic). A sink on a held enable is still missing. It cannot go to vddf, which has no room to take the charge, so it has to reach the pad supply, and every device on EN then has to stand a few tens of mV above VDD (Design failures, section Corners revision: enable keeper). WB is half of VDD from ten equal rhigh segments (0.09 uA at typical, 3.3 MOhm at WB), with 1.4 pF to ground and 50 pF to vddf, and is 0 with VDD absent. Through the divider alone WB would charge the wells' bootstraps (about 40 pF) over about 170 us, so the 50 pF carries WB up with VDD at once, about 10% high, and the divider brings it back over that time. The capacitor is 33,300 um^2 of MIM.
 
 ## Real-number model
 
@@ -115,5 +115,7 @@ Every macro bench drives the port from a floating 50 Ohm differential source thr
 An efficiency run starts near its settled state, from estimates that are formulas of vrf and the starting state at the top of each deck (constants fit at typical). For the first 2 ns, clamps through 0.1 S set VOUT, TAP and V2, the port's DC level (through its common mode) and the voltage across every coupling capacitor (each stage node against its own line, midway between its rails for a bank that is in, latched to its rails for a bank that is out). Gentler clamps of 1 mS then hold the switch gates, the enables, the switch wells and WB, the port's DC level and the line of a bank that is out for 700 ns. The control leaves its reset and decides only 0.4 to 0.5 us into the run, so the gates and enables are held at the estimate until 600 ns and then in the state the control has decided. At another corner the estimate's state can be wrong (at slow_cold, 500 mV stays in S_L where typical is in S_M), and the gates are then let go in the control's state rather than returning through the shared pull-up limit. Each of these settles over microseconds on its own (a well through 180 kOhm into 15 pF, the line of a bank that is out through 90 kOhm into up to 60 pF), and the phase 1 window cannot lie under a clamp, since phase 1 counts its quiet time only once every clamp has let go. The servo starts at the source gain of the starting state. The 600 mV run of the 20 kOhm class at typical starts from zero instead, since it also gives the rise time, a row stated at typical; at slow_cold and fast_hot the 600 mV run starts at the estimate like the others. Phase 1 holds vrf until VOUT, the servo gain and the switch gates have been quiet for 150 ns, phase 2 goes to 900 mV until S_H is decided and its gates have settled, and phase 3 returns to vrf. Phase 3 ends as soon as sel2 and sel3 are back in the rising state, because one state at one amplitude has one settled point, and it then shares the rising window. Only a falling history that stays in another state (inside a hysteresis band) gets a window of its own, so no run waits for a slow bank return.
 
 A window is the last 20 cycles of a phase. It counts only when the 100 cycles ending there have every 20-cycle window under the drift limit (0.05% of VOUT at 20 kOhm, 0.2% at 5 kOhm, on cycle means), the servo has moved less than 0.1%, the decided state has held, and every switch gate has settled in that state: within 5% of VDD of ground for a bank that is out, and above 75% of VDD for a bank that is in. The looser side is there because a gate that is in returns through the shared pull-up limit over microseconds, and the drift rule on VOUT then decides whether the window is settled. Efficiency is the mean of VOUT^2/RL over the mean port power v(RFP) i(RFP) + v(RFN) i(RFN). The efficiency benches integrate with the trapezoidal rule at a maximum step of 20 ps and reltol 1e-3, which holds efficiency within 0.2 points of 10 ps runs under either method; gear integration damps the 1 GHz drive, and its damping counts as port power (0.26 points at 15 ps, 0.75 at 20 ps). The phase limits are 6, 3 and 4.5 us: a run whose control changes state after the clamps let go waits for a gate to fall or rise through its 180 kOhm, and the limits only end a run that has not settled by then, whose window the measurement refuses. The servo's detector is a peak follower that charges through 0.05 S into 1 pF, a 20 ps time constant, so that it reads the same fraction of the peak (0.9839) at every step from 10 to 40 ps.
+
+At 450 mV, slow_cold, the thinnest point of the 20 kOhm class, the estimates fitted at typical leave slow nodes (VOUT, the enables, WB and the port's DC level) that still move under the quiet rule, so rect20k runs that point from power-up instead. VDD ramps from zero over 1 us, RST_N is released at 2 us and the servo levels the port from 3 us on. The bench integrates the port power, the load power, VOUT and the square of the port's difference voltage as it runs and writes them every ns, so that the post script takes exact means over windows of whole cycles. Phase 1 ends once the efficiency, taken from both powers through two 100 ns poles, has differed from a copy lagged by 1 us by less than 0.05 points for 2 us, or at 40 us. Phases 2 and 3 follow as in every run. The measurement takes the last 100 ns of phase 1 and refuses the run unless the efficiency there differs by less than 0.1 point from the window 1 us earlier, the port's amplitude (from its mean square) lies within 2% of the target, the visit to 900 mV reaches S_H and the falling history returns to the rising state. It prints start_eff_pct for the own row efficiency_start. The enables charge through the shared pull-up limit for about 10 us after VDD at this corner, so phase 1 ends near 30 us, and the run costs about an hour of CPU.
 
 The ramp bench keeps the source fixed after a levelled start at 420 mV and ramps it up to 950 mV and back. We steer the ramp by TAP projected 200 ns ahead along its own slope, which is about where TAP would settle at the present source, and by the lead that the projection adds, which is how far TAP still lags. The ramp runs at up to 1 mV/ns and pauses while the lead exceeds 50 mV. Once the projection comes within 30 mV of the threshold of the next change in the ramp's direction, it runs at up to 0.1 mV/ns and pauses while the lead exceeds 10 mV, until that change comes. The thresholds are the control bench's at each sign-off corner, since they move by more than the band over the corners. TAP is filtered by four 2 ns poles before the slope is taken, because the core leaves up to 100 mV of 1 GHz ripple on it in S_H. After every change of state the ramp holds until the switch gates have made their transition and the lead has stayed under 3 mV for 200 ns. A change against the ramp's direction, or a second change at one threshold, counts as chatter. A second change in the ramp's direction inside one hold is a cascade: at a fixed source bank 3 leaving raises the port, and with it TAP, past bank 2's threshold. It is printed as ramp.cascades and allowed by the loop_stability row. A bank that returns takes its gate charge through the shared pull-up limit, so the holds after the two returns take 3 to 5.4 us and a whole ramp 16 to 19 us. At fast_hot in the 20 kOhm class no bank returns above 420 mV, and that ramp ends at 7 us. The ramp integrates with the trapezoidal rule at a 40 ps step, since it reads state changes and TAP rather than efficiency; at typical and slow_cold it gives the same changes and thresholds within 0.8 mV of gear integration at 20 ps.

@@ -153,6 +153,24 @@ In S_L the shunts are off and cost about 3 points at 450 mV, slow_cold (39.38% t
 
 **Model bench core points.** With the shunts, the model bench's core point in S_M at 600 mV read 53.4% after 0.6 us, quiet but not settled, 48.2% after 1.2 us, drifting 0.55% over its window, and 58.0% and 57.9% after 2 and 3 us (typical, hand runs of the bench's deck), because a bank that is out settles over 1 to 2 us behind its shunt. The point in S_H at 800 mV drifted 0.27% after 0.6 us and stopped the bench in the CI run of da1221f. The core points now run 2 us, and the bench gives 3.83 points at 600 mV (single run of commit c56b609).
 
+## Efficiency at 450 mV, slow_cold, from power-up
+
+**Settled start above the settled value.** rect20k read 35.98% at 450 mV, slow_cold (CI run of da1221f, extracted core), the thinnest point of efficiency_20k. Started from zero as a tag powers up (VDD ramped over 1 us, RST_N released at 2 us, the port levelled from 3 us on) and held until its efficiency moved by less than 0.1 point per us, the same macro settled at 33.98% after 28.5 us (single `signoff sim` run of the power-up deck on the circuit of commit 73ed5a8, extracted core). The settled start's estimates are fitted at typical, and at this corner they put VOUT near 1.08 V where it settles at 0.68 V, so the run's window passed the quiet rule while the slow nodes still moved. The core alone gives 33.21% at the same point (core_efficiency_sl), so the core had no margin there: the off line shunts load the bank lines, whose reactive current flows through the series switches, and those take about a quarter of the port power at this corner. The rect20k run at that point now starts from zero and waits for the efficiency to settle (design notes, section Bench drive), and the own row efficiency_start holds it to 35%.
+
+**Forward-biased switch wells.** Each switch well takes its DC from WB through 220 kOhm, and WB was a tenth of VDD, a little under the lines' DC level, so the wells gave the switches no help. With WB at half of VDD each well sits about 0.35 V above its channel at 450 mV, which lowers the switch threshold at slow_cold without turning the junctions on. On the extracted core alone (hand runs of the core_ext deck of this session with one change each, outside CI):
+
+| change | S_L, 450 mV, slow_cold | S_H, 900 mV, slow_cold | S_H, 900 mV, fast_hot |
+|---|---|---|---|
+| none (WB 0.1 VDD) | 33.21% | 44.26% | 42.29% |
+| WB 0.3 VDD | 34.28% | 43.16% | 40.97% |
+| WB 0.5 VDD | 35.39% | 41.03% | 40.48% |
+| WB 0.6 VDD | 35.78% | 39.35% | 40.38% |
+| WB 0.7 and 0.8 VDD | 35.49% and 35.07%, VOUT falls as the junctions conduct | | |
+| switches 1.33 times wider (fingers and leg wiring scaled) | 35.80% | 35.88% | 39.25% |
+| line shunts half as wide | 34.07% | 38.02% | 39.14% |
+
+Wider switches and narrower shunts each buy S_L with S_H, where an off leg's capacitance drives its bank, and a well that is out loses through its junctions when WB is high, so WB takes 2 to 5 points of S_H as well. We took half of VDD, which keeps S_H above 40% at 900 mV in the core bench. WB comes from a 13 MOhm divider, though, and at half of VDD its 3.3 MOhm would charge the four wells' bootstraps (about 40 pF) over about 170 us. From zero the macro then read 34.22% after 29 us. A 50 pF MIM from the control's rail to WB lets WB rise with VDD at once (about 0.59 V at 1.08 V, returning to 0.54 V over that time), and the macro from zero gives 36.42% after 31 us (hand runs of the power-up deck, same circuit otherwise; 36.95% with WB at 0.6 VDD and 75 pF). The capacitor adds 33,300 um^2 of MIM to the control, which is not drawn yet.
+
 # First cut
 
 The notes below were made while the first cut was built, from single runs outside CI. Core bench figures there come from the first cut's `benches/core.sp`.

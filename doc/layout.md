@@ -72,7 +72,7 @@ Magic extracts each isolated p-well as its own net, so the NMOS bulks land on th
 
 ## The core's efficiency row
 
-The core's own row runs the core bench in S_L (both switches closed) at 450 mV into 20 kOhm, with each enable driven from VDD through 10 kOhm and the well return at 0.1 VDD through 1 MOhm. The run starts with VOUT, TAP and V2 at 0.9, 0.3 and 0.6 V, near their settled values, and is measured over the last 20 ns of 2.5 us by scripts/core_measure.tcl.
+The core's own row runs the core bench in S_L (both switches closed) at 450 mV into 20 kOhm, with each enable driven from VDD through 10 kOhm and the well return at half of VDD through 3.3 MOhm with 52 pF, as the control's divider gives it. The run starts with VOUT, TAP and V2 at 0.9, 0.3 and 0.6 V, near their settled values, and is measured over the last 20 ns of 2.5 us by scripts/core_measure.tcl.
 
 The row runs on the extracted core (`make pex`, build/pex/core.spice). layout/extract.tcl reads core.gds into Magic, flattens it and extracts it with the wire capacitance but without wire resistance. Magic gives every finger its own device, 3042 in all, which makes a run far too slow (a run at one corner had not ended after 10 CPU minutes), so scripts/merge_fingers.tcl merges the fingers of each device into one instance with m set to their count and the same total junction area and perimeter (42 instances). layout/extract.tcl also ties each rhigh body's floating net to ground through 1e15 Ohm, as signoff's own extraction does.
 
@@ -86,7 +86,7 @@ These figures come from the extracted layout before the line shunts were drawn, 
 
 The planted layout fault (the kit generator's default Via1 over every contact, which LVS and DRC pass) gives 61.06%, 34.52% and 38.94% in the same run and is caught by the row at slow_cold.
 
-With the line shunts drawn, `signoff run signoff/core.toml` on commit dcc1a6b gives 59.37% at typ, 33.21% at slow_cold and 38.01% at fast_hot, so the row misses its 35% limit at slow_cold, and the planted fault can no longer be judged. At slow_cold VOUT stays at 0.682 V while the port power rises from 64.5 to 69.9 uW. The drawn shunts put 50 fF (bank 2) and 83 fF (bank 3) between the two lines of their bank, about 0.17 fF per um of width as across the switch legs' fingers, and 7 to 12 fF from each line to its gate. A copy of the slow_cold run with those capacitors deleted from the extracted netlist, run by hand outside CI, gives 34.11%, so most of the loss comes with the off devices themselves.
+With the line shunts drawn and WB at half of VDD, `signoff run signoff/core.toml` on a working copy of commit 73ed5a8 with the present sources gives 60.96% at typ, 35.42% at slow_cold and 38.30% at fast_hot, and the planted fault 59.27%, 33.25% and 37.70%, so the fault is caught at slow_cold. The drawn shunts put 50 fF (bank 2) and 83 fF (bank 3) between the two lines of their bank, about 0.17 fF per um of width as across the switch legs' fingers, and 7 to 12 fF from each line to its gate. With WB at a tenth of VDD the row gave 33.21% at slow_cold (commit dcc1a6b), against 35.99% before the shunts, because the off shunts load the bank lines (design failures, section Efficiency at 450 mV, slow_cold, from power-up).
 
 ## Earlier steps
 

@@ -160,6 +160,19 @@ The CI run of 35b3fc6 (the switched shunt drivers, model core points of 1.2 us) 
 
 The CI run of 2c9d279 (clean clone, empty HOME, nothing else running but a ps poller) ended with exit 0 in 4606 s (77 minutes): signoff/core.toml SIGNOFF OPEN (DRC clean, LVS match; core_efficiency_sl at slow_cold and its fault in signoff/pending) and signoff/plural_harvest.toml SIGNOFF OPEN, where only output_500 (0.917 V at fast_hot), oxide_stress and drain_stress (1.4827 V) fail, all in signoff/pending. On the extracted core every efficiency_20k point is met (lowest 36.0% at 450 mV, slow_cold; 51.3% at 600 mV, typical, so efficiency_600 is met; 41.3% at 900 mV and 42.7% at 450 mV, fast_hot), efficiency_5k gives 68.4% (typical) and 52.7% (fast_hot), all 66 control runs with the 60 mismatch samples gave their figures, the ramps give 4 changes and no chatter in every run but fast_hot in the 20 kOhm class (2 changes, no chatter), model_agreement 3.88 points, and the three planted faults of the macro's configuration are caught.
 
+## Power-up at 450 mV, slow_cold, and the well bias
+
+Single runs outside CI, on working copies of commit 73ed5a8 with the power-up deck (the rect20k run at 450 mV, slow_cold, as it now runs, then as a deck of its own), extracted core. Up to twelve ngspice runs shared the 8 cores, so the CPU is high. The efficiency is the last 100 ns of phase 1, the amplitude that of the port's mean square.
+
+| circuit | efficiency from zero | end of phase 1 | VOUT | amplitude | CPU |
+|---|---|---|---|---|---|
+| WB at 0.1 VDD (commit 73ed5a8) | 33.98% | 28.5 us | 0.684 V | 451.7 mV | not read |
+| WB at 0.5 VDD, divider alone | 34.22% | 29.3 us | 0.684 V | 451.7 mV | 3410 s |
+| WB at 0.5 VDD, 50 pF from vddf (as built) | 36.42% | 31.1 us | 0.684 V | 451.7 mV | 3604 s |
+| WB at 0.6 VDD, 75 pF from vddf | 36.95% | 31.8 us | 0.684 V | 451.7 mV | 3695 s |
+
+With WB at half of VDD and its 50 pF, `signoff run signoff/core.toml` on the working copy gives core_efficiency_sl 60.96%, 35.42% and 38.30% and core_efficiency_sh 50.08%, 44.02% and 44.86% (typ, slow_cold, fast_hot, extracted), and the planted layout fault 33.25% at slow_cold, so it is caught again. The same circuit with the settled start at 450 mV, slow_cold, read 37.93% (single `signoff sim` run), 1.5 points above the power-up run, which is why that point now runs from zero. The stress bench at 900 mV, fast_hot, gives 1.485 V (20 kOhm class) and 1.481 V (5 kOhm class), against 1.4827 V before.
+
 ## CI
 
 | figure | value | run |
