@@ -70,8 +70,8 @@ proc start::banks {table time} {
 
 # Figures at the end of phase 1, the rising history from zero, refused unless
 # the efficiency has moved by less than rateLimit points over the last span and
-# the port sits at its target. The falling history (phases 2 and 3) must end
-# in the rising state, whose window it then shares.
+# the port sits at its target. The falling history (phases 2 and 3) must be
+# back in the rising state at the end of the run, and shares its window.
 proc start::measure {path} {
     variable span
     variable rateLimit
@@ -96,7 +96,7 @@ proc start::measure {path} {
     if {$high != 1} {
         error "start: the visit to 900 mV ends with $high banks in, not S_H"
     }
-    set falling [banks $table [dict get $ends 3]]
+    set falling [banks $table [dict get $ends 4]]
     if {$falling != $state} {
         error "start: the falling history ends with $falling banks in, not the rising state's $state"
     }

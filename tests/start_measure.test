@@ -6,8 +6,8 @@ source [file join $root scripts rect_measure.tcl]
 # A table like the power-up run's, every ns: phase 1 up to stop with port
 # power pin, an efficiency of eff points changing by slope points per us, VOUT
 # at vout and the port at amplitude, then 1 us at 900 mV (phase 2), 0.5 us
-# back (phase 3) and 5 ns of phase 4. high and fall are the banks in at the
-# end of phases 2 and 3 (sel2 and sel3 as the count says).
+# back (phase 3) and 5 ns of phase 4. high is the banks in during phase 2,
+# fall during phases 3 and 4 (sel2 and sel3 as the count says).
 proc startTable {name args} {
     set options [dict merge {pin 70e-6 eff 33.0 slope 0.0 vout 0.68 amplitude 0.45 target 0.45
         banks 3 high 1 fall 3 vdd 1.08 stop 20e-6} $args]
