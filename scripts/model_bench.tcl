@@ -10,12 +10,12 @@ source [file join $here rect_measure.tcl]
 
 namespace eval model_bench {
     variable root [pwd]
-    variable parallel 2
-    # A bank that is out settles over 1 to 2 us behind its line shunt. In S_M
-    # at 600 mV the core read 53.4% at 0.6 us (quiet, but not settled), 48.2%
-    # at 1.2 us (drifting 0.55%) and 58.0% and 57.9% at 2 and 3 us (typical,
-    # hand runs of the model bench's deck).
-    variable core_tstop 2e-6
+    variable parallel 3
+    # A bank that is out settles over 1 to 2 us behind its line shunt, and
+    # its switch wells, forward-biased from WB, over several us through their
+    # 220 kOhm. In S_H at 600 mV the core read 51.70% at 2 us with VOUT quiet,
+    # and 52.74% at 6 us (typical, hand runs of the model bench's deck).
+    variable core_tstop 6e-6
     variable drift_limit_pct 0.05
     variable compare_amp 0.6
     variable compare_load 20e3
