@@ -49,9 +49,11 @@ rect20k: macro in the 20 kOhm class, levelled at {vrf}, rising then falling hist
 * At 450 mV, slow_cold, the thinnest point of the class, the settled start's
 * estimates (fitted at typical) leave slow nodes that still move under the
 * quiet rule, so that run starts from zero as a tag powers up: VDD ramps over
-* 1 us, RST_N is released at 2 us and the port is levelled from 3 us on. Phase 1 ends once the efficiency moves by less than 0.1 point per
-* us (benches/include/power_up.inc, scripts/start_measure.tcl), and phases 2
-* and 3 follow as in every run.
+* 1 us, RST_N is released at 2 us and the port is levelled from 3 us on.
+* Phase 1 ends once the efficiency moves by less than 0.1 point per us
+* (benches/include/power_up.inc, scripts/start_measure.tcl). Phases 2 and 3
+* follow as in every run, but phase 2 ends as soon as S_H is decided, since
+* this falling history is read by the decisions alone.
 .param power_up={abs(vrf - 0.45) < 1e-3 && corner == 1 ? 1 : 0}
 .param trf=3u tvdd={power_up ? 1u : 0} tblank={power_up ? trf + 20n : 20n}
 .param tstop_run={power_up ? tmax + tphase2max + tphase3max + tend : tstop}
@@ -125,7 +127,7 @@ Rdone1 done1 0 1e15
 Btime2 0 time2 I = 1p*(time > 0 && v(done1) > 0.5 ? 1/{tphase2max} : 0)
 Ctime2 time2 0 1p
 Rtime2 time2 0 1e15
-Bdone2 0 done2 I = 1p*1e10*(v(done1) > 0.5 && (v(sel2) < 0.5*v(vdd) && v(sel3) < 0.5*v(vdd) && v(gates_settled) > 0.5 || v(time2) > 1) ? 1 - v(done2) : 0)
+Bdone2 0 done2 I = 1p*1e10*(v(done1) > 0.5 && (v(sel2) < 0.5*v(vdd) && v(sel3) < 0.5*v(vdd) && (v(gates_settled) > 0.5 || {power_up} > 0.5) || v(time2) > 1) ? 1 - v(done2) : 0)
 Cdone2 done2 0 1p
 Rdone2 done2 0 1e15
 Btime3 0 time3 I = 1p*(time > 0 && v(done2) > 0.5 ? 1/{tphase3max} : 0)

@@ -39,25 +39,28 @@ proc start::window {table stop} {
         amp_mv [expr {1e3 * sqrt(2.0 * max($square, 0.0))}] pin_uw [expr {1e6 * $portPower}]
 }
 
-# Last sample time of each phase, as a dict by phase number. The run must
-# pass through phases 1 to 4 in order.
-proc start::phaseEnds {times phase} {
-    set ends [dict create]
+# First and last sample time of each phase, as a dict by phase number. The
+# run must pass through phases 1 to 4 in order.
+proc start::phaseSpans {times phase} {
+    set spans [dict create]
     set previous 1
     foreach time $times value $phase {
         set now [expr {round($value)}]
         if {$now != $previous && $now != $previous + 1} {
             error "start: phase goes from $previous to $now at [format %g $time] s"
         }
+        if {![dict exists $spans $now]} {
+            dict set spans $now [list $time $time]
+        }
+        dict set spans $now [list [lindex [dict get $spans $now] 0] $time]
         set previous $now
-        dict set ends $now $time
     }
     foreach number {1 2 3 4} {
-        if {![dict exists $ends $number]} {
+        if {![dict exists $spans $number]} {
             error "start: the run never reaches phase $number"
         }
     }
-    return $ends
+    return $spans
 }
 
 # Banks in at one time, from the control's decisions
@@ -70,16 +73,17 @@ proc start::banks {table time} {
 
 # Figures at the end of phase 1, the rising history from zero, refused unless
 # the efficiency has moved by less than rateLimit points over the last span and
-# the port sits at its target. The falling history (phases 2 and 3) must be
-# back in the rising state at the end of the run, and shares its window.
+# the port sits at its target. Phase 2 ends on the decision for S_H, so that
+# state is read as phase 3 begins. The falling history must be back in the
+# rising state at the end of the run, and shares its window.
 proc start::measure {path} {
     variable span
     variable rateLimit
     variable targetTolerance
     set table [wave::read $path]
     set times [wave::column $table time]
-    set ends [phaseEnds $times [wave::column $table v(phase)]]
-    set stop [dict get $ends 1]
+    set spans [phaseSpans $times [wave::column $table v(phase)]]
+    set stop [lindex [dict get $spans 1] 1]
     set last [window $table $stop]
     set before [window $table [expr {$stop - $span}]]
     set rate [expr {([dict get $last eff_pct] - [dict get $before eff_pct]) / ($span / 1e-6)}]
@@ -92,11 +96,11 @@ proc start::measure {path} {
         error "start: port at [format %.4f $amplitude] V against a target of [format %.4f $target] V"
     }
     set state [banks $table $stop]
-    set high [banks $table [dict get $ends 2]]
+    set high [banks $table [lindex [dict get $spans 3] 0]]
     if {$high != 1} {
         error "start: the visit to 900 mV ends with $high banks in, not S_H"
     }
-    set falling [banks $table [dict get $ends 4]]
+    set falling [banks $table [lindex [dict get $spans 4] 1]]
     if {$falling != $state} {
         error "start: the falling history ends with $falling banks in, not the rising state's $state"
     }

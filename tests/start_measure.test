@@ -6,8 +6,9 @@ source [file join $root scripts rect_measure.tcl]
 # A table like the power-up run's, every ns: phase 1 up to stop with port
 # power pin, an efficiency of eff points changing by slope points per us, VOUT
 # at vout and the port at amplitude, then 1 us at 900 mV (phase 2), 0.5 us
-# back (phase 3) and 5 ns of phase 4. high is the banks in during phase 2,
-# fall during phases 3 and 4 (sel2 and sel3 as the count says).
+# back (phase 3) and 5 ns of phase 4. high is the banks in during phase 2
+# and the first 100 ns of phase 3, fall after that (sel2 and sel3 as the
+# count says).
 proc startTable {name args} {
     set options [dict merge {pin 70e-6 eff 33.0 slope 0.0 vout 0.68 amplitude 0.45 target 0.45
         banks 3 high 1 fall 3 vdd 1.08 stop 20e-6} $args]
@@ -22,7 +23,7 @@ proc startTable {name args} {
         set phase [expr {$i <= $count ? 1 : ($i <= $count + 1000 ? 2 : ($i <= $count + 1500 ? 3 : 4))}]
         set held [expr {min($time, $stop)}]
         set load [expr {$pin * ($eff * $held + 0.5 * $slope * $held * $held / 1e-6) / 100.0}]
-        set state [expr {$phase == 2 ? $high : ($phase >= 3 ? $fall : $banks)}]
+        set state [expr {$phase == 2 || ($phase == 3 && $i <= $count + 1100) ? $high : ($phase >= 3 ? $fall : $banks)}]
         set sel2 [expr {$state >= 2 ? $vdd : 0.0}]
         set sel3 [expr {$state >= 3 ? $vdd : 0.0}]
         if {$state == -3} {

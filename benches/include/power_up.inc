@@ -27,9 +27,9 @@ Rportsquare port_square 0 1e15
 * copy lagged by 1 us, which differs from it by about the efficiency's change
 * per us. The run ends once that has stayed under rate_stop points for
 * tsteady, or at tmax, where the post script refuses a run still moving by
-* 0.1 point per us. rate_stop sits at half that limit, since the lag
-* overstates a change that is slowing down.
-.param tsettlemin=4u tsteady=2u tmax=40u rate_stop=0.05
+* 0.1 point per us. rate_stop sits below that limit because the lag reads a
+* change that is slowing down late.
+.param tsettlemin=4u tsteady=1u tmax=40u rate_stop=0.08
 Bportmw port_mw 0 V = 1e3*(v(rfp)*i(vsensep) + v(rfn)*i(vsensen))
 Rportmw1 port_mw port_mw1 100k
 Cportmw1 port_mw1 0 1p
