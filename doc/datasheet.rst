@@ -3,7 +3,7 @@ plural_harvest datasheet
 
 plural_harvest is an RF-to-DC rectifier macro for IHP SG13G2 that powers the wake-up receiver of a wirelessly powered tag from a 1 GHz differential input. Three banks of cross-coupled differential-drive stages share the RF port and the output. Bank 1 is always in. Banks 2 and 3 are wider, for weak inputs, and reach the port through series NMOS switches. A control of current-starved Schmitt triggers watches the first-stage output (TAP) and takes bank 3 out, then bank 2, as the input grows, so the efficiency holds over a 2:1 range of amplitude. A static RANGE pin picks the threshold set of a 20 kOhm or a 5 kOhm load.
 
-Every macro figure below comes from the CI run of da1221f (one ``.ci/run`` on a clean clone of that commit), unless its line says otherwise. In that run the macro's benches simulate the core's extracted layout (Magic's extraction with wire capacitance and no wire resistance, without the isolated wells' junctions, see the section Layout) together with the control, its logic and the state buffers at schematic level, so each macro figure is marked extracted. The shunt drivers were changed after that run (a delay node and two inverters switch each shunt fully on, instead of a slow current-limited rise), which changed the one point that starts from zero and passes through a bank change late in its run, 600 mV at typical; that point and the control's figures come from the later single runs named beside them. The core's own figures in the section Layout come from its extracted layout alone, and the section Real-number model gives the model's. The rows of the specification that the macro still misses are marked in the tables and listed in ``signoff/pending``.
+Every macro figure below comes from the CI run of bf7e70a (one ``.ci/run`` on a clean clone of that commit), unless its line says otherwise. In that run the macro's benches simulate the core's extracted layout (Magic's extraction with wire capacitance and no wire resistance, without the isolated wells' junctions, see the section Layout) together with the control, its logic and the state buffers at schematic level, so each macro figure is marked extracted. The point 450 mV, slow_cold, is run from power-up and read once its efficiency has settled (see the efficiency table). The core's own figures in the section Layout come from its extracted layout alone, and the section Real-number model gives the model's. The rows of the specification that the macro still misses are marked in the tables and listed in ``signoff/pending``.
 
 Pins
 ----
@@ -50,16 +50,16 @@ Efficiency is the DC output power over the RF power delivered into the port, wit
 
 .. figure:: datasheet_efficiency.png
 
-   Efficiency against port amplitude at each corner, 20 kOhm class, CI run of da1221f (drawn by ``make plots`` from the run's values table). The title says schematic because signoff's table marks the macro's rows by the macro, which has no layout; the core inside it is the extracted one. The dip at 600 mV, typical, is the first shunt drivers' (36.0%); the present ones give 51.3% there (see the table). The dashed line is the specification's 35% from 450 to 900 mV.
+   Efficiency against port amplitude at each corner, 20 kOhm class, CI run of bf7e70a (drawn by ``make plots`` from the run's values table). The title says schematic because signoff's table marks the macro's rows by the macro, which has no layout; the core inside it is the extracted one. The dashed line is the specification's 35% from 450 to 900 mV.
 
-Efficiency in the 20 kOhm class (%), extracted core (400 mV is the stretch aim; 600 mV at typical, marked *, from the single ``signoff sim`` run of commit 39af44d with the present shunt drivers, where the CI run of da1221f read 36.0% with the first ones):
+Efficiency in the 20 kOhm class (%), extracted core (400 mV is the stretch aim). At 450 mV, slow_cold, the run starts from zero (VDD ramped over 1 us, RST_N released at 2 us, the port levelled from 3 us on) and is read once the efficiency moves by less than 0.1 point per us. At 400 mV, fast_hot, the run gave no figure, because a switch gate was still moving at the end of its falling history. The figures marked with an asterisk come from a single ``signoff sim`` run of the deck of commit 1c10dd9, whose power-up run ends 4 us earlier than in the CI run of bf7e70a, which read 36.42% there.
 
 =========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 corner     400    450    500    550    600    650    700    750    800    850    900
 =========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-typ        54.7   61.5   56.3   60.9   51.3*  54.8   56.1   55.2   53.1   50.4   47.3
-slow_cold  13.3   36.0   52.1   64.0   63.4   45.6   51.5   47.0   46.7   44.8   42.2
-fast_hot   46.0   40.9   47.4   53.3   53.3   52.8   51.2   48.8   46.3   43.6   41.1
+typ        56.3   62.9   61.4   43.8   48.1   52.6   54.2   53.4   51.6   49.2   46.6
+slow_cold  14.2   36.3*  54.6   55.7   57.7   45.0   51.7   46.4   46.2   44.8   42.7
+fast_hot   none   40.3   46.3   50.4   51.3   50.9   49.4   47.4   45.2   42.8   40.5
 =========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
 DC output into 20 kOhm (V), lower of the two histories, from the post-script logs of the same runs (extracted core):
@@ -67,58 +67,57 @@ DC output into 20 kOhm (V), lower of the two histories, from the post-script log
 =========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 corner     400    450    500    550    600    650    700    750    800    850    900
 =========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-typ        0.81   1.07   1.15   1.32   1.12   1.34   1.51   1.66   1.80   1.92   2.04
-slow_cold  0.29   0.70   1.12   1.21   1.45   1.14   1.41   1.62   1.79   1.94   2.07
-fast_hot   0.88   0.71   0.92   1.10   1.24   1.38   1.51   1.63   1.75   1.87   1.98
+typ        0.81   1.07   1.15   0.88   1.12   1.34   1.51   1.66   1.80   1.92   2.04
+slow_cold  0.29   0.68*  1.13   1.21   1.45   1.15   1.41   1.62   1.79   1.94   2.07
+fast_hot   none   0.71   0.92   1.09   1.24   1.38   1.51   1.63   1.75   1.87   1.98
 =========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
-The output steps down where a bank leaves (for example 1.32 V at 550 mV and 1.12 V at 600 mV at typical, where bank 2 leaves), because the remaining banks draw less of the port's power. The specification asks for 1.0 V at 500 mV. It is met at typical (1.150 V) and slow_cold (1.125 V) and missed at fast_hot (0.917 V), where the falling history stays in S_H at 500 mV. Since the line shunts, S_H is the most efficient state at strong inputs (47 to 56% at typical against 40 to 42% on the schematic without them), and the efficiency no longer falls to about 40% above 700 mV.
+The output steps down where a bank leaves, because the remaining banks draw less of the port's power, and in a falling history that stays in S_H (for example 0.88 V at 550 mV, typical, where the rising history gives 1.32 V in S_M). The specification asks for 1.0 V at 500 mV. It is met at typical (1.149 V) and slow_cold (1.125 V) and missed at fast_hot (0.917 V), where the falling history stays in S_H at 500 mV.
 
 ================================================  ==========  ===========  ===========  =========================
 characteristic                                    typ         slow_cold    fast_hot     specification
 ================================================  ==========  ===========  ===========  =========================
-efficiency, 700 mV, 5 kOhm class                  68.4%       70.7%        52.4%        at least 35%
-efficiency, 600 mV, 20 kOhm class                 51.3% *                               at least 45% (typ)
-output rise to 90%, from zero, 600 mV, 20 kOhm    0.256 us *                            at most 1 us (stretch)
-largest oxide or drain-source voltage, 900 mV                              1.4827 V *   at most 1.32 V, not met
+efficiency, 700 mV, 5 kOhm class                  67.9%       68.1%        52.0%        at least 35%
+efficiency, 600 mV, 20 kOhm class                 48.1%                                 at least 45% (typ)
+output rise to 90%, from zero, 600 mV, 20 kOhm    0.256 us                              at most 1 us (stretch)
+largest oxide or drain-source voltage, 900 mV                              1.485 V      at most 1.32 V, not met
 ================================================  ==========  ===========  ===========  =========================
-
-Figures marked * come from single ``signoff sim`` runs of commit 39af44d (extracted core, present shunt drivers). The CI run of da1221f gave 36.0% and 0.255 us at 600 mV and 1.4991 V of oxide voltage with the first shunt drivers.
 
 The largest oxide and drain-source voltage occurs 35 ns into a start from zero at 900 mV, where the switch gates that are in follow the port's rising DC level and push the enables above VDD. It is not met yet.
 
 Switching thresholds
 --------------------
 
-Thresholds at TAP (mV) from the control bench, which ramps TAP slowly up and down with the switch gates and line-shunt gates as load (nominal runs of the CI run of 35b3fc6, which was stopped after its control and efficiency runs; schematic control):
+Thresholds at TAP (mV) from the control bench, which ramps TAP slowly up and down with the switch gates and line-shunt gates as load (nominal runs, single ``signoff sim`` runs of commit 27c16e3; schematic control):
 
 =========  =======  ===========  ==========  ===========  ==========  ==============
 corner     class    bank 3 out   bank 2 out  bank 2 in    bank 3 in   hysteresis min
 =========  =======  ===========  ==========  ===========  ==========  ==============
-typ        20 kOhm  401.7        483.4       373.2        306.6       95.1
-typ        5 kOhm   462.7        562.2       437.6        355.5       107.2
-slow_cold  20 kOhm  442.2        530.0       431.8        352.4       89.9
-slow_cold  5 kOhm   506.8        614.4       505.9        410.0       96.9
-fast_hot   20 kOhm  340.4        411.9       283.7        232.8       107.6
-fast_hot   5 kOhm   393.3        478.8       330.9        268.5       124.8
+typ        20 kOhm  401.7        483.1       373.2        306.4       95.3
+typ        5 kOhm   462.8        562.0       437.6        355.4       107.4
+slow_cold  20 kOhm  442.3        529.4       431.8        352.4       89.9
+slow_cold  5 kOhm   506.9        614.1       505.9        409.9       97.1
+fast_hot   20 kOhm  340.4        411.3       283.7        232.6       107.8
+fast_hot   5 kOhm   393.3        478.8       330.8        268.4       124.9
 =========  =======  ===========  ==========  ===========  ==========  ==============
 
-Under mismatch (30 seeded samples a class, typical, single ``signoff sim`` runs of commit 39af44d) the threshold sigma is 2.8 to 4.1 mV against the specification's 15 mV, untrimmed, and every sample ran. Over one slow ramp every enable switches exactly once at each threshold, at every corner and in both classes. At a fixed source, bank 3 leaving raises the port and TAP, and in the 20 kOhm class at every corner, and at slow_cold in the 5 kOhm class, that takes bank 2 out in the same hold (a cascade in the ramp's direction, which the loop_stability row allows). The ramp bench shows no state change against the ramp's direction at any corner (CI run of da1221f, extracted core; at fast_hot in the 20 kOhm class no bank returns before the ramp ends, so that run has two changes).
+Under mismatch (30 seeded samples a class at each corner, the same runs) the threshold sigma is 2.7 to 4.3 mV against the specification's 15 mV, untrimmed, and every sample ran. Over one slow ramp every enable switches exactly once at each threshold, at every corner and in both classes. At a fixed source, bank 3 leaving raises the port and TAP, and in the 20 kOhm class at every corner, and at slow_cold in the 5 kOhm class, that takes bank 2 out in the same hold (a cascade in the ramp's direction, which the loop_stability row allows). The ramp bench shows no state change against the ramp's direction at any corner (CI run of bf7e70a, extracted core; at fast_hot in the 20 kOhm class no bank returns before the ramp ends, so that run has two changes).
 
 Control supply
 --------------
 
-=================================================  ========  ========  =========  ===============
-characteristic                                     typ       slow_cold fast_hot   specification
-=================================================  ========  ========  =========  ===============
-largest 1 us mean of the supply current, 20 kOhm   2.70 uA   1.84 uA   4.74 uA    at most 4 uA (typ)
-largest 1 us mean of the supply current, 5 kOhm    2.74 uA   1.86 uA   4.82 uA    at most 4 uA (typ)
-quiet current, larger of S_L and S_H               0.36 uA   0.21 uA   0.97 uA
-charge of one bank 2 return, 20 kOhm               7.5 pC    5.7 pC    8.2 pC
-charge of one bank 3 return, 20 kOhm               9.8 pC    8.0 pC    9.4 pC
-=================================================  ========  ========  =========  ===============
+=================================================  ========  =========  =========  ===============
+characteristic                                     typ       slow_cold  fast_hot   specification
+=================================================  ========  =========  =========  ===============
+largest 1 us mean of the supply current, 20 kOhm   2.68 uA   1.77 uA    4.83 uA    at most 4 uA (typ)
+largest 1 us mean of the supply current, 5 kOhm    2.69 uA   1.78 uA    4.79 uA    at most 4 uA (typ)
+quiet current, larger of S_L and S_H, 20 kOhm      0.33 uA   0.16 uA    0.98 uA
+quiet current, larger of S_L and S_H, 5 kOhm       0.36 uA   0.20 uA    1.00 uA
+charge of one bank 2 return, 20 kOhm               7.3 pC    5.5 pC     8.1 pC
+charge of one bank 3 return, 20 kOhm               9.8 pC    7.9 pC     9.6 pC
+=================================================  ========  =========  =========  ===============
 
-These are the control's own figures, without the state buffers (same runs as the thresholds). The current peaks while a bank returns, because its switch gates charge through the shared pull-up limit. The two state buffers on VDD are not included. They conduct while an enable passes mid-supply, so the VDD pin draws more during a bank's return. Note that the fast_hot figures exceed 4 uA, which the specification states at typical only.
+These are the control's own figures, without the state buffers, from the control bench with WB at half of VDD (single ``signoff sim`` runs of commit 27c16e3, schematic control). The current peaks while a bank returns, because its switch gates charge through the shared pull-up limit. The two state buffers on VDD are not included. They conduct while an enable passes mid-supply, so the VDD pin draws more during a bank's return. Note that the fast_hot figures exceed 4 uA, which the specification states at typical only.
 
 Output with the control supply absent
 -------------------------------------
@@ -138,35 +137,35 @@ At 500 mV bank 1 alone is too small for the port, so the output at slow_cold is 
 Real-number model
 -----------------
 
-``model/plural_harvest.sv`` models the macro for chip simulation (per-state Thevenin sources fitted on the core bench, TAP as a function of amplitude and state, the four thresholds with their hysteresis, the output time constant and ``rtl/ctrl_logic.sv`` itself). At 600 mV into 20 kOhm at typical the model gives 53.57% against the macro's 57.40%, an error of 3.83 points against the specification's 5 points (``make model``, a single ``signoff sim`` run of commit c56b609; the model bench compares against the macro with the schematic core, on which its core curves are fitted). The parameters committed in ``model/plural_harvest_params.svh`` are still those of the fit before the line shunts, so the model underestimates S_H until they are written again (``make model-params``). The model has no ripple, no harmonics and no port reactance.
+``model/plural_harvest.sv`` models the macro for chip simulation (per-state Thevenin sources fitted on the core bench, TAP as a function of amplitude and state, the four thresholds with their hysteresis, the output time constant and ``rtl/ctrl_logic.sv`` itself). At 600 mV into 20 kOhm at typical the model gives 52.74% against the macro's 56.73%, an error of 3.99 points against the specification's 5 points (``make model-params``, a single ``signoff sim`` run of commit bf7e70a; the model bench compares against the macro with the schematic core, on which its core curves are fitted). The parameters committed in ``model/plural_harvest_params.svh`` come from that run. The model has no ripple, no harmonics and no port reactance.
 
-The model also gives the 5 kOhm class away from the one amplitude that the macro benches run there. The table below is the model alone at its committed typical parameters (``model/tb/agreement_tb.sv`` in Icarus with ``+rload=5000 +range=1`` at each amplitude, commit fdadc6c), the lower of its rising and falling histories, with the state of that history:
+The model also gives the 5 kOhm class away from the one amplitude that the macro benches run there. The table below is the model alone at its committed typical parameters, those of ``make model-params`` on commit bf7e70a (``model/tb/agreement_tb.sv`` in Icarus with ``+rload=5000 +range=1`` at each amplitude), the lower of its rising and falling histories, with the state of that history:
 
 =========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
            400    450    500    550    600    650    700    750    800    850    900
 =========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-eff (%)    70.7   69.2   67.5   65.6   63.7   59.5   54.1   41.8   40.3   38.8   37.3
-VOUT (V)   0.77   0.91   1.05   1.19   1.33   1.42   1.55   1.08   1.19   1.30   1.41
+eff (%)    70.9   69.1   67.2   65.2   63.0   68.2   66.2   46.8   47.0   47.2   47.3
+VOUT (V)   0.77   0.91   1.05   1.19   1.33   1.42   1.56   1.08   1.20   1.31   1.42
 state      S_L    S_L    S_L    S_L    S_L    S_M    S_M    S_H    S_H    S_H    S_H
 =========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
-At 700 mV the macro gave 68.4% at typical (rect5k, CI run of da1221f, extracted core), 14.3 points above the model at its committed parameters. The model is fitted on three points a state, and its S_M curve in this class rests on one 5 kOhm point at 650 mV, so read it as a coarse curve for this class.
+At 700 mV the macro gave 67.9% at typical (rect5k, CI run of bf7e70a, extracted core), 1.7 points above the model at its committed parameters. The model is fitted on three points a state, and its S_M curve in this class rests on one 5 kOhm point at 650 mV, so read it as a coarse curve for this class.
 
 Layout
 ------
 
-The rectifier core (three banks, both switch pairs, the two line shunts, Cport and Cout) is drawn and measures 504.9 x 955.5 um (482400 um^2), most of it MIM capacitance. The control is not drawn yet, and its logic block alone routes in a 30 x 30 um die (``make flow``). DRC is clean with the kit's KLayout decks (density and antenna rules aside) and LVS matches the whole core (``signoff run signoff/core.toml`` in the same CI run).
+The rectifier core (three banks, both switch pairs, the two line shunts, Cport and Cout) is drawn and measures 504.9 x 955.5 um (482400 um^2), most of it MIM capacitance. The control is not drawn yet, and its logic block alone routes in a 30 x 30 um die (``make flow``). Its well-bias capacitor (50 pF from the control's rail to WB) is 33,300 um^2 of MIM on its own. DRC is clean with the kit's KLayout decks (density and antenna rules aside) and LVS matches the whole core (``signoff run signoff/core.toml`` in the same CI run).
 
 .. image:: core_layout.png
    :width: 300px
 
-On its extracted netlist (wire capacitance, no wire resistance), the core alone, driven by an ideal port sine into 20 kOhm, gives the figures below (same run, extracted layout). In S_L the line shunts are off, and their capacitance on the bank lines costs about 3 points at slow_cold, where the core alone misses 35% (core_efficiency_sl in ``signoff/pending``). The macro with its source and coil holds 35% there (see the efficiency table).
+On its extracted netlist (wire capacitance, no wire resistance), the core alone, driven by an ideal port sine into 20 kOhm with WB at half of VDD, gives the figures below (same run, extracted layout). In S_L the line shunts are off, and their capacitance on the bank lines draws current through the series switches. At slow_cold, where the switches have the least overdrive, the forward-biased switch wells make that up, and the core alone just meets 35%. The macro from power-up settles at the figure given for 450 mV, slow_cold, in the efficiency table.
 
 ================================================  ==========  ===========  ===========
 core alone, extracted                             typ         slow_cold    fast_hot
 ================================================  ==========  ===========  ===========
-S_L (banks 2 and 3 in), 450 mV                    59.37%      33.21%       38.01%
-S_H (banks 2 and 3 out, shunts on), 800 mV        53.56%      47.54%       47.08%
+S_L (banks 2 and 3 in), 450 mV                    60.96%      35.42%       38.30%
+S_H (banks 2 and 3 out, shunts on), 800 mV        50.08%      44.02%       44.86%
 ================================================  ==========  ===========  ===========
 
 Not characterised yet

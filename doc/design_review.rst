@@ -185,5 +185,11 @@ repeat them.
      - Documents name each figure's scope
      - documents only, no run
      - Not measured
+   * - C14
+     - 450 mV, slow_cold, from power-up settles at 33.98%, where the settled start read 35.98%
+     - serious
+     - Switch wells forward-biased (WB at half of VDD, 50 pF to vddf); that point runs from power-up
+     - rows efficiency_start, efficiency_20k
+     - 36.42% from zero (hand run of the power-up deck)
 
 Cases R1 to R12 come from the review of the plan. S1 and S2 come from a second reading of the plan and the specification, in which nothing was simulated; both held for the plan, and the runs above show what the first cut does there. Cases C1 to C12 come from the review of the first cut, which reran its benches, probed one rectifier chain outside the project and ran the tests against copies with planted slips. Their last column gives what the corners revision measured, with the run that made it.

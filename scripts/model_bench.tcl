@@ -10,7 +10,7 @@ source [file join $here rect_measure.tcl]
 
 namespace eval model_bench {
     variable root [pwd]
-    variable parallel 3
+    variable parallel 2
     # A bank that is out settles over 1 to 2 us behind its line shunt, and
     # its switch wells, forward-biased from WB, over several us through their
     # 220 kOhm. In S_H at 600 mV the core read 51.70% at 2 us with VOUT quiet,

@@ -19,40 +19,41 @@ plural_harvest is an adjustable differential-drive RF-to-DC rectifier macro for 
 ```
 ## Results
 
-The macro's benches simulate the core's extracted layout with the control at schematic level. The figures below come from one whole `.ci/run` on a clean clone of commit da1221f with an empty HOME (the CI run of da1221f), the first with the line shunts, unless a row says otherwise. That run ended with exit 1 in 5636 s: signoff/core.toml SIGNOFF OPEN and signoff/plural_harvest.toml SIGNOFF FAIL, for three causes that were mended afterwards and checked by single `signoff sim` runs (efficiency_600 at 600 mV, typical, the control bench's timestep failure in two runs, and the model bench's core point drift; see the run records). The whole CI was then run again on the mended commit 2c9d279: exit 0 in 4606 s, SIGNOFF OPEN for both configurations with only rows of `signoff/pending` failing, and the same figures as below within 0.8 points (model agreement 3.88 points; see the run records).
+The macro's benches simulate the core's extracted layout with the control at schematic level. The figures below come from one whole `.ci/run` on a clean clone of commit bf7e70a with an empty HOME (the CI run of bf7e70a), unless a row says otherwise. That run ended with exit 0 in 7301 s: signoff/core.toml SIGNOFF PASS and signoff/plural_harvest.toml SIGNOFF OPEN, where only rows of `signoff/pending` fail, and 229 tests passed. The commits after it change documents, the committed model parameters, and the power-up run's end rule (phase 1 now ends about 4 us earlier and phase 2 at the S_H decision), which gave 36.31% at 450 mV, slow_cold, in a single `signoff sim` run of the deck of commit 1c10dd9.
 
 | specification row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| efficiency, 600 mV, 20 kOhm | at least 45% | 51.3% (single run of 39af44d; 36.0% in the CI run with the first shunt drivers) | typ | met |
-| efficiency, 450 to 900 mV, 20 kOhm | at least 35% | 47.3% typ (900 mV), 35.98% slow_cold (450 mV), 40.9% fast_hot (450 mV) | every corner | met |
-| efficiency, 700 mV, 5 kOhm | at least 35% | 52.4% | fast_hot | met |
-| output at 500 mV, 20 kOhm | at least 1.0 V | 1.150 V typ, 1.125 V slow_cold, 0.917 V fast_hot (falling history) | every corner | met at typ and slow_cold; open at fast_hot |
-| oxide and drain-source voltage at 900 mV | at most 1.32 V | 1.4827 V (single run of 39af44d; 1.4991 V in the CI run), enables pushed above VDD at start-up | fast_hot | open |
+| efficiency, 600 mV, 20 kOhm | at least 45% | 48.1% (from zero) | typ | met |
+| efficiency, 450 to 900 mV, 20 kOhm | at least 35% | 43.8% typ (550 mV, falling history), 36.3% slow_cold (450 mV, settled from power-up, single run of 1c10dd9), 40.3% fast_hot (450 mV) | every corner | met |
+| efficiency, 700 mV, 5 kOhm | at least 35% | 52.0% | fast_hot | met |
+| output at 500 mV, 20 kOhm | at least 1.0 V | 1.149 V typ, 1.125 V slow_cold, 0.917 V fast_hot (falling history) | every corner | met at typ and slow_cold; open at fast_hot |
+| oxide and drain-source voltage at 900 mV | at most 1.32 V | 1.485 V, enables pushed above VDD at start-up | fast_hot | open |
 | hysteresis at the sensed node | at least 20 mV | 89.9 mV | slow_cold | met |
 | bank-enable edges over one slow ramp | exactly 4 | 4 | every corner | met |
-| threshold sigma under mismatch | at most 15 mV | 2.8 to 4.1 mV, every one of the 60 samples ran (single runs of 39af44d) | typ, 60 samples | met |
-| control-supply current | at most 4 uA | 0.36 uA quiet, 2.74 uA largest 1 us mean (the control alone, without the state buffers) | typ | met |
+| threshold sigma under mismatch | at most 15 mV | 2.7 to 4.1 mV, every one of the 60 samples ran | typ, 60 samples | met |
+| control-supply current | at most 4 uA | 0.36 uA quiet, 2.69 uA largest 1 us mean (the control alone, without the state buffers) | typ | met |
 | state changes over the ramp, 20 kOhm | exactly 4 | 4 | typ | met |
 | chatter at a fixed source | 0 | 0 in every run | every corner | met |
-| model agreement, 600 mV, 20 kOhm | at most 5 points | 3.83 points (single run of c56b609, model against the macro with the schematic core) | typ | met |
+| model agreement, 600 mV, 20 kOhm | at most 5 points | 3.99 points (model against the macro with the schematic core) | typ | met |
 | logic bench and reset test | 0 failures, 0 unknowns | 0 and 0 | RTL | met |
 | flow: setup and hold slack, 5% derate | at least 0 ns | 19.17 ns setup, 80.13 ns hold | slow and fast Liberty | met |
 | flow: routing and DRC violations | 0 | 0 | routed logic | met |
-| threshold spacing, bank 2 less bank 3 (own row) | at least 20 mV | 50.9 mV | fast_hot, 20 kOhm | met |
+| efficiency from power-up, 450 mV, slow_cold (own row) | at least 35% | 36.3% (single run of 1c10dd9; 36.42% in the CI run with the earlier end rule) | slow_cold | met |
+| threshold spacing, bank 2 less bank 3 (own row) | at least 20 mV | 51.1 mV | fast_hot, 20 kOhm | met |
 | core layout: DRC and LVS | no error, match | clean, match; 504.9 x 955.5 um | core | met |
-| core alone, S_L, 450 mV, 20 kOhm (own row) | at least 35% | 59.37% typ, 33.21% slow_cold, 38.01% fast_hot (extracted) | every corner | open at slow_cold: the off line shunts load the bank lines |
-| core alone, S_H, 800 mV, 20 kOhm (own row) | at least 35% | 53.56% typ, 47.54% slow_cold, 47.08% fast_hot (extracted) | every corner | met |
-| planted faults | each caught | 3 of 4 in the macro's configuration; the layout fault cannot be judged while the core's S_L row misses | | open for the layout fault |
+| core alone, S_L, 450 mV, 20 kOhm (own row) | at least 35% | 60.96% typ, 35.42% slow_cold, 38.30% fast_hot (extracted) | every corner | met |
+| core alone, S_H, 800 mV, 20 kOhm (own row) | at least 35% | 50.08% typ, 44.02% slow_cold, 44.86% fast_hot (extracted) | every corner | met |
+| planted faults | each caught | 4 of 4 (the layout fault at 33.25% in the core's S_L row) | | met |
 
-The control's figures (hysteresis, thresholds, current) come from the nominal control runs of the CI run of 35b3fc6, which was stopped after them, since the control changed after da1221f. The macro's efficiency at each corner against the port amplitude, 20 kOhm class, lower of the rising and falling histories (rect20k, CI run of da1221f, extracted core; 600 mV at typical from the single run of 39af44d):
+The macro's efficiency at each corner against the port amplitude, 20 kOhm class, lower of the rising and falling histories (rect20k, CI run of bf7e70a, extracted core):
 
 | amplitude (mV) | 450 | 500 | 550 | 600 | 650 | 700 | 750 | 800 | 850 | 900 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typ (%) | 61.5 | 56.3 | 60.9 | 51.3 | 54.8 | 56.1 | 55.2 | 53.1 | 50.4 | 47.3 |
-| slow_cold (%) | 36.0 | 52.1 | 64.0 | 63.4 | 45.6 | 51.5 | 47.0 | 46.7 | 44.8 | 42.2 |
-| fast_hot (%) | 40.9 | 47.4 | 53.3 | 53.3 | 52.8 | 51.2 | 48.8 | 46.3 | 43.6 | 41.1 |
+| typ (%) | 62.9 | 61.4 | 43.8 | 48.1 | 52.6 | 54.2 | 53.4 | 51.6 | 49.2 | 46.6 |
+| slow_cold (%) | 36.3 | 54.6 | 55.7 | 57.7 | 45.0 | 51.7 | 46.4 | 46.2 | 44.8 | 42.7 |
+| fast_hot (%) | 40.3 | 46.3 | 50.4 | 51.3 | 50.9 | 49.4 | 47.4 | 45.2 | 42.8 | 40.5 |
 
-The stretch rows print 0.256 us of rise time at 600 mV, typical (met), and at 400 mV 54.7% (typical), 46.0% (fast_hot) and 13.3% (slow_cold, under the stretch aim of 30%). Without the line shunts the switched-out banks took RF through the off switches' capacitance and finger wiring, and the drawn core fell to 25 to 27% in S_H; the shunts short a bank's lines while it is out (design notes, section Bank switches, and the design failures note, section Drawn core in the macro). CI misses its aim of 30 minutes (see the run records). The datasheet is `doc/datasheet.rst`; further figures and run times are in the run records, the review cases in the design review table, the layout in its own note, the corner crossings in their own note, and the design in the design notes, all in `doc/`.
+At 450 mV, slow_cold, the run starts from zero as a tag powers up (VDD ramped over 1 us, RST_N released at 2 us, the port levelled from 3 us on) and its figure is read once the efficiency moves by less than 0.1 point per us. The settled start of the other runs had read 35.98% there where the macro settles at 33.98%, before the switch wells were forward-biased (design failures note). The stretch rows print 0.256 us of rise time at 600 mV, typical (met), and at 400 mV 56.3% (typical) and 14.2% (slow_cold, under the stretch aim of 30%). At 400 mV, fast_hot, the run gave no figure, because a switch gate was still moving at the end of its falling history. The CI run of bf7e70a took 122 minutes on a machine shared with other runs, far over the aim of 30 minutes, because the power-up run is dispatched about 40 minutes in and takes about an hour (see the run records). The datasheet is `doc/datasheet.rst`; further figures and run times are in the run records, the review cases in the design review table, the layout in its own note, the corner crossings in their own note, and the design in the design notes, all in `doc/`.
 
 ## Using it
 

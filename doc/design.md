@@ -76,7 +76,7 @@ The parameters sit in model/plural_harvest_params.svh, which `make model-params`
 | T_LEAVE, T_RETURN2, T_RETURN3 | the enable drivers (50 ns, 2 us and 3.5 us at typical with one bank returning at a time, section Control), where a return at slow_cold or of both banks together takes several times as long |
 | VDD_MIN | 0.9 V, a placeholder for the control's lowest working supply, which no bench has measured |
 
-The model bench (`signoff sim signoff/plural_harvest.toml model --corner typ`) runs these nine core points (0.6 us each from the settled estimates of the efficiency benches, refused if VOUT still drifts more than 0.05% over the last 20 ns), the control bench in both classes, and the macro at 600 mV into 20 kOhm on the rect20k deck from its settled estimate, at the corner of the run and through the header and netlist that signoff gives it. It then fits the parameters, runs the model in Icarus through a rising history from zero and a falling one from 900 mV, and prints the magnitude of the model's efficiency (the lower of its two histories) less the macro's as model.error_pts. On commit c12559f at typical (schematic) the model gives 52.95% and 1.131 V at 600 mV in S_H, the macro 55.28% and 1.139 V, so the error is 2.32 points. The model's 600 mV point is the core bench's own S_H point, so the error is the difference between the core with an ideal port drive and the macro with its control, coil and levelled source. The fitted source resistances are 1.26 kOhm (S_L), 0.95 kOhm (S_M) and 4.04 kOhm (S_H), COUT is 104.5 pF, and the thresholds are 401.7/306.6 and 483.4/373.2 mV (20 kOhm class) and 462.7/355.5 and 562.2/437.6 mV (5 kOhm class), bank 3 then bank 2, rising/falling. That run took 684 CPU s (412 s of them the macro) and 545 s of wall time with two ngspice runs at a time.
+The model bench (`signoff sim signoff/plural_harvest.toml model --corner typ`) runs these nine core points (6 us each from the settled estimates of the efficiency benches, two at a time, refused if VOUT still drifts more than 0.05% over the last 20 ns), the control bench in both classes, and the macro at 600 mV into 20 kOhm on the rect20k deck from its settled estimate, at the corner of the run and through the header and netlist that signoff gives it. It then fits the parameters, runs the model in Icarus through a rising history from zero and a falling one from 900 mV, and prints the magnitude of the model's efficiency (the lower of its two histories) less the macro's as model.error_pts. On commit c12559f at typical (schematic) the model gives 52.95% and 1.131 V at 600 mV in S_H, the macro 55.28% and 1.139 V, so the error is 2.32 points. The model's 600 mV point is the core bench's own S_H point, so the error is the difference between the core with an ideal port drive and the macro with its control, coil and levelled source. The fitted source resistances are 1.26 kOhm (S_L), 0.95 kOhm (S_M) and 4.04 kOhm (S_H), COUT is 104.5 pF, and the thresholds are 401.7/306.6 and 483.4/373.2 mV (20 kOhm class) and 462.7/355.5 and 562.2/437.6 mV (5 kOhm class), bank 3 then bank 2, rising/falling. That run took 684 CPU s (412 s of them the macro) and 545 s of wall time with two ngspice runs at a time. With the switch wells at half of VDD the S_H core point creeps up as the wells settle (51.70% at 2 us, 52.74% at 6 us and 53.67% at 12 us, hand runs of the bench's deck), so the points now run 6 us, and `make model-params` on commit bf7e70a gives 52.74% against the macro's 56.73% at 600 mV, an error of 3.99 points (2771 CPU s, 1634 s of wall time beside other runs).
 
 The logic bench (`signoff sim signoff/plural_harvest.toml logic`) has two parts. The self-checking bench first runs ctrl_logic through all 64 input vectors against its rules (class enables, reset holds both banks in, S_L, S_M and S_H only, the decisions of the selected pair). It then walks the model's source amplitude from 350 to 950 mV and back in 5 mV steps in both classes, 8 us a step, with reset pulses on the way. At each step it checks that the state is legal and that TAP lies on the side of every threshold that would move it, and at each change that it runs in the walk's direction and that TAP had passed the threshold of that change. Both walks must end in S_H and S_L. The reset test starts the model from power-up with every trigger and enable unknown and RANGE unknown under reset, and repeats 200 resets at random amplitudes, counting every unknown output and logic signal after release, and checks ctrl_logic alone under reset with unknown trigger inputs. On commit c12559f it made 1326 checks with no failure and 9805 samples with no unknown, in 19.5 CPU s.
 
@@ -116,6 +116,6 @@ An efficiency run starts near its settled state, from estimates that are formula
 
 A window is the last 20 cycles of a phase. It counts only when the 100 cycles ending there have every 20-cycle window under the drift limit (0.05% of VOUT at 20 kOhm, 0.2% at 5 kOhm, on cycle means), the servo has moved less than 0.1%, the decided state has held, and every switch gate has settled in that state: within 5% of VDD of ground for a bank that is out, and above 75% of VDD for a bank that is in. The looser side is there because a gate that is in returns through the shared pull-up limit over microseconds, and the drift rule on VOUT then decides whether the window is settled. Efficiency is the mean of VOUT^2/RL over the mean port power v(RFP) i(RFP) + v(RFN) i(RFN). The efficiency benches integrate with the trapezoidal rule at a maximum step of 20 ps and reltol 1e-3, which holds efficiency within 0.2 points of 10 ps runs under either method; gear integration damps the 1 GHz drive, and its damping counts as port power (0.26 points at 15 ps, 0.75 at 20 ps). The phase limits are 6, 3 and 4.5 us: a run whose control changes state after the clamps let go waits for a gate to fall or rise through its 180 kOhm, and the limits only end a run that has not settled by then, whose window the measurement refuses. The servo's detector is a peak follower that charges through 0.05 S into 1 pF, a 20 ps time constant, so that it reads the same fraction of the peak (0.9839) at every step from 10 to 40 ps.
 
-At 450 mV, slow_cold, the thinnest point of the 20 kOhm class, the estimates fitted at typical leave slow nodes (VOUT, the enables, WB and the port's DC level) that still move under the quiet rule, so rect20k runs that point from power-up instead. VDD ramps from zero over 1 us, RST_N is released at 2 us and the servo levels the port from 3 us on. The bench integrates the port power, the load power, VOUT and the square of the port's difference voltage as it runs and writes them every ns, so that the post script takes exact means over windows of whole cycles. Phase 1 ends once the efficiency, taken from both powers through two 100 ns poles, has differed from a copy lagged by 1 us by less than 0.05 points for 2 us, or at 40 us. Phases 2 and 3 follow as in every run. The measurement takes the last 100 ns of phase 1 and refuses the run unless the efficiency there differs by less than 0.1 point from the window 1 us earlier, the port's amplitude (from its mean square) lies within 2% of the target, the visit to 900 mV reaches S_H and the falling history returns to the rising state. It prints start_eff_pct for the own row efficiency_start. The enables charge through the shared pull-up limit for about 10 us after VDD at this corner, so phase 1 ends near 30 us, and the run costs about an hour of CPU.
+At 450 mV, slow_cold, the thinnest point of the 20 kOhm class, the estimates fitted at typical leave slow nodes (VOUT, the enables, WB and the port's DC level) that still move under the quiet rule, so rect20k runs that point from power-up instead. VDD ramps from zero over 1 us, RST_N is released at 2 us and the servo levels the port from 3 us on. The bench integrates the port power, the load power, VOUT and the square of the port's difference voltage as it runs and writes them every ns, so that the post script takes exact means over windows of whole cycles. Phase 1 ends once the efficiency, taken from both powers through two 100 ns poles, has differed from a copy lagged by 1 us by less than 0.08 points for 1 us, or at 40 us. Phases 2 and 3 follow as in every run, except that phase 2 ends as soon as S_H is decided, because this run reads its falling history by the decisions alone. The measurement takes the last 100 ns of phase 1 and refuses the run unless the efficiency there differs by less than 0.1 point from the window 1 us earlier, the port's amplitude (from its mean square) lies within 2% of the target, the visit to 900 mV reaches S_H and the falling history returns to the rising state. It prints start_eff_pct for the own row efficiency_start. The enables charge through the shared pull-up limit for about 10 us after VDD at this corner, so phase 1 ends near 27 us, and the run costs 50 to 60 CPU minutes.
 
 The ramp bench keeps the source fixed after a levelled start at 420 mV and ramps it up to 950 mV and back. We steer the ramp by TAP projected 200 ns ahead along its own slope, which is about where TAP would settle at the present source, and by the lead that the projection adds, which is how far TAP still lags. The ramp runs at up to 1 mV/ns and pauses while the lead exceeds 50 mV. Once the projection comes within 30 mV of the threshold of the next change in the ramp's direction, it runs at up to 0.1 mV/ns and pauses while the lead exceeds 10 mV, until that change comes. The thresholds are the control bench's at each sign-off corner, since they move by more than the band over the corners. TAP is filtered by four 2 ns poles before the slope is taken, because the core leaves up to 100 mV of 1 GHz ripple on it in S_H. After every change of state the ramp holds until the switch gates have made their transition and the lead has stayed under 3 mV for 200 ns. A change against the ramp's direction, or a second change at one threshold, counts as chatter. A second change in the ramp's direction inside one hold is a cascade: at a fixed source bank 3 leaving raises the port, and with it TAP, past bank 2's threshold. It is printed as ramp.cascades and allowed by the loop_stability row. A bank that returns takes its gate charge through the shared pull-up limit, so the holds after the two returns take 3 to 5.4 us and a whole ramp 16 to 19 us. At fast_hot in the 20 kOhm class no bank returns above 420 mV, and that ramp ends at 7 us. The ramp integrates with the trapezoidal rule at a 40 ps step, since it reads state changes and TAP rather than efficiency; at typical and slow_cold it gives the same changes and thresholds within 0.8 mV of gear integration at 20 ps.

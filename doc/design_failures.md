@@ -171,6 +171,8 @@ In S_L the shunts are off and cost about 3 points at 450 mV, slow_cold (39.38% t
 
 Wider switches and narrower shunts each buy S_L with S_H, where an off leg's capacitance drives its bank, and a well that is out loses through its junctions when WB is high, so WB takes 2 to 5 points of S_H as well. We took half of VDD, which keeps S_H above 40% at 900 mV in the core bench. WB comes from a 13 MOhm divider, though, and at half of VDD its 3.3 MOhm would charge the four wells' bootstraps (about 40 pF) over about 170 us. From zero the macro then read 34.22% after 29 us. A 50 pF MIM from the control's rail to WB lets WB rise with VDD at once (about 0.59 V at 1.08 V, returning to 0.54 V over that time), and the macro from zero gives 36.42% after 31 us (hand runs of the power-up deck, same circuit otherwise; 36.95% with WB at 0.6 VDD and 75 pF). The capacitor adds 33,300 um^2 of MIM to the control, which is not drawn yet.
 
+**Model agreement with the forward-biased wells.** The first model bench run with WB at half of VDD gave 5.03 points at 600 mV, typical, against the specification's 5 (`make model-params` on the working copy of commit 27c16e3), because its core point in S_H read 51.70% after 2 us while the off wells still settled through their 220 kOhm (52.74% at 6 us and 53.67% at 12 us, hand runs of the bench's deck). The core points now run 6 us, which gives 3.99 points (single run of commit bf7e70a). WB at 0.4 VDD was tried as well: 34.86% for the core alone at 450 mV, slow_cold, and a timestep too small at node range in the model bench's control run in the 5 kOhm class, so it was not kept.
+
 # First cut
 
 The notes below were made while the first cut was built, from single runs outside CI. Core bench figures there come from the first cut's `benches/core.sp`.

@@ -162,7 +162,7 @@ The CI run of 2c9d279 (clean clone, empty HOME, nothing else running but a ps po
 
 ## Power-up at 450 mV, slow_cold, and the well bias
 
-Single runs outside CI, on working copies of commit 73ed5a8 with the power-up deck (the rect20k run at 450 mV, slow_cold, as it now runs, then as a deck of its own), extracted core. Up to twelve ngspice runs shared the 8 cores, so the CPU is high. The efficiency is the last 100 ns of phase 1, the amplitude that of the port's mean square.
+Single runs outside CI, on working copies of commit 73ed5a8 with the power-up deck (then a deck of its own, ended once the lagged efficiency stayed within 0.05 point for 2 us) and on the rect20k deck of commit 1c10dd9 (within 0.08 point for 1 us, then phases 2 and 3), extracted core. Up to twelve ngspice runs shared the 8 cores, so the CPU is high. The efficiency is the last 100 ns of phase 1, the amplitude that of the port's mean square.
 
 | circuit | efficiency from zero | end of phase 1 | VOUT | amplitude | CPU |
 |---|---|---|---|---|---|
@@ -170,8 +170,13 @@ Single runs outside CI, on working copies of commit 73ed5a8 with the power-up de
 | WB at 0.5 VDD, divider alone | 34.22% | 29.3 us | 0.684 V | 451.7 mV | 3410 s |
 | WB at 0.5 VDD, 50 pF from vddf (as built) | 36.42% | 31.1 us | 0.684 V | 451.7 mV | 3604 s |
 | WB at 0.6 VDD, 75 pF from vddf | 36.95% | 31.8 us | 0.684 V | 451.7 mV | 3695 s |
+| as built, present end rule (rect20k of commit 1c10dd9) | 36.31% | 27.8 us | 0.684 V | 451.7 mV | about 3250 s, read with ps |
 
 With WB at half of VDD and its 50 pF, `signoff run signoff/core.toml` on the working copy gives core_efficiency_sl 60.96%, 35.42% and 38.30% and core_efficiency_sh 50.08%, 44.02% and 44.86% (typ, slow_cold, fast_hot, extracted), and the planted layout fault 33.25% at slow_cold, so it is caught again. The same circuit with the settled start at 450 mV, slow_cold, read 37.93% (single `signoff sim` run), 1.5 points above the power-up run, which is why that point now runs from zero. The stress bench at 900 mV, fast_hot, gives 1.485 V (20 kOhm class) and 1.481 V (5 kOhm class), against 1.4827 V before.
+
+## CI run of bf7e70a: forward-biased switch wells, power-up at 450 mV, slow_cold
+
+`.ci/run` on a clean clone of commit bf7e70a with an empty HOME, the first whole run with the switch wells at half of VDD, the power-up run at 450 mV, slow_cold, and the locked rows in their new order (ramps first). A `make model-params` run (three ngspice runs for 27 minutes) and a single power-up run shared the machine with it. It ended with exit 0 in 7301 s (122 minutes, over the 120 that CI allows, on a shared machine): signoff/core.toml SIGNOFF PASS (DRC clean, LVS match, core_efficiency_sl 60.96%, 35.42% and 38.30%, core_efficiency_sh 50.08%, 44.02% and 44.86%, the layout fault caught at 33.25%, extracted layout) and signoff/plural_harvest.toml SIGNOFF OPEN, where only output_500 (0.917 V at fast_hot), oxide_stress and drain_stress (1.485 V) fail, all in signoff/pending. The power-up run at 450 mV, slow_cold, gave 36.42% (VOUT 0.684 V, phase 1 ending at 31.1 us) and was the last to end: it was dispatched 46 minutes into the run, behind the ramps, the model bench and the typical efficiency runs, and took about 69 minutes of CPU (read with ps). Every other efficiency point lies at 40.3% or above, efficiency_600 gives 48.1% from zero, efficiency_5k 52.0% at fast_hot, the model agreement 3.99 points, the ramps 4 changes and no chatter in every run but fast_hot in the 20 kOhm class (2 changes, no chatter), and all 66 control runs gave their figures. The stretch row efficiency_400 gave no figure at fast_hot, because a switch gate was still moving at the end of that run's falling history (56.3% typical, 14.2% slow_cold).
 
 ## CI
 
