@@ -1,4 +1,5 @@
-# Settled efficiency of a power-up run of rect20k, from its table start.txt
+# Settled efficiency of a power-up run of rect20k, from its table start.txt.
+# Sourced by rect_measure.tcl, whose rect::phases it uses.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib wave.tcl]
@@ -39,30 +40,6 @@ proc start::window {table stop} {
         amp_mv [expr {1e3 * sqrt(2.0 * max($square, 0.0))}] pin_uw [expr {1e6 * $portPower}]
 }
 
-# First and last sample time of each phase, as a dict by phase number. The
-# run must pass through phases 1 to 4 in order.
-proc start::phaseSpans {times phase} {
-    set spans [dict create]
-    set previous 1
-    foreach time $times value $phase {
-        set now [expr {round($value)}]
-        if {$now != $previous && $now != $previous + 1} {
-            error "start: phase goes from $previous to $now at [format %g $time] s"
-        }
-        if {![dict exists $spans $now]} {
-            dict set spans $now [list $time $time]
-        }
-        dict set spans $now [list [lindex [dict get $spans $now] 0] $time]
-        set previous $now
-    }
-    foreach number {1 2 3 4} {
-        if {![dict exists $spans $number]} {
-            error "start: the run never reaches phase $number"
-        }
-    }
-    return $spans
-}
-
 # Banks in at one time, from the control's decisions
 proc start::banks {table time} {
     set times [wave::column $table time]
@@ -82,7 +59,10 @@ proc start::measure {path} {
     variable targetTolerance
     set table [wave::read $path]
     set times [wave::column $table time]
-    set spans [phaseSpans $times [wave::column $table v(phase)]]
+    set spans [rect::phases $times [wave::column $table v(phase)]]
+    if {![dict exists $spans 4]} {
+        error "start: the run never reaches phase 4"
+    }
     set stop [lindex [dict get $spans 1] 1]
     set last [window $table $stop]
     set before [window $table [expr {$stop - $span}]]
