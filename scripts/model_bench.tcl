@@ -199,7 +199,9 @@ proc model_bench::main {} {
     set channel [open [file join $folder run.sp] w]
     puts -nonewline $channel $deck
     close $channel
-    lappend folders $folder
+    # The macro run is the longest (about three core points), so it starts
+    # first and the core points share the other slot and then both.
+    set folders [linsert $folders 0 $folder]
 
     set cpu [run_all $folders]
     evaluate $dir $cpu $started
