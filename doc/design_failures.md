@@ -82,7 +82,7 @@ The cut run shows where the charge comes from. The port's DC level rises from 0.
 
 ## Real-number model
 
-These notes come from the model's own benches in Icarus, with the parameters of the model bench at typical (signoff sim model, typ, commit c12559f, schematic).
+These notes come from the model's own benches in Icarus, with the parameters of the model bench at typical (signoff sim model, typ, schematic, on a working commit that is not in main's history).
 
 **Shunt loss linear in resistance.** The port's shunt loss was first a resistance linear in the amplitude through the two 20 kOhm points of each state. The fitted slopes were negative (S_L: 9.4 kOhm less 13.9 kOhm/V), so the resistance crosses zero near 680 mV in S_L and S_M, inside the range where the logic bench holds S_L under reset (700 mV), and the port power would turn negative there. It was found in the fitted numbers before any bench read the port power. The loss is now a power of the amplitude through the same two points (exponent 4.4 in S_L), which stays positive and grows at every amplitude.
 
@@ -92,7 +92,7 @@ These notes come from the model's own benches in Icarus, with the parameters of 
 
 ## Generated control gates
 
-These runs put spice/ctrl_gates.spice, as `make gates` writes it, into the control logic in place of the hand-drawn gates, with the enable drivers and their RCs unchanged. They are schematic-level `signoff sim` runs of the control bench (each corner, both classes) and of the stress bench (fast_hot, both classes) with the netlist that `make gates` writes at commit 13eb96b, beside the same runs of the hand-drawn gates on commit 8091187, plus hand runs of the signoff decks with one line changed.
+These runs put spice/ctrl_gates.spice, as `make gates` writes it, into the control logic in place of the hand-drawn gates, with the enable drivers and their RCs unchanged. They are schematic-level `signoff sim` runs of the control bench (each corner, both classes) and of the stress bench (fast_hot, both classes) with the netlist that `make gates` writes, beside the same runs of the hand-drawn gates, both on working commits that are not in main's history, plus hand runs of the signoff decks with one line changed.
 
 **Kit gates driving each other directly.** The first mapping (21 inverters, NAND2 and a buffer, no RC between them) stopped the control bench on a timestep too small at a trigger's rising edge (bank 3 at typical in both classes, bank 2 at fast_hot in the 20 kOhm class), with ngspice naming node range. The chain flips within about 150 ps at a trigger's slow edge, and the gates then drew up to 0.38 mA from an ideal supply at fast_hot against 60 uA for the hand-drawn gates (hand runs with the logic on its own source). The same deck ran past that edge with the logic on an ideal supply, or at a 1 ns maximum step. The writer now puts 207 kOhm and 150 fF on every net between two gates, as the hand-drawn logic does, and RANGE reaches the gates through its own 30 ns RC, so that the control's RANGE filter carries no gate.
 
@@ -133,7 +133,7 @@ The output and TAP hardly move in S_H (TAP 0.635 V at 800 mV, typical, in both r
 
 **Line shunts built.** The shunts are now part of the core (300 and 500 um as probed, in the plain substrate under each bank's first row, drawn in `layout/core.tcl`), with their gates on two new core pins SH2 and SH3. Their first driver in the control gave each gate a current-limited rise after its enable fell and a fast pull-down as the enable rose again, so a shunt's gate passes 0.3 V 0.07 to 0.52 us after its switch's gates have (control bench, three corners) and goes off before the switch turns on (design notes, section Bank switches). The settled starts of the macro benches hold the shunt gates with the switch gates, since a shunt that starts at zero in S_H is still off at the end of a short run: the first schematic run at 800 mV, typical, read 41.85% with SH3 at 0.28 V at its end. Single `signoff sim` runs of commit f39a203 and later, outside CI:
 
-| point | schematic, no shunts (CI run of f269e16) | schematic, shunts | extracted, no shunts | extracted, shunts | CPU, extracted with shunts |
+| point | schematic, no shunts (CI run of a commit not in main's history) | schematic, shunts | extracted, no shunts | extracted, shunts | CPU, extracted with shunts |
 |---|---|---|---|---|---|
 | rect20k, typical, 800 mV, S_H | 41.32% | 59.41% | 27.10% | 53.09% (VOUT 1.798 V) | 197 s |
 | rect20k, fast_hot, 900 mV, S_H | 35.87% | 44.16% | 26.69% | 41.08% | 191 s |

@@ -82,7 +82,7 @@ The row runs on the extracted core (`make pex`, build/pex/core.spice). layout/ex
 | slow_cold | 35.99% | 0.682 V | 64.5 uW | 103 s |
 | fast_hot | 39.20% | 1.070 V | 146 uW | 112 s |
 
-These figures come from the extracted layout before the line shunts were drawn, in `signoff run signoff/core.toml` on commit 249ea5c, which ended in SIGNOFF PASS after 254 s of wall time (696 CPU s) while other runs shared the machine's 8 cores. The three corners run side by side, and the CPU of each ngspice run was read with ps every 3 s, so each can be up to 3 s short.
+These figures come from the extracted layout before the line shunts were drawn, in `signoff run signoff/core.toml` on a working commit that is not in main's history, which ended in SIGNOFF PASS after 254 s of wall time (696 CPU s) while other runs shared the machine's 8 cores. The three corners run side by side, and the CPU of each ngspice run was read with ps every 3 s, so each can be up to 3 s short.
 
 The planted layout fault (the kit generator's default Via1 over every contact, which LVS and DRC pass) gives 61.06%, 34.52% and 38.94% in the same run and is caught by the row at slow_cold.
 
@@ -90,4 +90,4 @@ With the line shunts drawn and WB at half of VDD, `signoff run signoff/core.toml
 
 ## Earlier steps
 
-The same bench on the schematic core (with isolbox and the estimated wire loads) gave 38.07% at slow_cold, from `signoff sim` with the core's schematic netlist as its cell, on commit 68b6712, outside CI. On the first extractions of the whole core, slow_cold gave 27.8% and then 34.5%. The design failures note the causes (floating rhigh bodies, then the finger wiring).
+The same bench on the schematic core (with isolbox and the estimated wire loads) gave 38.07% at slow_cold, from `signoff sim` with the core's schematic netlist as its cell, on a working commit that is not in main's history, outside CI. On the first extractions of the whole core, slow_cold gave 27.8% and then 34.5%. The design failures note the causes (floating rhigh bodies, then the finger wiring).

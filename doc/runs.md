@@ -116,9 +116,9 @@ Single `signoff sim` runs outside CI, one point each: a copy of commit e4178e1 w
 
 On these runs the extracted core costs 7 to 29% more CPU than the schematic one. Causes of the S_H loss: design failures note, section Drawn core in the macro.
 
-## CI run of f269e16
+## An earlier CI run, on the macro's schematic
 
-The newest whole run: `.ci/run` on a clean clone of commit f269e16 with an empty HOME, nothing else running on the machine. It holds the model, logic and flow benches, the planted faults and the drawn core's own configuration, which CI runs beside the macro's. The macro is still simulated on its schematic, with bank 3's coupling capacitors at 115 x 37.3 um (as drawn).
+`.ci/run` on a clean clone of a working commit that is not in main's history, with an empty HOME, nothing else running on the machine. It holds the model, logic and flow benches, the planted faults and the drawn core's own configuration, which CI runs beside the macro's. The macro is still simulated on its schematic, with bank 3's coupling capacitors at 115 x 37.3 um (as drawn).
 
 | figure | value |
 |---|---|
@@ -140,7 +140,7 @@ The CPU of each bench's ngspice runs, read every 10 s with ps as above (each run
 | core_ext on the extracted core | 3 | 326 s | 110 s |
 | faults (control bench twice, core_ext on the faulted layout) | 15 | 506 s | 119 s |
 
-The ramps started about 37 minutes into the run, behind the model bench, and took 9 to 26 minutes of CPU each (541 to 1539 s), so they set the end of the run. The logic bench (Icarus) and the flow bench (OpenROAD on one core, about a minute) add little. The run before, the CI run of 77b8246 (the same without the drawn core), ended in 4956 s with the same verdict while other simulations shared the machine.
+The ramps started about 37 minutes into the run, behind the model bench, and took 9 to 26 minutes of CPU each (541 to 1539 s), so they set the end of the run. The logic bench (Icarus) and the flow bench (OpenROAD on one core, about a minute) add little. The run before it, on another such commit (the same without the drawn core), ended in 4956 s with the same verdict while other simulations shared the machine.
 
 ## CI run of da1221f: the line shunts, first driver
 
@@ -152,7 +152,7 @@ The ramps started about 37 minutes into the run, behind the model bench, and too
 | the control bench stopped on a timestep too small at node range at fast_hot, 5 kOhm class, and in sample 30 at typical, 5 kOhm class, so hysteresis, no_chatter, threshold_spacing, the four sigma rows and two faults gave no figure | the first shunt driver on vddf | the switched driver on its own rail: both runs and all 60 samples ran (single runs of 39af44d) |
 | model_agreement: no figure | the model's core point in S_H at 800 mV drifted 0.27% over its window after 0.6 us | core points of 1.2 us (0.0003%, hand run) |
 
-Every efficiency point met 35% (lowest 35.98% at 450 mV, slow_cold, then 36.04% above), efficiency_5k gave 68.38% (typical) and 52.38% (fast_hot), output_500 0.917 V at fast_hot (falling history), the ramp 4 changes and no chatter in every run but fast_hot in the 20 kOhm class (2 changes, no chatter), and the stress bench 1.4991 V (oxide) and 1.4825 V (drain to source). The ngspice CPU by bench, read every 10 s with ps (each run up to 10 s low): rect20k 33 runs, 18719 s, longest 1391 s; ramp 6 runs, 8397 s, longest 1705 s; rect5k 3 runs, 2176 s; stress 4 runs, 1250 s; control 78 runs, 1007 s; core_ext 9 runs, 1001 s, longest 117 s. Against the schematic macro of the CI run of f269e16 (15430, 7397, 1702 and 1090 s) the extracted core with its shunts costs 21% more on rect20k, 14% on the ramps, 28% on rect5k and 15% on the stress bench, on a machine that was shared for part of this run.
+Every efficiency point met 35% (lowest 35.98% at 450 mV, slow_cold, then 36.04% above), efficiency_5k gave 68.38% (typical) and 52.38% (fast_hot), output_500 0.917 V at fast_hot (falling history), the ramp 4 changes and no chatter in every run but fast_hot in the 20 kOhm class (2 changes, no chatter), and the stress bench 1.4991 V (oxide) and 1.4825 V (drain to source). The ngspice CPU by bench, read every 10 s with ps (each run up to 10 s low): rect20k 33 runs, 18719 s, longest 1391 s; ramp 6 runs, 8397 s, longest 1705 s; rect5k 3 runs, 2176 s; stress 4 runs, 1250 s; control 78 runs, 1007 s; core_ext 9 runs, 1001 s, longest 117 s. Against the schematic macro of that earlier CI run (15430, 7397, 1702 and 1090 s) the extracted core with its shunts costs 21% more on rect20k, 14% on the ramps, 28% on rect5k and 15% on the stress bench, on a machine that was shared for part of this run.
 
 ## CI runs of 35b3fc6 and 2c9d279
 
@@ -177,6 +177,26 @@ With WB at half of VDD and its 50 pF, `signoff run signoff/core.toml` on the wor
 ## CI run of bf7e70a: forward-biased switch wells, power-up at 450 mV, slow_cold
 
 `.ci/run` on a clean clone of commit bf7e70a with an empty HOME, the first whole run with the switch wells at half of VDD, the power-up run at 450 mV, slow_cold, and the locked rows in their new order (ramps first). A `make model-params` run (three ngspice runs for 27 minutes) and a single power-up run shared the machine with it. It ended with exit 0 in 7301 s (122 minutes, over the 120 that CI allows, on a shared machine): signoff/core.toml SIGNOFF PASS (DRC clean, LVS match, core_efficiency_sl 60.96%, 35.42% and 38.30%, core_efficiency_sh 50.08%, 44.02% and 44.86%, the layout fault caught at 33.25%, extracted layout) and signoff/plural_harvest.toml SIGNOFF OPEN, where only output_500 (0.917 V at fast_hot), oxide_stress and drain_stress (1.485 V) fail, all in signoff/pending. The power-up run at 450 mV, slow_cold, gave 36.42% (VOUT 0.684 V, phase 1 ending at 31.1 us) and was the last to end: it was dispatched 46 minutes into the run, behind the ramps, the model bench and the typical efficiency runs, and took about 69 minutes of CPU (read with ps). Every other efficiency point lies at 40.3% or above, efficiency_600 gives 48.1% from zero, efficiency_5k 52.0% at fast_hot, the model agreement 3.99 points, the ramps 4 changes and no chatter in every run but fast_hot in the 20 kOhm class (2 changes, no chatter), and all 66 control runs gave their figures. The stretch row efficiency_400 gave no figure at fast_hot, because a switch gate was still moving at the end of that run's falling history (56.3% typical, 14.2% slow_cold).
+
+## CI run of 878f0a5: the model bench's limit
+
+CI on commit 35b8d98 ended with exit 1 after 6050 s: the model bench, two ngspice runs at a time, passed its 30-minute limit while the efficiency runs held every core, so signoff ended it and model_agreement had no figure. The macro run, the bench's longest, now starts first and the limit is 60 minutes.
+
+`.ci/run` on a clean clone of commit 878f0a5 with an empty HOME and nothing else running on the machine ended with exit 0 in 5920 s (99 minutes): 229 tests passed, signoff/core.toml SIGNOFF PASS (DRC clean, LVS match, core_efficiency_sl 60.96%, 35.42% and 38.30%, core_efficiency_sh 50.08%, 44.03% and 44.86%, the layout fault caught at 33.25%, extracted layout) and signoff/plural_harvest.toml SIGNOFF OPEN, where only output_500 (0.917 V at fast_hot), oxide_stress and drain_stress (1.485 V) fail, all in signoff/pending. Every figure equals that of the CI run of bf7e70a except the power-up run at 450 mV, slow_cold, which now ends phase 1 at 27.8 us and gives 36.31% (VOUT 0.684 V, 0.053 point per us over its last microsecond). The model bench gave 3.99 points in 1940 s of wall time (2681 CPU s).
+
+Times from the start of signoff's runs (folder times of the run):
+
+| run | dispatched | ended |
+|---|---|---|
+| six ramps, rect20k at 400 mV (three corners) | 0 to 11 min | 11 to 29 min |
+| model bench | 15 min | 47 min |
+| stress, both classes | 22 to 23 min | 31 min |
+| rect20k, typical, 450 to 900 mV | 24 to 38 min | 34 to 45 min |
+| rect20k, 450 mV, slow_cold, from power-up | 38 min | 96 min |
+| rect20k, slow_cold and fast_hot, the other points | 38 to 59 min | 48 to 70 min |
+| rect5k, control (66 runs), logic, flow | 60 to 68 min | 62 to 79 min |
+
+The power-up run sets the end: it is dispatched behind the ramps, the stretch row's three runs at 400 mV, the model bench, the stress runs and the eleven typical efficiency runs, and it runs alone for its last 17 minutes.
 
 ## CI
 
