@@ -198,6 +198,8 @@ Times from the start of signoff's runs (folder times of the run):
 
 The power-up run sets the end: it is dispatched behind the ramps, the stretch row's three runs at 400 mV, the model bench, the stress runs and the eleven typical efficiency runs, and it runs alone for its last 17 minutes.
 
+The CI run of a5c6b0a, which changes documents only against 878f0a5, ended with exit 0 in 6141 s under the same conditions, with the same verdicts and figures (229 tests, efficiency_start 36.31%, the model bench 1951 s of wall time).
+
 ## CI
 
 | figure | value | run |
