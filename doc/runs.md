@@ -182,7 +182,7 @@ With WB at half of VDD and its 50 pF, `signoff run signoff/core.toml` on the wor
 
 CI on commit 35b8d98 ended with exit 1 after 6050 s, with signoff/plural_harvest.toml SIGNOFF FAIL on its spec check. The part of its log that was kept starts at the failing row drain_stress, so the failing rows printed before it are not known; it leaves the model bench out of the commands whose figures are taken as printed, which points to the bench giving no figures, and then model_agreement fails. The same bench, two ngspice runs at a time, took 1940 s of wall time beside the efficiency runs in the CI run below, over the 30-minute limit that it then had. The macro run, the bench's longest, now starts first and the limit is 60 minutes.
 
-`.ci/run` on a clean clone of commit 878f0a5 with an empty HOME and nothing else running on the machine ended with exit 0 in 5920 s (99 minutes): 229 tests passed, signoff/core.toml SIGNOFF PASS (DRC clean, LVS match, core_efficiency_sl 60.96%, 35.42% and 38.30%, core_efficiency_sh 50.08%, 44.03% and 44.86%, the layout fault caught at 33.25%, extracted layout) and signoff/plural_harvest.toml SIGNOFF OPEN, where only output_500 (0.917 V at fast_hot), oxide_stress and drain_stress (1.485 V) fail, all in signoff/pending. Every figure equals that of the CI run of bf7e70a except the power-up run at 450 mV, slow_cold, which now ends phase 1 at 27.8 us and gives 36.31% (VOUT 0.684 V, 0.053 point per us over its last microsecond). The model bench gave 3.99 points in 1940 s of wall time (2681 CPU s).
+`.ci/run` on a clean clone of commit 878f0a5 with an empty HOME and nothing else running on the machine ended with exit 0 in 5920 s (99 minutes): 229 tests passed, signoff/core.toml SIGNOFF PASS (DRC clean, LVS match, core_efficiency_sl 60.96%, 35.42% and 38.30%, core_efficiency_sh 50.08%, 44.03% and 44.86%, the layout fault caught at 33.25%, extracted layout) and signoff/plural_harvest.toml SIGNOFF OPEN (the macro on the extracted core, the control at schematic level), where only output_500 (0.917 V at fast_hot), oxide_stress and drain_stress (1.485 V) fail, all in signoff/pending. Every figure equals that of the CI run of bf7e70a except core_efficiency_sh at slow_cold (44.03% against 44.02%) and the power-up run at 450 mV, slow_cold, which now ends phase 1 at 27.8 us and gives 36.31% (VOUT 0.684 V, 0.053 point per us over its last microsecond). The model bench gave 3.99 points in 1940 s of wall time (2681 CPU s).
 
 Times from the start of signoff's runs (folder times of the run):
 
