@@ -114,6 +114,19 @@ proc switch_leg {cell rows fingers cb_width cb_piece} {
     stack 1 4 $x_wp $tap_bottom
     stack 1 4 $x_wp $tap_top
 
+    # LU.b: each part of N+ Activ within 20 um of a p-tap. Taps only below
+    # and above would leave the middle of bank 3's six rows 22 um from both.
+    # A third strip sits in the gap under the drain plate nearest the middle
+    # (the drain side, which the bootstrap capacitor already ties to the
+    # well), its Activ 1.0 um from both rows'. The drain plate covers the gap
+    # on Metal2, so the strip's Metal1 reaches the other two by a 0.2 um
+    # strap right of the rows, 0.2 um clear of their last columns (M1.b).
+    set middle_row [expr {$rows / 2 - 1}]
+    if {$middle_row % 2} {incr middle_row}
+    set tap_middle [expr {$y0 + ($middle_row + 0.5) * $row_pitch}]
+    tap_strip psd $tap_x1 $tap_x2 $tap_middle 0
+    rect metal1 [expr {$tap_x2 - 0.3}] [expr {$tap_bottom - 0.2}] [expr {$tap_x2 - 0.1}] [expr {$tap_top + 0.2}]
+
     # isolated well and its ring on NW (VOUT)
     lassign [isolated_well $tap_x1 [expr {$tap_bottom - 0.3}] $tap_x2 [expr {$tap_top + 0.3}]] \
         ring_x1 ring_y1 ring_x2 ring_y2

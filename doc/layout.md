@@ -49,7 +49,7 @@ The kit's rules set the isolated well. nBuLay must enclose every active area in 
 
 Each leg is one cell drawn for the RFP side, and the RFN leg is the same cell flipped. The NMOS (L = 0.13 um, 5 um fingers) is split into rows that alternate, so that neighbouring rows share a drain plate or a source bus on Metal2: five rows of 80 fingers in bank 2 and six rows of 100 in bank 3. LVS merges the rows into the schematic's single 2000 or 3000 um device. The drain plates join on a Metal3 strap on the line side, the source buses on one on the far side, and the gate bars on a third Metal3 strap further out that runs up to the gate resistor.
 
-The rows sit in their own isolated p-well, drawn by the same rules as a stage's. Rows of p+ taps above and below the rows are joined by a Metal4 strap to the well node (WP), which also takes the well resistor and the bootstrap capacitor's top plate. The ring's n+ taps go to VOUT, as the schematic's isolbox puts the nBuLay on NW. The drawn rings are 45.4 x 45.0 um (bank 2) and 55.6 x 52.6 um (bank 3), where the schematic's isolbox is 45 x 36 and 60 x 45 um.
+The rows sit in their own isolated p-well, drawn by the same rules as a stage's. Rows of p+ taps above and below the rows are joined by a Metal4 strap to the well node (WP), which also takes the well resistor and the bootstrap capacitor's top plate. A third row of p+ taps lies between the third and fourth rows of fingers, under their shared drain plate, its Activ 1.0 um from both rows' Activ, so that every part of the legs' N+ Activ lies within 20 um of a p+ tap (LU.b); taps only above and below would leave the middle of bank 3's six rows 22 um from both. The drain plate covers that gap on Metal2, so the middle row's Metal1 reaches the other two by a 0.2 um Metal1 strap right of the rows, 24 um down and 16 um (bank 2) or 24 um (bank 3) up: 49 or 60 squares, both ways in parallel, so at most 8.1 Ohm at 135 mOhm/sq for a tie that carries only the well's leakage and its share of substrate current. The ring's n+ taps go to VOUT, as the schematic's isolbox puts the nBuLay on NW. The drawn rings are 45.4 x 45.0 um (bank 2) and 55.6 x 52.6 um (bank 3), where the schematic's isolbox is 45 x 36 and 60 x 45 um.
 
 Outside the ring, on the far side, stand the gate and well resistors (rhigh, 0.5 x 70 um) over a substrate tap. On the line side stand the drain resistor (0.5 x 35 um), whose ends sit at the heights of the leg's source and drain Metal5 straps, and the 10 x 10 um enable capacitor above it. The well bootstrap capacitor sits above the well, its two pieces stacked, with its bottom plate brought to the drain strap by a Metal5 riser. Every resistor is drawn straight by the kit's generator with bar 0, vias 0 and no guard ring.
 
