@@ -185,8 +185,8 @@ clean:
 
 # Datasheet curves from a sign-off run's spec/values.csv (a copy of the run's
 # table is kept in doc/datasheet/). gnuplot comes from Debian.
-VALUES ?= doc/datasheet/values_878f0a5.csv
-RUN_NAME ?= CI run of 878f0a5
+VALUES ?= doc/datasheet/values_d0236fa.csv
+RUN_NAME ?= CI run of d0236fa
 plots:
 	command -v gnuplot >/dev/null || apt-get install -y -qq --no-install-recommends gnuplot-nox
 	tclsh scripts/datasheet_plots.tcl $(VALUES) doc "$(RUN_NAME)"

@@ -3,7 +3,7 @@ plural_harvest datasheet
 
 plural_harvest is an RF-to-DC rectifier macro for IHP SG13G2 that powers the wake-up receiver of a wirelessly powered tag from a 1 GHz differential input. Three banks of cross-coupled differential-drive stages share the RF port and the output. Bank 1 is always in. Banks 2 and 3 are wider, for weak inputs, and reach the port through series NMOS switches. A control of current-starved Schmitt triggers watches the first-stage output (TAP) and takes bank 3 out, then bank 2, as the input grows, so the efficiency holds over a 2:1 range of amplitude. A static RANGE pin picks the threshold set of a 20 kOhm or a 5 kOhm load.
 
-Every macro figure below comes from the CI run of 878f0a5 (one ``.ci/run`` on a clean clone of that commit), unless its line says otherwise. In that run the macro's benches simulate the core's extracted layout (Magic's extraction with wire capacitance and no wire resistance, without the isolated wells' junctions, see the section Layout) together with the control, its logic and the state buffers at schematic level, so each macro figure is marked extracted. The point 450 mV, slow_cold, is run from power-up and read once its efficiency has settled (see the efficiency table). The core's own figures in the section Layout come from its extracted layout alone, and the section Real-number model gives the model's. The rows of the specification that the macro still misses are marked in the tables and listed in ``signoff/pending``.
+Every macro figure below comes from the CI run of d0236fa (one ``.ci/run`` on a clean clone of that commit), unless its line says otherwise. In that run the macro's benches simulate the core's extracted layout (Magic's extraction with wire capacitance and no wire resistance, without the isolated wells' junctions, see the section Layout) together with the control, its logic and the state buffers at schematic level, so each macro figure is marked extracted. The point 450 mV, slow_cold, is run from power-up and read once its efficiency has settled (see the efficiency table). The core's own figures in the section Layout come from its extracted layout alone, and the section Real-number model gives the model's. The rows of the specification that the macro still misses are marked in the tables and listed in ``signoff/pending``.
 
 Pins
 ----
@@ -50,16 +50,16 @@ Efficiency is the DC output power over the RF power delivered into the port, wit
 
 .. figure:: datasheet_efficiency.png
 
-   Efficiency against port amplitude at each corner, 20 kOhm class, CI run of 878f0a5 (drawn by ``make plots`` from the run's values table). The title says schematic because signoff's table marks the macro's rows by the macro, which has no layout; the core inside it is the extracted one. The dashed line is the specification's 35% from 450 to 900 mV.
+   Efficiency against port amplitude at each corner, 20 kOhm class, CI run of d0236fa (drawn by ``make plots`` from the run's values table). The title says schematic because signoff's table marks the macro's rows by the macro, which has no layout; the core inside it is the extracted one. The dashed line is the specification's 35% from 450 to 900 mV.
 
 Efficiency in the 20 kOhm class (%), extracted core (400 mV is the stretch aim). At 450 mV, slow_cold, the run starts from zero (VDD ramped over 1 us, RST_N released at 2 us, the port levelled from 3 us on) and is read once the efficiency moves by less than 0.1 point per us. At 400 mV, fast_hot, the run gave no figure, because a switch gate was still moving at the end of its falling history.
 
 =========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 corner     400    450    500    550    600    650    700    750    800    850    900
 =========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-typ        56.3   62.9   61.4   43.8   48.1   52.6   54.2   53.4   51.6   49.2   46.6
-slow_cold  14.2   36.3   54.6   55.7   57.7   45.0   51.7   46.4   46.2   44.8   42.7
-fast_hot   none   40.3   46.3   50.4   51.3   50.9   49.4   47.4   45.2   42.8   40.5
+typ        56.3   62.9   61.3   43.7   48.1   52.6   54.1   53.4   51.6   49.2   46.5
+slow_cold  14.2   36.3   54.6   55.6   57.7   44.9   51.6   46.3   46.1   44.7   42.6
+fast_hot   none   40.3   46.3   50.4   51.2   50.8   49.4   47.4   45.1   42.8   40.5
 =========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
 DC output into 20 kOhm (V), lower of the two histories, from the post-script logs of the same runs (extracted core):
@@ -101,7 +101,7 @@ fast_hot   20 kOhm  340.4        411.3       283.7        232.6       107.8
 fast_hot   5 kOhm   393.3        478.8       330.8        268.4       124.9
 =========  =======  ===========  ==========  ===========  ==========  ==============
 
-Under mismatch (30 seeded samples a class at each corner, the same runs) the threshold sigma is 2.7 to 4.3 mV against the specification's 15 mV, untrimmed, and every sample ran. Over one slow ramp every enable switches exactly once at each threshold, at every corner and in both classes. At a fixed source, bank 3 leaving raises the port and TAP, and in the 20 kOhm class at every corner, and at slow_cold in the 5 kOhm class, that takes bank 2 out in the same hold (a cascade in the ramp's direction, which the loop_stability row allows). The ramp bench shows no state change against the ramp's direction at any corner (CI run of 878f0a5, extracted core; at fast_hot in the 20 kOhm class no bank returns before the ramp ends, so that run has two changes).
+Under mismatch (30 seeded samples a class at each corner, the same runs) the threshold sigma is 2.7 to 4.3 mV against the specification's 15 mV, untrimmed, and every sample ran. Over one slow ramp every enable switches exactly once at each threshold, at every corner and in both classes. At a fixed source, bank 3 leaving raises the port and TAP, and in the 20 kOhm class at every corner, and at slow_cold in the 5 kOhm class, that takes bank 2 out in the same hold (a cascade in the ramp's direction, which the loop_stability row allows). The ramp bench shows no state change against the ramp's direction at any corner (CI run of d0236fa, extracted core; at fast_hot in the 20 kOhm class no bank returns before the ramp ends, so that run has two changes).
 
 Control supply
 --------------
@@ -137,7 +137,7 @@ At 500 mV bank 1 alone is too small for the port, so the output at slow_cold is 
 Real-number model
 -----------------
 
-``model/plural_harvest.sv`` models the macro for chip simulation (per-state Thevenin sources fitted on the core bench, TAP as a function of amplitude and state, the four thresholds with their hysteresis, the output time constant and ``rtl/ctrl_logic.sv`` itself). At 600 mV into 20 kOhm at typical the model gives 52.74% against the macro's 56.73%, an error of 3.99 points against the specification's 5 points (``make model-params``, a single ``signoff sim`` run of commit bf7e70a, and the same in the CI run of 878f0a5; the model bench compares against the macro with the schematic core, on which its core curves are fitted). The parameters committed in ``model/plural_harvest_params.svh`` come from that run. The model has no ripple, no harmonics and no port reactance.
+``model/plural_harvest.sv`` models the macro for chip simulation (per-state Thevenin sources fitted on the core bench, TAP as a function of amplitude and state, the four thresholds with their hysteresis, the output time constant and ``rtl/ctrl_logic.sv`` itself). At 600 mV into 20 kOhm at typical the model gives 52.74% against the macro's 56.73%, an error of 3.99 points against the specification's 5 points (``make model-params``, a single ``signoff sim`` run of commit bf7e70a, and the same in the CI run of d0236fa; the model bench compares against the macro with the schematic core, on which its core curves are fitted). The parameters committed in ``model/plural_harvest_params.svh`` come from that run. The model has no ripple, no harmonics and no port reactance.
 
 The model also gives the 5 kOhm class away from the one amplitude that the macro benches run there. The table below is the model alone at its committed typical parameters, those of ``make model-params`` on commit bf7e70a (``model/tb/agreement_tb.sv`` in Icarus with ``+rload=5000 +range=1`` at each amplitude), the lower of its rising and falling histories, with the state of that history:
 
@@ -149,7 +149,7 @@ VOUT (V)   0.77   0.91   1.05   1.19   1.33   1.42   1.56   1.08   1.20   1.31  
 state      S_L    S_L    S_L    S_L    S_L    S_M    S_M    S_H    S_H    S_H    S_H
 =========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
-At 700 mV the macro gave 67.9% at typical (rect5k, CI run of 878f0a5, extracted core), 1.7 points above the model at its committed parameters. The model is fitted on three points a state, and its S_M curve in this class rests on one 5 kOhm point at 650 mV, so read it as a coarse curve for this class.
+At 700 mV the macro gave 67.9% at typical (rect5k, CI run of d0236fa, extracted core), 1.7 points above the model at its committed parameters. The model is fitted on three points a state, and its S_M curve in this class rests on one 5 kOhm point at 650 mV, so read it as a coarse curve for this class.
 
 Layout
 ------
@@ -164,8 +164,8 @@ On its extracted netlist (wire capacitance, no wire resistance), the core alone,
 ================================================  ==========  ===========  ===========
 core alone, extracted                             typ         slow_cold    fast_hot
 ================================================  ==========  ===========  ===========
-S_L (banks 2 and 3 in), 450 mV                    60.96%      35.42%       38.30%
-S_H (banks 2 and 3 out, shunts on), 800 mV        50.08%      44.03%       44.86%
+S_L (banks 2 and 3 in), 450 mV                    60.97%      35.43%       38.30%
+S_H (banks 2 and 3 out, shunts on), 800 mV        50.04%      43.95%       44.84%
 ================================================  ==========  ===========  ===========
 
 Not characterised yet

@@ -190,12 +190,12 @@ repeat them.
      - serious
      - Switch wells forward-biased (WB at half of VDD, 50 pF to vddf); that point runs from power-up
      - rows efficiency_start, efficiency_20k
-     - 36.31% (CI run of 878f0a5)
+     - 36.31% (CI run of d0236fa)
    * - C15
      - model_agreement read 5.03 points with WB at half of VDD, its S_H core point taken after 2 us while the off wells still settled
      - serious
      - Core points run 6 us, so the row now compares a more settled point
      - row model_agreement
-     - 3.99 points (CI run of 878f0a5)
+     - 3.99 points (CI run of d0236fa)
 
 Cases R1 to R12 come from the review of the plan. S1 and S2 come from a second reading of the plan and the specification, in which nothing was simulated; both held for the plan, and the runs above show what the first cut does there. Cases C1 to C12 come from the review of the first cut, which reran its benches, probed one rectifier chain outside the project and ran the tests against copies with planted slips. Their last column gives what the corners revision measured, with the run that made it.

@@ -19,12 +19,12 @@ plural_harvest is an adjustable differential-drive RF-to-DC rectifier macro for 
 ```
 ## Results
 
-The macro's benches simulate the core's extracted layout with the control at schematic level. The figures below come from one whole `.ci/run` on a clean clone of commit 878f0a5 with an empty HOME (the CI run of 878f0a5), unless a row says otherwise. That run ended with exit 0 in 5920 s with nothing else running on the machine: signoff/core.toml SIGNOFF PASS and signoff/plural_harvest.toml SIGNOFF OPEN, where only rows of `signoff/pending` fail, and 229 tests passed. The commits after it change documents only.
+The macro's benches simulate the core's extracted layout with the control at schematic level. The figures below come from one whole `.ci/run` on a clean clone of commit d0236fa with an empty HOME (the CI run of d0236fa), unless a row says otherwise. That run ended with exit 0 in 6717 s with nothing else running on the machine: signoff/core.toml SIGNOFF PASS and signoff/plural_harvest.toml SIGNOFF OPEN, where only rows of `signoff/pending` fail, and 229 tests passed. The commits after it change documents only.
 
 | specification row | limit | worst figure | where | status |
 |---|---|---|---|---|
 | efficiency, 600 mV, 20 kOhm | at least 45% | 48.1% (from zero) | typ | met |
-| efficiency, 450 to 900 mV, 20 kOhm | at least 35% | 43.8% typ (550 mV, falling history), 36.3% slow_cold (450 mV, settled from power-up), 40.3% fast_hot (450 mV) | every corner | met |
+| efficiency, 450 to 900 mV, 20 kOhm | at least 35% | 43.7% typ (550 mV, falling history), 36.3% slow_cold (450 mV, settled from power-up), 40.3% fast_hot (450 mV) | every corner | met |
 | efficiency, 700 mV, 5 kOhm | at least 35% | 52.0% | fast_hot | met |
 | output at 500 mV, 20 kOhm | at least 1.0 V | 1.149 V typ, 1.125 V slow_cold, 0.917 V fast_hot (falling history) | every corner | met at typ and slow_cold; open at fast_hot |
 | oxide and drain-source voltage at 900 mV | at most 1.32 V | 1.485 V, enables pushed above VDD at start-up | fast_hot | open |
@@ -41,19 +41,19 @@ The macro's benches simulate the core's extracted layout with the control at sch
 | efficiency from power-up, 450 mV, slow_cold (own row) | at least 35% | 36.3% | slow_cold | met |
 | threshold spacing, bank 2 less bank 3 (own row) | at least 20 mV | 51.1 mV | fast_hot, 20 kOhm | met |
 | core layout: DRC and LVS | no error, match | clean, match; 504.9 x 955.5 um | core | met |
-| core alone, S_L, 450 mV, 20 kOhm (own row) | at least 35% | 60.96% typ, 35.42% slow_cold, 38.30% fast_hot (extracted) | every corner | met |
-| core alone, S_H, 800 mV, 20 kOhm (own row) | at least 35% | 50.08% typ, 44.03% slow_cold, 44.86% fast_hot (extracted) | every corner | met |
+| core alone, S_L, 450 mV, 20 kOhm (own row) | at least 35% | 60.97% typ, 35.43% slow_cold, 38.30% fast_hot (extracted) | every corner | met |
+| core alone, S_H, 800 mV, 20 kOhm (own row) | at least 35% | 50.04% typ, 43.95% slow_cold, 44.84% fast_hot (extracted) | every corner | met |
 | planted faults | each caught | 4 of 4 (the layout fault at 33.25% in the core's S_L row) | | met |
 
-The macro's efficiency at each corner against the port amplitude, 20 kOhm class, lower of the rising and falling histories (rect20k, CI run of 878f0a5, extracted core):
+The macro's efficiency at each corner against the port amplitude, 20 kOhm class, lower of the rising and falling histories (rect20k, CI run of d0236fa, extracted core):
 
 | amplitude (mV) | 450 | 500 | 550 | 600 | 650 | 700 | 750 | 800 | 850 | 900 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typ (%) | 62.9 | 61.4 | 43.8 | 48.1 | 52.6 | 54.2 | 53.4 | 51.6 | 49.2 | 46.6 |
-| slow_cold (%) | 36.3 | 54.6 | 55.7 | 57.7 | 45.0 | 51.7 | 46.4 | 46.2 | 44.8 | 42.7 |
-| fast_hot (%) | 40.3 | 46.3 | 50.4 | 51.3 | 50.9 | 49.4 | 47.4 | 45.2 | 42.8 | 40.5 |
+| typ (%) | 62.9 | 61.3 | 43.7 | 48.1 | 52.6 | 54.1 | 53.4 | 51.6 | 49.2 | 46.5 |
+| slow_cold (%) | 36.3 | 54.6 | 55.6 | 57.7 | 44.9 | 51.6 | 46.3 | 46.1 | 44.7 | 42.6 |
+| fast_hot (%) | 40.3 | 46.3 | 50.4 | 51.2 | 50.8 | 49.4 | 47.4 | 45.1 | 42.8 | 40.5 |
 
-At 450 mV, slow_cold, the run starts from zero as a tag powers up (VDD ramped over 1 us, RST_N released at 2 us, the port levelled from 3 us on) and its figure is read once the efficiency moves by less than 0.1 point per us. The settled start of the other runs had read 35.98% there where the macro settles at 33.98%, before the switch wells were forward-biased (design failures note). The stretch rows print 0.256 us of rise time at 600 mV, typical (met), and at 400 mV 56.3% (typical) and 14.2% (slow_cold, under the stretch aim of 30%). At 400 mV, fast_hot, the run gave no figure, because a switch gate was still moving at the end of its falling history. The CI run of 878f0a5 took 99 minutes, far over the aim of 30 minutes, because the power-up run is dispatched about 38 minutes in and takes about an hour (see the run records). The datasheet is `doc/datasheet.rst`; further figures and run times are in the run records, the review cases in the design review table, the layout in its own note, the corner crossings in their own note, and the design in the design notes, all in `doc/`.
+At 450 mV, slow_cold, the run starts from zero as a tag powers up (VDD ramped over 1 us, RST_N released at 2 us, the port levelled from 3 us on) and its figure is read once the efficiency moves by less than 0.1 point per us. The settled start of the other runs had read 35.98% there where the macro settles at 33.98%, before the switch wells were forward-biased (design failures note). The stretch rows print 0.256 us of rise time at 600 mV, typical (met), and at 400 mV 56.3% (typical) and 14.2% (slow_cold, under the stretch aim of 30%). At 400 mV, fast_hot, the run gave no figure, because a switch gate was still moving at the end of its falling history. The CI run of d0236fa took 112 minutes, far over the aim of 30 minutes and near CI's limit of 120, because the power-up run is dispatched about 40 minutes into signoff and takes 68 minutes (see the run records). The datasheet is `doc/datasheet.rst`; further figures and run times are in the run records, the review cases in the design review table, the layout in its own note, the corner crossings in their own note, and the design in the design notes, all in `doc/`.
 
 ## Using it
 

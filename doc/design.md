@@ -76,9 +76,9 @@ The parameters sit in model/plural_harvest_params.svh, which `make model-params`
 | T_LEAVE, T_RETURN2, T_RETURN3 | the enable drivers (50 ns, 2 us and 3.5 us at typical with one bank returning at a time, section Control), where a return at slow_cold or of both banks together takes several times as long |
 | VDD_MIN | 0.9 V, a placeholder for the control's lowest working supply, which no bench has measured |
 
-The model bench (`signoff sim signoff/plural_harvest.toml model --corner typ`) runs these nine core points (6 us each from the settled estimates of the efficiency benches, two at a time, refused if VOUT still drifts more than 0.05% over the last 20 ns), the control bench in both classes, and the macro at 600 mV into 20 kOhm on the rect20k deck from its settled estimate, at the corner of the run and through the header and netlist that signoff gives it. It then fits the parameters, runs the model in Icarus through a rising history from zero and a falling one from 900 mV, and prints the magnitude of the model's efficiency (the lower of its two histories) less the macro's as model.error_pts. With the switch wells at half of VDD the S_H core point creeps up as the wells settle (51.70% at 2 us, 52.74% at 6 us and 53.67% at 12 us, hand runs of the bench's deck), so the points run 6 us. In the CI run of 878f0a5 (typical, schematic core) the model gives 52.74% and 1.123 V at 600 mV in S_H, the macro 56.73% and 1.152 V, so the error is 3.99 points. The model's 600 mV point is the core bench's own S_H point, so the error is the difference between the core with an ideal port drive and the macro with its control, coil and levelled source. The fitted source resistances are 1.28 kOhm (S_L), 0.96 kOhm (S_M) and 4.04 kOhm (S_H), COUT is 102.9 pF, and the thresholds are 401.7/306.4 and 483.1/373.2 mV (20 kOhm class) and 462.8/355.4 and 562.0/437.6 mV (5 kOhm class), bank 3 then bank 2, rising/falling. These are the committed parameters, which `make model-params` on commit bf7e70a wrote. The bench took 2681 CPU s (655 s of them the macro) and 1940 s of wall time with two ngspice runs at a time while the efficiency runs held the other cores, which is why its limit is 60 minutes.
+The model bench (`signoff sim signoff/plural_harvest.toml model --corner typ`) runs these nine core points (6 us each from the settled estimates of the efficiency benches, two at a time, refused if VOUT still drifts more than 0.05% over the last 20 ns), the control bench in both classes, and the macro at 600 mV into 20 kOhm on the rect20k deck from its settled estimate, at the corner of the run and through the header and netlist that signoff gives it. It then fits the parameters, runs the model in Icarus through a rising history from zero and a falling one from 900 mV, and prints the magnitude of the model's efficiency (the lower of its two histories) less the macro's as model.error_pts. With the switch wells at half of VDD the S_H core point creeps up as the wells settle (51.70% at 2 us, 52.74% at 6 us and 53.67% at 12 us, hand runs of the bench's deck), so the points run 6 us. In the CI run of d0236fa (typical, schematic core) the model gives 52.74% and 1.123 V at 600 mV in S_H, the macro 56.73% and 1.152 V, so the error is 3.99 points. The model's 600 mV point is the core bench's own S_H point, so the error is the difference between the core with an ideal port drive and the macro with its control, coil and levelled source. The fitted source resistances are 1.28 kOhm (S_L), 0.96 kOhm (S_M) and 4.04 kOhm (S_H), COUT is 102.9 pF, and the thresholds are 401.7/306.4 and 483.1/373.2 mV (20 kOhm class) and 462.8/355.4 and 562.0/437.6 mV (5 kOhm class), bank 3 then bank 2, rising/falling. These are the committed parameters, which `make model-params` on commit bf7e70a wrote. The bench took 2681 CPU s (655 s of them the macro) and 1940 s of wall time with two ngspice runs at a time while the efficiency runs held the other cores, which is why its limit is 60 minutes.
 
-The logic bench (`signoff sim signoff/plural_harvest.toml logic`) has two parts. The self-checking bench first runs ctrl_logic through all 64 input vectors against its rules (class enables, reset holds both banks in, S_L, S_M and S_H only, the decisions of the selected pair). It then walks the model's source amplitude from 350 to 950 mV and back in 5 mV steps in both classes, 8 us a step, with reset pulses on the way. At each step it checks that the state is legal and that TAP lies on the side of every threshold that would move it, and at each change that it runs in the walk's direction and that TAP had passed the threshold of that change. Both walks must end in S_H and S_L. The reset test starts the model from power-up with every trigger and enable unknown and RANGE unknown under reset, and repeats 200 resets at random amplitudes, counting every unknown output and logic signal after release, and checks ctrl_logic alone under reset with unknown trigger inputs. In the CI run of 878f0a5 it made 1326 checks with no failure and 9805 samples with no unknown.
+The logic bench (`signoff sim signoff/plural_harvest.toml logic`) has two parts. The self-checking bench first runs ctrl_logic through all 64 input vectors against its rules (class enables, reset holds both banks in, S_L, S_M and S_H only, the decisions of the selected pair). It then walks the model's source amplitude from 350 to 950 mV and back in 5 mV steps in both classes, 8 us a step, with reset pulses on the way. At each step it checks that the state is legal and that TAP lies on the side of every threshold that would move it, and at each change that it runs in the walk's direction and that TAP had passed the threshold of that change. Both walks must end in S_H and S_L. The reset test starts the model from power-up with every trigger and enable unknown and RANGE unknown under reset, and repeats 200 resets at random amplitudes, counting every unknown output and logic signal after release, and checks ctrl_logic alone under reset with unknown trigger inputs. In the CI run of d0236fa it made 1326 checks with no failure and 9805 samples with no unknown.
 
 The bench walks through the 50 Ohm source resistance of the macro benches, because the core alone has no stable state at a fixed port amplitude of 740 mV in the 5 kOhm class at typical. There, S_M gives TAP = 565.0 mV, above bank 2's rising threshold of 562.0 mV, and S_H gives 434.2 mV, below its falling threshold of 437.6 mV (`make core` at 740 mV into 5 kOhm in each state, typical, 6 us from near the settled rails, schematic, single runs of commit 878f0a5 outside CI, against the thresholds of the model bench in the CI run of that commit). An ideal drive held at that amplitude would make the control cycle bank 2 in and out. The macro stays put on its benches because its port resistance rises from about 300 to 600 Ohm as bank 2 leaves, so the port amplitude rises with it (320 Ohm in S_M and 596 Ohm in S_H in the same core runs). At a fixed amplitude TAP steps down by 131 mV as bank 2 leaves, more than that trigger's 124.4 mV of hysteresis, so a driving network with a low source resistance at the port would meet the cycle. This is not covered by any row, because the loop_stability row holds the source, not the port.
 
@@ -98,7 +98,7 @@ The logic has no clock. Its inputs come from the triggers, which switch whenever
 | input drive | sg13g2_inv_1 | the triggers and pin filters end in small kit gates |
 | output load | 10 fF | the enable drivers' and triggers' inputs |
 
-This leaves the logic 20 ns between its pins. The flow bench times the routed netlist with OpenSTA on the flow's extracted parasitics (OpenRCX), once with the slow Liberty (1.08 V, 125 C) and once with the fast one (1.32 V, -40 C), each with a derate of 0.95 on early and 1.05 on late delays. Its violations are the detailed router's last count, the antenna nets left after routing, and every item of the kit's own KLayout DRC (run_drc.py, main and maximal rule sets) on the final GDS. Density is left out there, since it belongs to the macro's top level. The figures below come from the flow bench (`signoff sim signoff/plural_harvest.toml flow`, judged at the typical corner only, since the bench times its own slow and fast corners) in the CI run of 878f0a5, on the extracted layout of the logic block.
+This leaves the logic 20 ns between its pins. The flow bench times the routed netlist with OpenSTA on the flow's extracted parasitics (OpenRCX), once with the slow Liberty (1.08 V, 125 C) and once with the fast one (1.32 V, -40 C), each with a derate of 0.95 on early and 1.05 on late delays. Its violations are the detailed router's last count, the antenna nets left after routing, and every item of the kit's own KLayout DRC (run_drc.py, main and maximal rule sets) on the final GDS. Density is left out there, since it belongs to the macro's top level. The figures below come from the flow bench (`signoff sim signoff/plural_harvest.toml flow`, judged at the typical corner only, since the bench times its own slow and fast corners) in the CI run of d0236fa, on the extracted layout of the logic block.
 
 | figure | slow | fast | worst | limit |
 |---|---|---|---|---|
@@ -106,7 +106,7 @@ This leaves the logic 20 ns between its pins. The flow bench times the routed ne
 | hold slack (rst_n to rst) | 80.303 ns | 80.128 ns | 80.128 ns | at least 0 |
 | routing, antenna and DRC violations | | | 0 | at most 0 |
 
-The longest path takes 0.83 ns of the 20 ns at the slow corner, so the margin is wide. What the timing adds is that every port is constrained and every driver carries its extracted parasitics. The router finished its first pass with one Metal2 spacing violation and cleared it in the second. The flow itself took 42 s of wall time and 45 s of CPU on one core (NUM_CORES = 1), and the whole bench with its DRC and both OpenSTA runs about a minute.
+The longest path takes 0.83 ns of the 20 ns at the slow corner, so the margin is wide. What the timing adds is that every port is constrained and every driver carries its extracted parasitics. The router finished its first pass with one Metal2 spacing violation and cleared it in the second. The flow itself took 51 s of wall time and 54 s of CPU on one core (NUM_CORES = 1), and the whole bench with its DRC and both OpenSTA runs about a minute.
 
 ## Bench drive
 

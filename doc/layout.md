@@ -86,7 +86,7 @@ These figures come from the extracted layout before the line shunts were drawn, 
 
 The planted layout fault (the kit generator's default Via1 over every contact, which LVS and DRC pass) gives 61.06%, 34.52% and 38.94% in the same run and is caught by the row at slow_cold.
 
-With the line shunts drawn and WB at half of VDD, `signoff run signoff/core.toml` on a working copy of commit 73ed5a8 with the present sources gives 60.96% at typ, 35.42% at slow_cold and 38.30% at fast_hot, and the planted fault 59.27%, 33.25% and 37.70%, so the fault is caught at slow_cold. The drawn shunts put 50 fF (bank 2) and 83 fF (bank 3) between the two lines of their bank, about 0.17 fF per um of width as across the switch legs' fingers, and 7 to 12 fF from each line to its gate. With WB at a tenth of VDD the row gave 33.21% at slow_cold (commit dcc1a6b), against 35.99% before the shunts, because the off shunts load the bank lines (design failures, section Efficiency at 450 mV, slow_cold, from power-up).
+As drawn now (line shunts, WB at half of VDD, three tap rows in each switch leg), `signoff run signoff/core.toml` in the CI run of d0236fa gives 60.97% at typ, 35.43% at slow_cold and 38.30% at fast_hot, and the planted fault 59.27%, 33.25% and 37.70%, so the fault is caught at slow_cold. The drawn shunts put 50 fF (bank 2) and 83 fF (bank 3) between the two lines of their bank, about 0.17 fF per um of width as across the switch legs' fingers, and 7 to 12 fF from each line to its gate. With WB at a tenth of VDD the row gave 33.21% at slow_cold (commit dcc1a6b), against 35.99% before the shunts, because the off shunts load the bank lines (design failures, section Efficiency at 450 mV, slow_cold, from power-up).
 
 ## Earlier steps
 

@@ -200,6 +200,24 @@ The power-up run sets the end: it is dispatched behind the ramps, the stretch ro
 
 The CI run of a5c6b0a, which changes documents only against 878f0a5, ended with exit 0 in 6141 s under the same conditions, with the same verdicts and figures (229 tests, efficiency_start 36.31%, the model bench 1951 s of wall time).
 
+## CI run of d0236fa: the switch legs' middle tap rows
+
+`.ci/run` on a clean clone of commit d0236fa (each switch leg with a third row of p+ taps between its middle rows) with an empty HOME and nothing else running on the machine ended with exit 0 in 6717 s (112 minutes): 229 tests passed, signoff/core.toml SIGNOFF PASS (DRC clean, LVS match, core_efficiency_sl 60.97%, 35.43% and 38.30%, core_efficiency_sh 50.04%, 43.95% and 44.84%, the layout fault caught at 33.25%, extracted layout) and signoff/plural_harvest.toml SIGNOFF OPEN (the macro on the extracted core, the control at schematic level), where only output_500 (0.917 V at fast_hot), oxide_stress and drain_stress (1.485 V) fail, all in signoff/pending. Against the CI run of 878f0a5, the efficiency figures on the extracted core moved by 0.08 point or less (efficiency_20k lowest 36.31% at 450 mV, slow_cold, from power-up, which again ends phase 1 at 27.8 us; 40.31% at 450 mV, fast_hot; efficiency_600 48.07%; efficiency_5k 51.95% at fast_hot), and every figure of the control, model, logic and flow benches is the same. The model bench gave 3.99 points in 2062 s of wall time (2911 CPU s).
+
+Times from the start of signoff's runs (folder times of the run):
+
+| run | dispatched | ended |
+|---|---|---|
+| six ramps, rect20k at 400 mV (three corners) | 0 to 11 min | 11 to 31 min |
+| model bench | 14 min | 49 min |
+| stress, both classes | 22 min | 31 to 32 min |
+| rect20k, typical, 450 to 900 mV | 23 to 39 min | 35 to 47 min |
+| rect20k, 450 mV, slow_cold, from power-up | 40 min | 108 min |
+| rect20k, slow_cold and fast_hot, the other points | 40 to 64 min | 50 to 76 min |
+| rect5k, control (66 runs), logic, flow | 65 to 73 min | 67 to 87 min |
+
+The power-up run again sets the end. It took 68 minutes against 58 in the CI run of 878f0a5 and ran alone for its last 21 minutes; the model bench's CPU time grew by 9% between the same two runs, whose model bench simulates no layout.
+
 ## CI
 
 | figure | value | run |
