@@ -216,7 +216,7 @@ Times from the start of signoff's runs (folder times of the run):
 | rect20k, slow_cold and fast_hot, the other points | 40 to 64 min | 50 to 76 min |
 | rect5k, control (66 runs), logic, flow | 65 to 73 min | 67 to 87 min |
 
-The power-up run again sets the end. It took 68 minutes against 58 in the CI run of 878f0a5 and ran alone for its last 21 minutes; the model bench's CPU time grew by 9% between the same two runs, whose model bench simulates no layout.
+The power-up run again sets the end. It took 68 minutes against 58 in the CI run of 878f0a5 and ran alone for its last 21 minutes. The model bench, which simulates no layout, took 9% more CPU time between the same two runs, and the run's deck stopped at 3 us took 300 CPU s on the extracted core of d0236fa and on that of its parent alike (two single runs side by side, outside CI), which points to the machine rather than the new tap rows; the whole run was not repeated on the parent's netlist. At 112 minutes the run is 8 minutes inside CI's limit of 120.
 
 ## CI
 
