@@ -218,6 +218,8 @@ Times from the start of signoff's runs (folder times of the run):
 
 The power-up run again sets the end. It took 68 minutes against 58 in the CI run of 878f0a5 and ran alone for its last 21 minutes. The model bench, which simulates no layout, took 9% more CPU time between the same two runs, and the run's deck stopped at 3 us took 300 CPU s on the extracted core of d0236fa and on that of its parent alike (two single runs side by side, outside CI), which points to the machine rather than the new tap rows; the whole run was not repeated on the parent's netlist. At 112 minutes the run is 8 minutes inside CI's limit of 120.
 
+The CI run of d864a2c, which changes documents only against d0236fa, ended with exit 0 in 7022 s (117 minutes) under the same conditions, with the same verdicts and the same values table. Its runs were slower throughout (the core's spec check 232 s against 186 s, the model bench 3184 CPU s against 2911), the power-up run was dispatched 45 minutes into signoff and ended at 113, and the whole CI stood 3 minutes inside its limit of 120.
+
 ## CI
 
 | figure | value | run |
