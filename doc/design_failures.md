@@ -153,6 +153,8 @@ In S_L the shunts are off and cost about 3 points at 450 mV, slow_cold (39.38% t
 
 **Model bench core points.** With the shunts, the model bench's core point in S_M at 600 mV read 53.4% after 0.6 us, quiet but not settled, 48.2% after 1.2 us, drifting 0.55% over its window, and 58.0% and 57.9% after 2 and 3 us (typical, hand runs of the bench's deck), because a bank that is out settles over 1 to 2 us behind its shunt. The point in S_H at 800 mV drifted 0.27% after 0.6 us and stopped the bench in the CI run of da1221f. The core points now run 2 us, and the bench gives 3.83 points at 600 mV (single run of commit c56b609).
 
+**Switch legs' middle rows far from a p+ tap (LU.b).** The switch legs had p+ taps only below and above their rows of fingers, so the middle of bank 3's six rows lay about 22 um from both and the middle of bank 2's centre row just over 20 um, against the kit's 20 um from each part of N+ Activ to a p+ tap: six places in the core's GDS (commit 26b9bfe), found by a part-by-part reading of the rule outside signoff. The kit's KLayout deck (run_drc.py, as signoff's drc runs it) reported none, because it passes a merged N+ Activ shape that touches the 20 um zone anywhere. Fix (commit d0236fa): a third row of p+ taps in each leg, between the third and fourth rows, joined by a Metal1 strap (layout note, section A switch leg). A KLayout region script run by hand on the core's GDS (N+ Activ outside NWell less the p+ taps grown by 20 um) found the six places before the fix and none after, none at 12 um either; that script is not in the repository or in CI. The extracted core's efficiency moved by 0.08 point or less (CI run of d0236fa against that of 878f0a5, extracted core).
+
 ## Efficiency at 450 mV, slow_cold, from power-up
 
 **Settled start above the settled value.** rect20k read 35.98% at 450 mV, slow_cold (CI run of da1221f, extracted core), the thinnest point of efficiency_20k. Started from zero as a tag powers up (VDD ramped over 1 us, RST_N released at 2 us, the port levelled from 3 us on) and held until its efficiency moved by less than 0.1 point per us, the same macro settled at 33.98% after 28.5 us (single `signoff sim` run of the power-up deck on the circuit of commit 73ed5a8, extracted core). The settled start's estimates are fitted at typical, and at this corner they put VOUT near 1.08 V where it settles at 0.68 V, so the run's window passed the quiet rule while the slow nodes still moved. The core alone gives 33.21% at the same point (core_efficiency_sl), so the core had no margin there: the off line shunts load the bank lines, whose reactive current flows through the series switches, and those take about a quarter of the port power at this corner. The rect20k run at that point now starts from zero and waits for the efficiency to settle (design notes, section Bench drive), and the own row efficiency_start holds it to 35%.
